@@ -19,8 +19,9 @@ xq4_6 IQ4 IQ4 VSS VSS npn13G2 Nx=1 selft=0
 xq4_7 IQ4 IQ4 VSS VSS npn13G2 Nx=1 selft=0
 
 * weak-inversion pair: vgs(mb) - vgs(ma) = vbe3 - vbe4, so i(mb) follows (i3/i4) to the power nf/n
-xma IQ3 IQ3 e3 VSS sg13_hv_nmos w=10u l=2u ; diode on top of q3, about 60 nA, deep weak inversion
-xmb ie IQ3 IQ4 VSS sg13_hv_nmos w=10u l=2u ; matched to xma, source on q4
+* each of the pair is two gates, drawn abba about a common centre
+xma IQ3 IQ3 e3 VSS sg13_hv_nmos w=10u l=2u ng=2 ; diode on top of q3, about 60 nA, deep weak inversion
+xmb ie IQ3 IQ4 VSS sg13_hv_nmos w=10u l=2u ng=2 ; matched to xma, source on q4
 
 * i_exp mirror into the output
 xme ie ie VREG VREG sg13_hv_pmos w=2u l=10u

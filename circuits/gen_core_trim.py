@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Write circuits/core_trim.spice, the level and slope trim of the LADREF core."""
 
+from collections import namedtuple
 from pathlib import Path
-
-LEVEL_BITS = 5
-SLOPE_BITS = 4
 
 TRIM_L = "10u"
 LEVEL_UNIT_W = "2.94u"
@@ -23,6 +21,71 @@ DRIVER_P = "w=2u l=0.45u ng=1"
 
 OUTPUT = Path(__file__).with_name("core_trim.spice")
 
+PORTS = ("VREG VSS ZT RT TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 "
+         "TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0")
+
+# trim bits in input-stage order, each with the pin that drives it
+BITS = [
+    ("level0", "TRIM_LEVEL0"),
+    ("level1", "TRIM_LEVEL1"),
+    ("level2", "TRIM_LEVEL2"),
+    ("level3", "TRIM_LEVEL3"),
+    ("level4", "TRIM_LEVEL4"),
+    ("slope0", "TRIM_SLOPE0"),
+    ("slope1", "TRIM_SLOPE1"),
+    ("slope2", "TRIM_SLOPE2"),
+    ("slope3", "TRIM_SLOPE3"),
+]
+
+# each string runs from VSS up to its port, with its rows of units in order
+String = namedtuple("String", "name port title rows")
+STRINGS = [
+    String("rt", "RT", "r_out trim string, level segments at the ground end", ["level", "companion"]),
+    String("zt", "ZT", "r2 trim string", ["slope"]),
+]
+
+# segments from the ground end of each string, each with the bit whose stage drives its switch gate
+Segment = namedtuple("Segment", "name string row units width bit reason")
+SEGMENTS = [
+    Segment("level0", "rt", "level", 1, LEVEL_UNIT_W, "level0", "near 905 Ohm, R_out / 600"),
+    Segment("level1", "rt", "level", 2, LEVEL_UNIT_W, "level1", None),
+    Segment("level2", "rt", "level", 4, LEVEL_UNIT_W, "level2", None),
+    Segment("level3", "rt", "level", 8, LEVEL_UNIT_W, "level3", None),
+    Segment("level4", "rt", "level", 16, LEVEL_UNIT_W, "level4", None),
+    Segment("companion0", "rt", "companion", 1, COMPANION_UNIT_W, "slope0",
+            "near 1.39 kOhm, cancels the level shift of a slope step"),
+    Segment("companion1", "rt", "companion", 2, COMPANION_UNIT_W, "slope1", None),
+    Segment("companion2", "rt", "companion", 4, COMPANION_UNIT_W, "slope2", None),
+    Segment("companion3", "rt", "companion", 8, COMPANION_UNIT_W, "slope3", None),
+    Segment("slope0", "zt", "slope", 1, SLOPE_UNIT_W, "slope0", "near 2.26 kOhm, 0.48 % of R2"),
+    Segment("slope1", "zt", "slope", 2, SLOPE_UNIT_W, "slope1", None),
+    Segment("slope2", "zt", "slope", 4, SLOPE_UNIT_W, "slope2", None),
+    Segment("slope3", "zt", "slope", 8, SLOPE_UNIT_W, "slope3", None),
+]
+
+
+def string_segments(string):
+    return [segment for segment in SEGMENTS if segment.string == string.name]
+
+
+def taps(string):
+    """Nodes of a string from VSS to its port, one more than its segments."""
+    count = len(string_segments(string))
+    return ["VSS"] + [f"{string.name}_tap{i}" for i in range(1, count)] + [string.port]
+
+
+def unit_nodes(segment, top, bottom):
+    """Nodes of a segment's units in series, from its upper tap down."""
+    return [top] + [f"{segment.name}_{i}" for i in range(1, segment.units)] + [bottom]
+
+
+def row_width(row):
+    return next(segment.width for segment in SEGMENTS if segment.row == row)
+
+
+def gate(bit):
+    return f"{bit}_gate"
+
 
 def nmos(name, drain, gate, source, size):
     return f"X{name} {drain} {gate} {source} VSS sg13_hv_nmos {size}"
@@ -39,7 +102,7 @@ def rppd(name, plus, minus, width):
 def input_stage(bit, pin, explain):
     """Clamp, keeper and three inverters from a trim pin to the switch gate."""
     upper = bit.upper()
-    clamp, bar, value, gate = (f"{bit}_{n}" for n in ("clamp", "bar", "bit", "gate"))
+    clamp, bar, value, driven = (f"{bit}_{n}" for n in ("clamp", "bar", "bit", "gate"))
     devices = [
         ("gate on VREG holds the inner node below VREG, 1 um long for up to 1.75 V drain to source",
          nmos(f"{upper}_CLAMP", pin, "VREG", clamp, CLAMP)),
@@ -52,8 +115,8 @@ def input_stage(bit, pin, explain):
          nmos(f"{upper}_INV2N", value, bar, "VSS", SECOND_N)),
         (None, pmos(f"{upper}_INV2P", value, bar, "VREG", SECOND_P)),
         ("driver for up to two switch gates",
-         nmos(f"{upper}_INV3N", gate, value, "VSS", DRIVER_N)),
-        (None, pmos(f"{upper}_INV3P", gate, value, "VREG", DRIVER_P)),
+         nmos(f"{upper}_INV3N", driven, value, "VSS", DRIVER_N)),
+        (None, pmos(f"{upper}_INV3P", driven, value, "VREG", DRIVER_P)),
     ]
     lines = [f"* {bit} input"]
     for reason, line in devices:
@@ -63,61 +126,47 @@ def input_stage(bit, pin, explain):
     return lines
 
 
-def segment(name, top, bottom, units, width, gate, reason):
+def segment_lines(segment, top, bottom):
     """Binary segment of units in series, with an NMOS switch across it."""
-    nodes = [top] + [f"{name}_{i}" for i in range(1, units)] + [bottom]
-    lines = ["", f"* {name}, {units} unit" + ("s" if units > 1 else "")]
-    if reason:
-        lines.append(f"* {reason}")
-    for i in range(units):
-        lines.append(rppd(f"{name.upper()}_{i + 1}", nodes[i], nodes[i + 1], width))
-    if reason:
+    nodes = unit_nodes(segment, top, bottom)
+    lines = ["", f"* {segment.name}, {segment.units} unit" + ("s" if segment.units > 1 else "")]
+    if segment.reason:
+        lines.append(f"* {segment.reason}")
+    for i in range(segment.units):
+        lines.append(rppd(f"{segment.name.upper()}_{i + 1}", nodes[i], nodes[i + 1], segment.width))
+    if segment.reason:
         lines.append("* 100 um wide for under 50 Ohm at VGS 1.75 V, ss, 85 C")
-    lines.append(nmos(f"{name.upper()}_SWITCH", top, gate, bottom, SWITCH))
+    lines.append(nmos(f"{segment.name.upper()}_SWITCH", top, gate(segment.bit), bottom, SWITCH))
     return lines
 
 
-def dummies(name, width):
-    return [rppd(f"{name.upper()}_DUMMY{i}", "VSS", "VSS", width) for i in (1, 2)]
+def dummies(row):
+    return [rppd(f"{row.upper()}_DUMMY{i}", "VSS", "VSS", row_width(row)) for i in (1, 2)]
 
 
 def netlist():
-    level_pins = " ".join(f"TRIM_LEVEL{i}" for i in reversed(range(LEVEL_BITS)))
-    slope_pins = " ".join(f"TRIM_SLOPE{i}" for i in reversed(range(SLOPE_BITS)))
     lines = [
         "* generated by circuits/gen_core_trim.py, edit the script and run it again",
         "",
-        f".subckt core_trim VREG VSS ZT RT {level_pins} {slope_pins}",
+        f".subckt core_trim {PORTS}",
         "",
         "* a switch conducts while its bit is 0, so a bit at 1 puts its segment in series",
         "* every trim unit is 10 um long, so the three trim units share one TC",
         "",
-        "* r_out trim string, level segments at the ground end",
     ]
-    rt_taps = ["VSS"] + [f"rt_tap{i}" for i in range(1, LEVEL_BITS + SLOPE_BITS)] + ["RT"]
-    for i in range(LEVEL_BITS):
-        lines += segment(f"level{i}", rt_taps[i + 1], rt_taps[i], 2 ** i, LEVEL_UNIT_W,
-                         f"level{i}_gate", i == 0 and "near 905 Ohm, R_out / 600")
-    for i in range(SLOPE_BITS):
-        tap = LEVEL_BITS + i
-        lines += segment(f"companion{i}", rt_taps[tap + 1], rt_taps[tap], 2 ** i,
-                         COMPANION_UNIT_W, f"slope{i}_gate",
-                         i == 0 and "near 1.39 kOhm, cancels the level shift of a slope step")
-    lines += ["", "* end dummies"]
-    lines += dummies("level", LEVEL_UNIT_W) + dummies("companion", COMPANION_UNIT_W)
+    for string in STRINGS:
+        nodes = taps(string)
+        if lines[-1]:
+            lines.append("")
+        lines.append(f"* {string.title}")
+        for i, segment in enumerate(string_segments(string)):
+            lines += segment_lines(segment, nodes[i + 1], nodes[i])
+        lines += ["", "* end dummies"]
+        for row in string.rows:
+            lines += dummies(row)
 
-    zt_taps = ["VSS"] + [f"zt_tap{i}" for i in range(1, SLOPE_BITS)] + ["ZT"]
-    lines += ["", "* r2 trim string"]
-    for i in range(SLOPE_BITS):
-        lines += segment(f"slope{i}", zt_taps[i + 1], zt_taps[i], 2 ** i, SLOPE_UNIT_W,
-                         f"slope{i}_gate", i == 0 and "near 2.26 kOhm, 0.48 % of R2")
-    lines += ["", "* end dummies"]
-    lines += dummies("slope", SLOPE_UNIT_W)
-
-    for i in range(LEVEL_BITS):
-        lines += [""] + input_stage(f"level{i}", f"TRIM_LEVEL{i}", i == 0)
-    for i in range(SLOPE_BITS):
-        lines += [""] + input_stage(f"slope{i}", f"TRIM_SLOPE{i}", False)
+    for bit, pin in BITS:
+        lines += [""] + input_stage(bit, pin, bit == BITS[0][0])
 
     lines += ["", ".ends core_trim"]
     return "\n".join(lines) + "\n"
