@@ -1,8 +1,11 @@
 PYTHON ?= python3
+# the layout needs the klayout module, which the EDA tree's Python carries
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+LEAVES := core_npn core_curv core_res core_trim
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := circuits/core_npn.spice circuits/core_res.spice circuits/core_trim.spice
 
-.PHONY: all generate check-generated pytest signoff test main trim clean
+.PHONY: all generate check-generated layout rules pytest signoff test main trim crossings clean
 
 all: generate
 
@@ -15,11 +18,18 @@ generate:
 check-generated: generate
 	git diff --exit-code -- $(GENERATED)
 
+layout:
+	$(LAYOUT_PYTHON) layout/core.py
+
+# the project's own LU.b and wide-line spacing measurement on every drawn leaf
+rules: layout
+	$(LAYOUT_PYTHON) layout/rules.py $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole; FAIL and ERROR exit non-zero, OPEN lists what stands in signoff/pending
-signoff:
+signoff: layout
 	@for config in $$(ls signoff/*.toml | grep -v limits.toml | grep -v corners.toml); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -27,13 +37,20 @@ signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: check-generated pytest signoff
+test: check-generated rules pytest signoff
 
-main:
+main: layout
 	signoff sim signoff/ladref.toml main --corner tt
 
-trim:
+trim: layout
 	signoff sim signoff/ladref.toml trim --corner tt
+
+# each block's benches at the crossings of the specification's ranges, outside CI
+crossings: layout
+	@status=0; \
+	signoff run crossings/ladref.toml || status=1; \
+	signoff run crossings/leaves.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -6,13 +6,23 @@ vref VREF 0 1.2
 
 * copies of the core currents
 biq3 VREG IQ3 i = 62.5n * (temper + 273.15) / 300.15
-biq4 VREG IQ4 i = 287.5n * (0.555 - 1.7m * (temper - 27)) / 0.555
+biq4 VREG IQ4 i = {287.5n * (0.555 - 1.7m * (temper - 27)) / 0.555 * step}
+.param step = 1
 
 xdut VREG 0 IQ3 IQ4 VREF core_curv
 
 .control
 op
-let iexp = 1e9 * i(vref)
-echo "iexp_na = $&iexp"
+let iexp_na = 1e9 * i(vref)
+echo "iexp_na = $&iexp_na"
+set first = $&iexp_na
+
+* exponent of the weak-inversion law, from a quarter more current into q4
+alterparam step = 1.25
+reset
+op
+let iexp_step = 1e9 * i(vref)
+let iexp_exponent = -ln(iexp_step / $first) / ln(1.25)
+echo "iexp_exponent = $&iexp_exponent"
 .endc
 .end
