@@ -5,7 +5,7 @@ LEAVES := core_npn core_curv core_res core_trim
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := circuits/core_npn.spice circuits/core_res.spice circuits/core_trim.spice
 
-.PHONY: all generate check-generated layout rules pytest signoff test main trim crossings clean
+.PHONY: all generate check-generated layout extract rules pytest signoff test main trim crossings clean
 
 all: generate
 
@@ -21,6 +21,12 @@ check-generated: generate
 layout:
 	$(LAYOUT_PYTHON) layout/core.py
 
+# signoff's extraction of the npn13G2 leaves, and the same with selft=0 for the whole circuit
+# (taken from the self-heating configuration, since the leaves' own configurations name the result)
+extract: layout
+	signoff extract signoff/selfheat.toml core_npn core_curv
+	$(PYTHON) layout/selft.py core_npn core_curv
+
 # the project's own LU.b and wide-line spacing measurement on every drawn leaf
 rules: layout
 	$(LAYOUT_PYTHON) layout/rules.py $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds)
@@ -29,7 +35,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole; FAIL and ERROR exit non-zero, OPEN lists what stands in signoff/pending
-signoff: layout
+signoff: extract
 	@for config in $$(ls signoff/*.toml | grep -v limits.toml | grep -v corners.toml); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -39,14 +45,14 @@ signoff: layout
 
 test: check-generated rules pytest signoff
 
-main: layout
+main: extract
 	signoff sim signoff/ladref.toml main --corner tt
 
-trim: layout
+trim: extract
 	signoff sim signoff/ladref.toml trim --corner tt
 
 # each block's benches at the crossings of the specification's ranges, outside CI
-crossings: layout
+crossings: extract
 	@status=0; \
 	signoff run crossings/ladref.toml || status=1; \
 	signoff run crossings/leaves.toml || status=1; \

@@ -39,3 +39,37 @@ The plan was reviewed before any circuit was written, by reading and by arithmet
      - serious
      - The startup bench requires the final VREF and VREG to lie in their windows, fails otherwise, and reports the largest error from 200 us to the end of the run.
      - startup bench, rows startup, startup_vreg and startup_final at 2.3 and 3.6 V at every corner
+
+Review of the core layout plan
+------------------------------
+
+The plan for the drawn core and the crossings was reviewed by reading it against the specification, the sign-off manual and the first cut, and the crossings were run before any leaf was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The supply ramp at ss with wcs passives and npn13G2, 3.6 V and -20 C (main bench), at ff with wcs passives and npn13G2 at -20 C (line bench) and in some mismatch samples at tt stopped with 'timestep too small' on an npn13G2 of the pre-regulator reference. The first cut's options hid it at the three locked corners only.
+     - serious
+     - The npn13G2 named was only the first in ngspice's traversal. The charge tolerance, far above what the nA branches move in a step, let the step grow across a start-up, and the cut-back steps never met the npn13G2 convergence test. The charge tolerance is now 1e-16 C.
+     - configurations crossing_cold_high (vref_centre) and crossing_fast_wcs_cold (line_reg) in CI; the crossings run; 100 mismatch samples at tt, listed as too long for CI
+   * - signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating returns on the 692 units of core_npn and core_curv, and the first cut's start-up had stalled on that thermal node.
+     - serious
+     - The ramp benches were run at slow_cold with self-heating on in a copy of the schematic and ran through once the charge tolerance was set. The sign-off simulates the extraction with self-heating on.
+     - every bench of the whole circuit on the extracted core at every corner
+   * - The planned layout fault joined a dummy npn13G2 emitter to Q2's emitter. A dummy has every terminal on VSS and Q2's emitter is on VSS, so no net changes and LVS still matches, and a fault in a configuration of kind models can't name lvs.
+     - serious
+     - The fault wires a dummy's emitter to YQ, the collector and base of Q2, and its entry is in core_npn's analog configuration with a build that redraws the layout.
+     - the dummy_emitter fault of core_npn, caught by lvs
+   * - Crossings that moved the npn13G2 corner with the passives missed the widest V_BE spread. ff with bcs npn13G2 and wcs resistors at 85 C gives the lowest V_BE at the least current, and ss with wcs npn13G2 and bcs resistors at 2.3 V is the tightest headroom of A1's input.
+     - serious
+     - In the two crossings of passives against transistors the npn13G2 moves with the MOS.
+     - the crossings run (passives_cold, passives_hot)
+   * - The PTAT loop had 49.4 degrees of phase margin at fast_hot and 2.3 V, 4.4 above the limit, before the wiring capacitance of X, Y and YQ was extracted.
+     - minor
+     - The loop is judged on the extracted core, whose wiring of X and YQ is added to the estimated loads of the nets between leaves.
+     - loops bench (pm_ptat) on the extracted core at every corner and supply

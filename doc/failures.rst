@@ -87,3 +87,23 @@ Line figure below the bench's resolution
 ----------------------------------------
 
 The line bench printed 0 mV at most corners and 0.001 mV at one, because a measure in ngspice keeps seven digits, which is 1 uV at 1.2 V. The plateaus are now measured as microvolts from 1.2 V, and the bench resolves 0.1 uV. The output moves by 0.1 to 0.4 uV over 2.3 to 3.6 V at tt.
+
+Supply ramp stopped at the crossings
+------------------------------------
+
+With the first cut's simulator options the main bench at ss, wcs, 3.6 V and -20 C stopped with 'timestep too small' at 9.04 us of the 10 us ramp, and the line bench at ff with wcs passives and npn13G2 at -20 C stopped at 6.94 us, each on xq1 of prereg_bias. At the stop that npn13G2 was in its working state (62 nA, base and collector at 0.676 V, every node with a DC path), and the device that ngspice names is only the first npn13G2 in its traversal: with xq4 listed first the stop named xq4, and with the core listed before the pre-regulator it named xq1_2_2 of core_npn and moved to 8.87 us. The core's nodes at the stop showed the cause. The ramp is quiet before the core start-up kick engages (VREG near 1.86 V at ss and -20 C), and the smallest branches move only about 2e-15 C in a microsecond, which is below ngspice's default charge tolerance of 1e-14 C, so the truncation error never limited the step and it grew to 0.46 us. The step that landed on the start-up failed its Newton iteration, and the cut-back steps never again met the npn13G2 convergence test, whose internal branch currents are held to abstol. Changing only abstol, rshunt or the pivot threshold moved the stop between cases and did not remove it, and the same happened with the default options once self-heating was turned back on. The charge tolerance is now 1e-16 C. The four cases ran through with and without self-heating (schematic, main at ss, wcs, 3.6 V, -20 C; line at ff, wcs, -20 C; startup at slow_cold at 2.3 and 3.6 V), and so did 100 mismatch samples at tt, where the former options stopped in samples 15 and 36 near 5.5 us, at the pre-regulator bias start-up.
+
+Metal2 area at the npn taps
+---------------------------
+
+The first drawing of core_npn failed DRC 576 times on M2.d (0.14 um2 of Metal2 against 0.144 um2), at the via stacks that take each unit's collector and base from Metal1 to its Metal3 column line. The Metal2 of each tap is now padded to 0.3 by 0.8 um.
+
+Implant spacing between PMOS
+----------------------------
+
+The pmosHV PCells of core_trim and core_curv each carry their own pSD, and neighbouring devices left gaps below the pSD.b spacing (18 errors in core_trim, one in core_curv). One pSD shape now covers each PMOS row.
+
+R1 link resistance
+------------------
+
+R1's eleven units are spread through the three rows of core_res so that all three ratios track gradients, which makes its links about 50 um long. With 0.36 um Metal2 tracks the extraction with wire resistance gave a ratio error of -0.36 % against the 0.1 % bound of the leaf's row. R1's tracks and risers are now 2 um wide, and the error is -0.012 to -0.013 % at every corner.

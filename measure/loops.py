@@ -181,7 +181,7 @@ def margin(frequency, gain):
                   dc_gain_db=20 * np.log10(magnitude[0]))
 
 
-def deck(folder, header, netlist, root):
+def deck(folder, header, netlist, root, temp=27.0):
     folder = Path(folder)
     sources = {name: root / "circuits" / f"{name}.spice" for name in spice.UPPER_LEVELS}
     texts = {}
@@ -200,7 +200,7 @@ def deck(folder, header, netlist, root):
 
     paths = {loop.name: ".".join(["xdut", *instance_path(texts.values(), "ladref", loop.subckt)]) for loop in LOOPS}
     lines = ["* LADREF loop gains by Tian's method", *spice.includes(header, netlist, upper),
-             *spice.fixture(spice.LEVEL_CENTRE, spice.SLOPE_CENTRE), ".control", "set wr_vecnames",
+             *spice.fixture(spice.LEVEL_CENTRE, spice.SLOPE_CENTRE, temp=temp), ".control", "set wr_vecnames",
              "set wr_singlescale", *operating_point("first")]
     for loop in LOOPS:
         voltage, current = f"v.{paths[loop.name]}.vprobe_{loop.name}", f"i.{paths[loop.name]}.iprobe_{loop.name}"
@@ -248,7 +248,8 @@ def measure(folder, paths, log_text):
 def main():
     try:
         folder = Path(spice.setting("SIGNOFF_DIR"))
-        path, paths = deck(folder, spice.setting("SIGNOFF_HEADER"), spice.setting("SIGNOFF_NETLIST"), Path.cwd())
+        temp = spice.number(spice.setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+        path, paths = deck(folder, spice.setting("SIGNOFF_HEADER"), spice.setting("SIGNOFF_NETLIST"), Path.cwd(), temp)
         text = spice.run(path, folder / "loops.log")
         if spice.transient_op(text):
             print("loops: the operating point needed the transient fallback", file=sys.stderr)

@@ -13,6 +13,9 @@ SLOPE_PINS = [f"trim_slope{bit}" for bit in (3, 2, 1, 0)]
 UPPER_LEVELS = ("core", "prereg", "ladref")
 GUESS = Path(__file__).resolve().parent.parent / "benches" / "guess.inc"
 LEVEL_CENTRE, SLOPE_CENTRE = 16, 8
+# guessed nodes that sit a V_BE above VSS, and the V_BE slope that moves them off their 27 C guess
+DIODE_NODES = ("xdut.xcore.x", "xdut.xcore.y", "xdut.xcore.z", "xdut.xcore.yq")
+VBE_SLOPE = -1.7e-3
 
 ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|(error|fatal)\s*:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -182,8 +185,8 @@ def bits(code, width):
     return [(code >> bit) & 1 for bit in reversed(range(width))]
 
 
-def fixture(level, slope, high="{vdd}"):
-    """The testbench around xdut, with each trim pin fed from its own source."""
+def fixture(level, slope, high="{vdd}", temp=27.0):
+    """The testbench around xdut, with each trim pin fed from its own source and a guess for temp."""
     pins = LEVEL_PINS + SLOPE_PINS
     lines = ["vsupply supply 0 dc {vdd}", "rsupply supply vdd 1",
              f"xdut vdd 0 vref {' '.join(pins)} ladref", "cload vref 0 5p"]
@@ -194,7 +197,16 @@ def fixture(level, slope, high="{vdd}"):
     guess = [line for line in GUESS.read_text().splitlines() if line.startswith(".nodeset")]
     if not guess:
         raise SpiceError(f"{GUESS} holds no .nodeset line")
-    return lines + guess
+
+    # the 27 C guess put 0.1 V too much on the 576 diodes of core_npn at 85 C, where the extracted npn13G2's
+    # self-heating ran away in the first Newton steps and the operating point fell back to a transient
+    def follow(match):
+        value = float(match[2])
+        if match[1].lower() in DIODE_NODES:
+            value += VBE_SLOPE * (temp - 27.0)
+        return f"v({match[1]})={value:.4g}"
+
+    return lines + [re.sub(rf"v\(([^)]+)\)=({NUMBER})", follow, line) for line in guess]
 
 
 def includes(header, netlist, upper):

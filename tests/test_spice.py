@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -143,10 +144,25 @@ def test_fixture_drives_the_codes():
     assert "rtrim_slope3 trim_slope3_drive trim_slope3 10k" in lines
 
 
+def guessed(lines):
+    found = {}
+    for line in lines:
+        if line.startswith(".nodeset"):
+            found.update((node, float(value)) for node, value in re.findall(r"v\(([^)]+)\)=([-0-9.e]+)", line))
+    return found
+
+
+@pytest.mark.parametrize("temp, shift", [(85.0, -0.0986), (-20.0, 0.0799)])
+def test_guess_follows_vbe_with_temperature(temp, shift):
+    room, moved = guessed(spice.fixture(16, 8)), guessed(spice.fixture(16, 8, temp=temp))
+    assert moved["xdut.xcore.x"] - room["xdut.xcore.x"] == pytest.approx(shift, abs=1e-4)
+    assert moved["xdut.xcore.yq"] - room["xdut.xcore.yq"] == pytest.approx(shift, abs=1e-4)
+    assert moved["xdut.vreg"] == room["xdut.vreg"]
+    assert moved["xdut.xcore.gp"] == room["xdut.xcore.gp"]
+
+
 def test_fixture_carries_the_shared_guess(tmp_path, monkeypatch):
-    lines = spice.fixture(16, 8)
-    assert [line for line in lines if line.startswith(".nodeset")] == [
-        line for line in spice.GUESS.read_text().splitlines() if line.startswith(".nodeset")]
+    assert guessed(spice.fixture(16, 8)) == guessed(spice.GUESS.read_text().splitlines())
     assert ".include benches/guess.inc" in (spice.GUESS.parent / "psrr.sp").read_text()
     empty = tmp_path / "guess.inc"
     empty.write_text("* no guess here\n")
