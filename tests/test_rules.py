@@ -1,9 +1,9 @@
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-db = pytest.importorskip("klayout.db", reason="the klayout module is needed for the layout rule tests")
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import rules  # noqa: E402
 
