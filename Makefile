@@ -54,7 +54,7 @@ trim: extract
 # each block's benches at the crossings of the specification's ranges, outside CI
 crossings: extract
 	@status=0; \
-	signoff run crossings/ladref.toml || status=1; \
+	signoff run crossings/circuit.toml || status=1; \
 	signoff run crossings/leaves.toml || status=1; \
 	exit $$status
 

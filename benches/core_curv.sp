@@ -5,7 +5,7 @@ vreg VREG 0 {vcore}
 vref VREF 0 1.2
 
 * copies of the core currents
-biq3 VREG IQ3 i = 62.5n * (temper + 273.15) / 300.15
+biq3 VREG IQ3 i = 70n * (temper + 273.15) / 300.15
 biq4 VREG IQ4 i = {287.5n * (0.555 - 1.7m * (temper - 27)) / 0.555 * step}
 .param step = 1
 

@@ -35,9 +35,10 @@ xpb1 pb GP VREG VREG sg13_hv_pmos w=10u l=10u
 xpb2 pc GP pb VREG sg13_hv_pmos w=10u l=10u
 xpc VREF VCP pc VREG sg13_hv_pmos w=10u l=1u
 
-* ptat copy into the curvature pair, one sixteenth
-xq3a q3a GP VREG VREG sg13_hv_pmos w=1.25u l=10u
-xq3b q3c GP q3a VREG sg13_hv_pmos w=1.25u l=10u
+* ptat copy into the curvature pair, 0.14 of the master
+* at one sixteenth the curvature current was 13 nA at tt, short of the 15 nA that the correction is sized for
+xq3a q3a GP VREG VREG sg13_hv_pmos w=1.4u l=10u
+xq3b q3c GP q3a VREG sg13_hv_pmos w=1.4u l=10u
 xq3c IQ3 VCP q3c VREG sg13_hv_pmos w=2u l=1u
 
 * ctat driver

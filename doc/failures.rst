@@ -107,3 +107,13 @@ R1 link resistance
 ------------------
 
 R1's eleven units are spread through the three rows of core_res so that all three ratios track gradients, which makes its links about 50 um long. With 0.36 um Metal2 tracks the extraction with wire resistance gave a ratio error of -0.36 % against the 0.1 % bound of the leaf's row. R1's tracks and risers are now 2 um wide, and the error is -0.012 to -0.013 % at every corner.
+
+Operating points with the extracted self-heating
+------------------------------------------------
+
+signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating came back on the 692 units of core_npn and core_curv. In the sign-off run on commit 5ab5826 every transient and ac row was met at every corner with it on, but two commands that start from an operating point did not finish. The loop measurement at fast_hot reported that the temperature limiting function had received NaN, and then spent more than 15 minutes in gmin stepping, source stepping and the transient fallback. Its starting guess held the nodes of core_npn at their 27 C value, 0.1 V above V_BE at 85 C, which drives the 576 units of Q2 about thirty times too hard in the first Newton steps. The loop measurement now moves those guesses by -1.7 mV/K to the corner's temperature, and the same operating point then converges by dynamic gmin stepping. The trim search at slow_cold still stalled in its sixth sweep for more than 9 minutes with self-heating on. The whole circuit therefore simulates core_npn and core_curv from signoff's extraction with selft=0 added by `layout/selft.py`, which their analog configurations sign off against the schematic and Magic's capacitance, and `signoff/selfheat.toml` keeps the supply ramps on the extraction with self-heating at every corner.
+
+Curvature current short of its sizing
+-------------------------------------
+
+The first row of core_curv held the curvature current to the 15 to 40 nA at 27 C that the correction was sized for, scaled to each corner's temperature (9.5 to 66 nA). With the Q3 copy at one sixteenth of the PTAT master the leaf gave 13.2 nA at tt and 8.17 nA at slow_cold, on the schematic and the extraction alike, so the row missed at slow_cold. I_EXP grows as the Q3 current to the power 1.94, so the Q3 copy was widened from 1.25 to 1.4 um (0.14 of the master), which gives 16.5 nA at tt, 10.2 nA at slow_cold and 27.5 nA at fast_hot.

@@ -102,13 +102,14 @@ def nearest(points, edges):
 
 
 def tie_distance(layout, top):
-    """The largest distance from any part of an N+ area outside a well to a substrate tie, in um (LU.b)."""
+    """The largest distance from any part of an N+ area outside a well to a substrate tie, in um (LU.b),
+    or None where the cell holds no such area."""
     activ = region(layout, top, ACTIV)
     outside = region(layout, top, NWELL) + region(layout, top, PWELL_BLOCK)
     nplus = activ - region(layout, top, PSD) - region(layout, top, NSD_BLOCK) - outside
     ties = (activ & region(layout, top, PSD)) - outside
     if nplus.is_empty():
-        return 0.0
+        return None
     if ties.is_empty():
         return float("inf")
 
@@ -165,10 +166,13 @@ def main(paths):
             failed = True
             continue
 
-        verdict = "met" if distance <= TIE_LIMIT_UM else "VIOLATED"
-        print(f"{name}: LU.b largest distance from N+ to a substrate tie {distance:.2f} um, limit {TIE_LIMIT_UM:g} um, "
-              f"{verdict}")
-        failed |= distance > TIE_LIMIT_UM
+        if distance is None:
+            print(f"{name}: LU.b: the cell holds no N+ area outside a well")
+        else:
+            verdict = "met" if distance <= TIE_LIMIT_UM else "VIOLATED"
+            print(f"{name}: LU.b largest distance from N+ to a substrate tie {distance:.2f} um, "
+                  f"limit {TIE_LIMIT_UM:g} um, {verdict}")
+            failed |= distance > TIE_LIMIT_UM
         if not margins:
             print(f"{name}: wide-line spacing: no wide line has a neighbour within {REACH_UM:g} um of its space")
             continue

@@ -55,8 +55,9 @@ def test_tie_distance_picks_the_farthest(tmp_path, order):
 
 def test_nplus_inside_a_well_is_not_counted(tmp_path):
     shapes = nplus(0) + [(NWELL, (-1, -1, 2, 2))] + tie(100)
-    _, distance, _ = rules.measure(write(tmp_path / "well.gds", shapes))
-    assert distance == 0
+    path = write(tmp_path / "well.gds", shapes)
+    assert rules.measure(path)[1] is None
+    assert rules.main([str(path)]) == 0
 
 
 def test_no_tie_fails(tmp_path):
