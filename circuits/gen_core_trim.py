@@ -135,7 +135,7 @@ def segment_lines(segment, top, bottom):
     for i in range(segment.units):
         lines.append(rppd(f"{segment.name.upper()}_{i + 1}", nodes[i], nodes[i + 1], segment.width))
     if segment.reason:
-        lines.append("* 100 um wide for under 50 Ohm at VGS 1.75 V, ss, 85 C")
+        lines.append("* 100 um wide, at most 22 Ohm with its gate at VREG at every corner")
     lines.append(nmos(f"{segment.name.upper()}_SWITCH", top, gate(segment.bit), bottom, SWITCH))
     return lines
 

@@ -18,43 +18,43 @@ LADREF is a 1.200 V curvature-corrected bandgap reference hard macro on IHP SG13
 
 ## Results
 
-The schematic column comes from `signoff run signoff/ladref.toml` of 2026-12-25 on the circuits of commit ee7f081, with every block as a transistor schematic with estimated wire loads. The extracted column comes from the same command on commit 98df6c0, on 2026-12-25, in which the four drawn core leaves (core_npn, core_curv, core_res and core_trim) are simulated from their extracted layout and the other blocks stay schematics with estimated wire loads. Both runs ended SIGNOFF OPEN with model_err as their only open row, and both used ngspice 45. Worst is over the corners tt, slow_cold and fast_hot and the conditions that each row sweeps. The datasheet (`doc/datasheet.rst`) gives the trim codes, the trim ranges and the curves.
+The schematic column comes from `signoff run signoff/ladref.toml` of 2026-12-25 on the circuits of commit ee7f081, the first cut, with every block as a transistor schematic with estimated wire loads. The extracted column comes from the same command on commit dde41f6, on 2026-12-25, in which the four drawn core leaves (core_npn, core_curv, core_res and core_trim) are simulated from their extracted layout and the other blocks stay schematics with estimated wire loads. Between the two, the copy of the PTAT current into Q3 was widened from a sixteenth to 0.14 of the master, and the weak-inversion pair was split into two gates a side. Both runs ended SIGNOFF OPEN with model_err as their only open row, and both used ngspice 45. Worst is over the corners tt, slow_cold and fast_hot and the conditions that each row sweeps. The datasheet (`doc/datasheet.rst`) gives the trim codes, the trim ranges and the curves of the first cut, and `doc/crossings.rst` the figures at the crossings of the specification's ranges.
 
-| Row | Limit | Schematic (ee7f081) | Extracted core (98df6c0) | Where, extracted |
+| Row | Limit | Schematic (ee7f081) | Extracted core (dde41f6) | Where, extracted |
 |---|---|---|---|---|
-| VREF at centre codes, tt | 1.190 to 1.210 V | 1.2014 V | 1.2012 V | tt |
-| VREF at centre codes, every corner | 1.180 to 1.220 V | 1.1970 to 1.2068 V | 1.1967 to 1.2066 V | fast_hot, slow_cold |
-| VREF at 27 C after trim | 1.198 to 1.202 V | 1.1993 V | 1.1990 V | tt |
-| Box-method TC after trim, -20 to 85 C | at most 20 ppm/C | 5.33 ppm/C | 5.87 ppm/C | fast_hot |
-| Box-method TC after trim, tt (stretch) | at most 8 ppm/C | 4.61 ppm/C | 5.08 ppm/C | tt |
-| VREF sigma before trim, mismatch | at most 6 mV | 4.32 mV | 5.42 mV | tt, 30 samples |
+| VREF at centre codes, tt | 1.190 to 1.210 V | 1.2014 V | 1.2030 V | tt |
+| VREF at centre codes, every corner | 1.180 to 1.220 V | 1.1970 to 1.2068 V | 1.1996 to 1.2077 V | fast_hot, slow_cold |
+| VREF at 27 C after trim | 1.198 to 1.202 V | 1.1993 V | 1.1994 to 1.2010 V | fast_hot, slow_cold |
+| Box-method TC after trim, -20 to 85 C | at most 20 ppm/C | 5.33 ppm/C | 2.53 ppm/C | fast_hot |
+| Box-method TC after trim, tt (stretch) | at most 8 ppm/C | 4.61 ppm/C | 2.17 ppm/C | tt |
+| VREF sigma before trim, mismatch | at most 6 mV | 4.32 mV | 5.47 mV | tt, 30 samples |
 | Line regulation, 2.3 to 3.6 V | at most 0.5 mV | 0.0006 mV | 0.0006 mV | slow_cold, 85 C |
 | PSRR at 1 kHz | at least 55 dB | 90.9 dB | 90.8 dB | fast_hot, 3.6 V |
-| PSRR at 100 kHz | at least 30 dB | 40.2 dB | 40.3 dB | fast_hot, 2.3 V |
-| Supply current, 3.0 V, 27 C | at most 30 uA | 12.56 uA | 12.54 uA | tt |
+| PSRR at 100 kHz | at least 30 dB | 40.2 dB | 40.2 dB | fast_hot, 2.3 V |
+| Supply current, 3.0 V, 27 C | at most 30 uA | 12.56 uA | 12.55 uA | tt |
 | VREF error 200 us after a 10 us ramp | at most 1 % | 0.0068 % | 0.0070 % | slow_cold, 2.3 V |
 | VREG error 50 us after a 10 us ramp | at most 1 % | 0.0072 % | 0.0078 % | slow_cold, 2.3 V |
-| VREF at the end of the start-up run | 1.1 to 1.3 V | 1.1970 to 1.2068 V | 1.1967 to 1.2066 V | fast_hot, slow_cold |
+| VREF at the end of the start-up run | 1.1 to 1.3 V | 1.1970 to 1.2068 V | 1.1996 to 1.2077 V | fast_hot, slow_cold |
 | Phase margin, pre-regulator | at least 45 deg | 85.4 deg | 85.0 deg | fast_hot, 2.3 V |
-| Phase margin, PTAT loop | at least 45 deg | 49.4 deg | 49.3 deg | fast_hot |
-| Phase margin, CTAT loop | at least 45 deg | 63.5 deg | 63.3 deg | fast_hot |
+| Phase margin, PTAT loop | at least 45 deg | 49.4 deg | 49.3 deg | fast_hot, 2.3 V |
+| Phase margin, CTAT loop | at least 45 deg | 63.5 deg | 63.3 deg | fast_hot, 2.3 V |
 | Core trim gate above VREG, ramp to 3.6 V | at most 0.1 V | 0.0036 V | 0.0027 V | slow_cold, 3.6 V |
 | Model error, -20 to 85 C | at most 0.5 mV | not measured | not measured | the model is not built yet |
 
-The extraction is capacitance only, except core_res, whose wire resistance is extracted too because its long R1 links would otherwise be missed. The wiring that each leaf now carries replaces none of the estimated wire loads, since those sit on the nets between leaves and stay in the upper levels until they are drawn. The PTAT loop holds 49.3 degrees at fast_hot against the limit of 45, and does not reach the 55 degrees that the design aimed for. The VREF sigma of 5.42 mV is within the limit of 6 mV and above the design's budget of 4.9 mV. The trimmed TC on the extracted core is 2.92 to 5.87 ppm/C.
+The extraction is capacitance only, except core_res, whose wire resistance is extracted too because its long R1 links would otherwise be missed. The wiring that each leaf now carries replaces none of the estimated wire loads, since those sit on the nets between leaves and stay in the upper levels until they are drawn. The PTAT loop holds 49.3 degrees at fast_hot and 2.3 V against the limit of 45, and does not reach the 55 degrees that the design aimed for; no change was tried for it. The VREF sigma of 5.47 mV is within the limit of 6 mV and above the design's budget of 4.9 mV. The untrimmed slope at tt is +11.7 ppm/C with the wider Q3 copy, so the trim picks slope code 7 there rather than the centre code 8.
 
-The npn13G2 units of core_npn and core_curv are simulated in the whole circuit without self-heating. signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating comes back on every unit. With it on, every transient and ac row above was met at every corner in `signoff run signoff/ladref.toml` on commit 5ab5826, but the operating points of the trim search stalled at slow_cold and those of the loop measurement at fast_hot. The whole circuit therefore simulates the project's own extracted netlist of these two leaves: signoff's extraction with selft=0 added to every npn13G2 by `layout/selft.py` and nothing else changed. Their analog configurations sign off that netlist, so it is checked against the schematic and against Magic's capacitance, and `signoff/selfheat.toml` runs the supply ramps on signoff's own extraction, with self-heating, at every corner in CI. The temperature rise that self-heating gives is below 1 mK in these units, and it changed the npn array's own row by under 0.001 %.
+The npn13G2 units of core_npn and core_curv are simulated in the whole circuit without self-heating. signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating comes back on every unit. With it on, every transient and ac row was met at every corner in `signoff run signoff/ladref.toml` on commit 5ab5826 (the circuit before the wider Q3 copy), but the operating points of the trim search stalled at slow_cold and those of the loop measurement at fast_hot. The whole circuit therefore simulates the project's own extracted netlist of these two leaves: signoff's extraction with selft=0 added to every npn13G2 by `layout/selft.py` and nothing else changed. Their analog configurations sign off that netlist, so it is checked against the schematic and against Magic's capacitance, and `signoff/selfheat.toml` runs the supply ramps on signoff's own extraction, with self-heating, at every corner in CI. The temperature rise that self-heating gives is below 1 mK in these units, and it changed the npn array's own row by under 0.001 %.
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints: the model and its row, the slope-bit fault that the model must catch, and 100 mismatch samples that run outside CI.
 
 ## Layout
 
-`layout/core.py` draws the four core leaves from the kit's PCells with KLayout, each as its own top cell in `build/gds/`. The placement of core_npn and the segments of core_trim with the bit that switches each of them come from the same tables that write their netlists. Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS, in its own configuration of kind analog with one row on that leaf alone. The figures are from `signoff run signoff/CELL.toml` of 2026-12-25 on commit 98df6c0 (extracted, at tt, slow_cold and fast_hot).
+`layout/core.py` draws the four core leaves from the kit's PCells with KLayout, each as its own top cell in `build/gds/`. The placement of core_npn and the segments of core_trim with the bit that switches each of them come from the same tables that write their netlists. Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS, in its own configuration of kind analog with one row on that leaf alone. The figures are from `signoff run signoff/CELL.toml` of 2026-12-25 on commit 98df6c0, and on commit dde41f6 for core_curv (extracted, at tt, slow_cold and fast_hot), each of which ended SIGNOFF PASS.
 
 | Leaf | Size | Contents | Own row | Worst, extracted |
 |---|---|---|---|---|
 | core_npn | 192.0 x 229.6 um | 26 by 26 npn13G2 units, Q1 at the centre of each 3 by 3 tile, a ring of dummies, a substrate-tie strip between rows | V(X) - V(YQ) against NF V_T ln 8 at 1 uA each, -1 to +1 % | +0.70 % at fast_hot |
-| core_curv | 43.1 x 62.6 um | Q3 and Q4 in a 4 by 4 checkerboard, the weak-inversion pair as ABBA, the PMOS mirror | exponent of I_EXP against the Q4 current, 0.8 to 1.05 | 0.880 at fast_hot |
+| core_curv | 43.1 x 62.6 um | Q3 and Q4 in a 4 by 4 checkerboard, the weak-inversion pair as ABBA, the PMOS mirror | curvature current into VREF at 1.2 V, 9.5 to 66 nA | 10.2 nA at slow_cold |
 | core_res | 229.5 x 152.1 um | R1, R2 and R_out interleaved in three rows of one rppd unit, dummies at both ends of each row | R2/R1 and R_out/R1 against their unit counts, -0.1 to +0.1 % | -0.013 % at fast_hot |
 | core_trim | 237.5 x 59.9 um | the level, companion and slope segments with their switches, the nine input stages | largest switch resistance, at most 50 Ohm | 21.7 Ohm at fast_hot |
 
