@@ -45,7 +45,7 @@ The extraction is capacitance only, except core_res, whose wire resistance is ex
 
 The npn13G2 units of core_npn and core_curv are simulated in the whole circuit without self-heating. signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating comes back on every unit. With it on, every transient and ac row was met at every corner in `signoff run signoff/ladref.toml` on commit 5ab5826 (the circuit before the wider Q3 copy), but the operating points of the trim search stalled at slow_cold and those of the loop measurement at fast_hot. The whole circuit therefore simulates the project's own extracted netlist of these two leaves: signoff's extraction with selft=0 added to every npn13G2 by `layout/selft.py` and nothing else changed. Their analog configurations sign off that netlist, so it is checked against the schematic and against Magic's capacitance, and `signoff/selfheat.toml` runs the supply ramps on signoff's own extraction, with self-heating, at every corner in CI. The temperature rise that self-heating gives is below 1 mK in these units, and it changed the npn array's own row by under 0.001 %.
 
-Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints: the model and its row, the slope-bit fault that the model must catch, and 100 mismatch samples that run outside CI.
+Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints: the model and its row, the slope-bit fault that the model must catch, and 100 mismatch samples at tt that run outside CI (all 100 ran through on commit b84d0e2, with a sigma of 5.42 mV).
 
 ## Layout
 
