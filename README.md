@@ -43,7 +43,7 @@ The schematic column comes from `signoff run signoff/ladref.toml` of 2026-12-25 
 
 The extraction is capacitance only, except core_res, whose wire resistance is extracted too because its long R1 links would otherwise be missed. The wiring that each leaf now carries replaces none of the estimated wire loads, since those sit on the nets between leaves and stay in the upper levels until they are drawn. The PTAT loop holds 49.3 degrees at fast_hot and 2.3 V against the limit of 45, and does not reach the 55 degrees that the design aimed for; no change was tried for it. The VREF sigma of 5.47 mV is within the limit of 6 mV and above the design's budget of 4.9 mV. The untrimmed slope at tt is +11.7 ppm/C with the wider Q3 copy, so the trim picks slope code 7 there rather than the centre code 8.
 
-The npn13G2 units of core_npn and core_curv are simulated in the whole circuit without self-heating. signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating comes back on every unit. With it on, every transient and ac row was met at every corner in `signoff run signoff/ladref.toml` on commit 5ab5826 (the circuit before the wider Q3 copy), but the operating points of the trim search stalled at slow_cold and those of the loop measurement at fast_hot. The whole circuit therefore simulates the project's own extracted netlist of these two leaves: signoff's extraction with selft=0 added to every npn13G2 by `layout/selft.py` and nothing else changed. Their analog configurations sign off that netlist, so it is checked against the schematic and against Magic's capacitance, and `signoff/selfheat.toml` runs the supply ramps on signoff's own extraction, with self-heating, at every corner in CI. The temperature rise that self-heating gives is below 1 mK in these units, and it changed the npn array's own row by under 0.001 %.
+The npn13G2 units of core_npn and core_curv are simulated in the whole circuit without self-heating. signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating comes back on every unit. With it on, every transient and ac row was met at every corner in `signoff run signoff/ladref.toml` on commit 5ab5826 (the circuit before the wider Q3 copy), but the operating points of the trim search stalled at slow_cold, and those of the loop measurement at fast_hot until its starting guess was made to follow V_BE with temperature. The whole circuit therefore simulates the project's own extracted netlist of these two leaves: signoff's extraction with selft=0 added to every npn13G2 by `layout/selft.py` and nothing else changed. Their analog configurations sign off that netlist, so it is checked against the schematic and against Magic's capacitance, and `signoff/selfheat.toml` runs the supply ramps on signoff's own extraction, with self-heating, at every corner in CI. The temperature rise that self-heating gives is below 1 mK in these units, and it changed the npn array's own row by under 0.001 %.
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints: the model and its row, the slope-bit fault that the model must catch, and 100 mismatch samples at tt that run outside CI (all 100 ran through on commit b84d0e2, with a sigma of 5.42 mV).
 
@@ -94,7 +94,7 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 
     make test
 
-`.ci/run` in a fresh clone with an empty HOME on this 8-core machine (2026-12-25, commit 6f1af9d, whose circuits are those of ee7f081) took 11 min 7 s of wall time, 656 s of it in the specification rows, and ended SIGNOFF OPEN with model_err as its only open row and exit status 0. An earlier run of commit a86c16d took 4 min 29 s, 264 s in the rows. Both runs used the same circuits. What caused the difference in wall time was not looked into.
+`.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, on this 8-core machine (2026-12-25, commit ec73883), took 16 min 56 s of wall time, 566 s of it in the rows of the whole circuit. The four leaf configurations, `selfheat` and the two crossing configurations ended SIGNOFF PASS, `ladref` ended SIGNOFF OPEN with model_err as its only open row, and no make step failed. The commits after ec73883 change only this README.
 
 `make layout` draws the four core leaves into `build/gds/`, and `make extract` writes signoff's extraction of core_npn and core_curv with selft=0 added. `make trim` runs the trim search at the typical corner. `make crossings` runs every bench of the whole circuit and of the drawn leaves at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its figures. `python3 doc/plots.py build/signoff/ladref` draws the datasheet curves from a finished sign-off run, and needs matplotlib.
 
