@@ -91,7 +91,7 @@ The line bench printed 0 mV at most corners and 0.001 mV at one, because a measu
 Supply ramp stopped at the crossings
 ------------------------------------
 
-With the first cut's simulator options the main bench at ss, wcs, 3.6 V and -20 C stopped with 'timestep too small' at 9.04 us of the 10 us ramp, and the line bench at ff with wcs passives and npn13G2 at -20 C stopped at 6.94 us, each on xq1 of prereg_bias. At the stop that npn13G2 was in its working state (62 nA, base and collector at 0.676 V, every node with a DC path), and the device that ngspice names is only the first npn13G2 in its traversal: with xq4 listed first the stop named xq4, and with the core listed before the pre-regulator it named xq1_2_2 of core_npn and moved to 8.87 us. The core's nodes at the stop showed the cause. The ramp is quiet before the core start-up kick engages (VREG near 1.86 V at ss and -20 C), and the smallest branches move only about 2e-15 C in a microsecond, which is below ngspice's default charge tolerance of 1e-14 C, so the truncation error never limited the step and it grew to 0.46 us. The step that landed on the start-up failed its Newton iteration, and the cut-back steps never again met the npn13G2 convergence test, whose internal branch currents are held to abstol. Changing only abstol, rshunt or the pivot threshold moved the stop between cases and did not remove it, and the same happened with the default options once self-heating was turned back on. The charge tolerance is now 1e-16 C. The four cases ran through with and without self-heating (schematic, main at ss, wcs, 3.6 V, -20 C; line at ff, wcs, -20 C; startup at slow_cold at 2.3 and 3.6 V), and so did 100 mismatch samples at tt, where the former options stopped in samples 15 and 36 near 5.5 us, at the pre-regulator bias start-up. On the extracted core (commit b84d0e2) the 100 samples ran through as well, with a sigma of 5.42 mV.
+With the first cut's simulator options the main bench at ss, wcs, 3.6 V and -20 C stopped with 'timestep too small' at 9.04 us of the 10 us ramp, and the line bench at ff with wcs passives and npn13G2 at -20 C stopped at 6.94 us, each on xq1 of prereg_bias. At the stop that npn13G2 was in its working state (62 nA, base and collector at 0.676 V, every node with a DC path), and the device that ngspice names is only the first npn13G2 in its traversal: with xq4 listed first the stop named xq4, and with the core listed before the pre-regulator it named xq1_2_2 of core_npn and moved to 8.87 us. The core's nodes at the stop showed the cause. The ramp is quiet before the core start-up kick engages (VREG near 1.86 V at ss and -20 C), and the smallest branches move only about 2e-15 C in a microsecond, which is below ngspice's default charge tolerance of 1e-14 C, so the truncation error never limited the step and it grew to 0.46 us. The step that landed on the start-up failed its Newton iteration, and the cut-back steps never again met the npn13G2 convergence test, whose internal branch currents are held to abstol. Changing only abstol, rshunt or the pivot threshold moved the stop between cases and did not remove it, and the same happened with the default options once self-heating was turned back on. The earlier notes on the cold supply ramp put the stop down to a base node that floats during the ramp, but at the stop no node floats. The charge tolerance is now 1e-16 C. The four cases ran through with and without self-heating (schematic, main at ss, wcs, 3.6 V, -20 C; line at ff, wcs, -20 C; startup at slow_cold at 2.3 and 3.6 V), and so did 100 mismatch samples at tt, where the former options stopped in samples 15 and 36 near 5.5 us, at the pre-regulator bias start-up. On the extracted core (commit b84d0e2) the 100 samples ran through as well, with a sigma of 5.42 mV.
 
 Metal2 area at the npn taps
 ---------------------------

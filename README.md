@@ -106,7 +106,7 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 | `layout/` | `core.py`, the KLayout script that draws the core leaves; `rules.py`, the LU.b and wide-line spacing measurement; `selft.py`, which adds selft=0 to signoff's extraction; `pictures.py`, which writes the layout pictures in `doc/` |
 | `benches/` | ngspice decks: main, startup, line, psrr, mismatch, and one for each drawn leaf |
 | `measure/` | the trim search and the loop-gain measurement, run by `signoff` as command benches |
-| `signoff/` | `ladref.toml` (the whole circuit), one analog configuration for each drawn leaf, `selfheat.toml` (the supply ramps with self-heating), two crossing cases kept as rows, the locked corners and limits, and `pending` |
+| `signoff/` | `ladref.toml` (the whole circuit), one analog configuration for each drawn leaf, `selfheat.toml` (the supply ramps with self-heating), two crossing cases kept as rows, the locked corners and limits, `pending`, and `include/` with the cells and simulator options that the configurations share |
 | `crossings/` | the configurations of `make crossings`, which CI does not run |
 | `tests/` | pytest tests of `measure/` and `layout/`, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, crossings, design review, design failures, plots and pictures, and their scripts |
