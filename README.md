@@ -94,7 +94,7 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 
     make test
 
-`.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, on this 8-core machine (2026-12-25, commit ec73883), took 16 min 56 s of wall time, 566 s of it in the rows of the whole circuit. The four leaf configurations, `selfheat` and the two crossing configurations ended SIGNOFF PASS, `ladref` ended SIGNOFF OPEN with model_err as its only open row, and no make step failed. The commits after ec73883 change only this README.
+`.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, on this 8-core machine (2026-12-25, commit 6a88e4e), took 15 min 20 s of wall time, 511 s of it in the rows of the whole circuit, and exited with status 0. The four leaf configurations, `selfheat` and the two crossing configurations ended SIGNOFF PASS, and `ladref` ended SIGNOFF OPEN with model_err as its only open row. The commits after 6a88e4e change only this README.
 
 `make layout` draws the four core leaves into `build/gds/`, and `make extract` writes signoff's extraction of core_npn and core_curv with selft=0 added. `make trim` runs the trim search at the typical corner. `make crossings` runs every bench of the whole circuit and of the drawn leaves at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its figures. `python3 doc/plots.py build/signoff/ladref` draws the datasheet curves from a finished sign-off run, and needs matplotlib.
 
