@@ -5,7 +5,7 @@ LEAVES := core_npn core_curv core_res core_trim
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := circuits/core_npn.spice circuits/core_res.spice circuits/core_trim.spice
 
-.PHONY: all generate check-generated layout extract rules pytest signoff test main trim crossings clean
+.PHONY: all generate check-generated layout extract model rules pytest signoff test main trim trim-map crossings clean
 
 all: generate
 
@@ -27,6 +27,13 @@ extract: layout
 	signoff extract signoff/selfheat.toml core_npn core_curv
 	$(PYTHON) layout/selft.py core_npn core_curv
 
+# the behavioural model, which the configurations load through spice.osdi
+model: build/model/ladref.osdi
+
+build/model/ladref.osdi: model/ladref.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # the project's own LU.b and wide-line spacing measurement on every drawn leaf
 rules: layout
 	$(LAYOUT_PYTHON) layout/rules.py $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds)
@@ -35,7 +42,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole; FAIL and ERROR exit non-zero, OPEN lists what stands in signoff/pending
-signoff: extract
+signoff: extract model
 	@for config in $$(ls signoff/*.toml | grep -v limits.toml | grep -v corners.toml); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -185,13 +185,23 @@ def bits(code, width):
     return [(code >> bit) & 1 for bit in reversed(range(width))]
 
 
-def fixture(level, slope, high="{vdd}", temp=27.0):
-    """The testbench around xdut, with each trim pin fed from its own source and a guess for temp."""
+def code_lines(level, slope, high):
+    """Control lines that set every trim pin's source to 0 or high for a pair of codes."""
     pins = LEVEL_PINS + SLOPE_PINS
-    lines = ["vsupply supply 0 dc {vdd}", "rsupply supply vdd 1",
-             f"xdut vdd 0 vref {' '.join(pins)} ladref", "cload vref 0 5p"]
+    return [f"alter v{pin} dc = {high if bit else 0}" for pin, bit in zip(pins, bits(level, 5) + bits(slope, 4))]
+
+
+def fixture(level, slope, high="{vdd}", temp=27.0, model=None):
+    """The testbench around xdut, with each trim pin fed from its own source and a guess for temp.
+
+    With a model card's name, the device is the Verilog-A model (ndut) and needs no guess."""
+    pins = LEVEL_PINS + SLOPE_PINS
+    device = f"ndut vdd 0 vref {' '.join(pins)} {model}" if model else f"xdut vdd 0 vref {' '.join(pins)} ladref"
+    lines = ["vsupply supply 0 dc {vdd}", "rsupply supply vdd 1", device, "cload vref 0 5p"]
     for pin, bit in zip(pins, bits(level, 5) + bits(slope, 4)):
         lines += [f"v{pin} {pin}_drive 0 dc {high if bit else 0}", f"r{pin} {pin}_drive {pin} 10k"]
+    if model:
+        return lines
 
     # a starting guess only, the one the psrr deck uses; every operating point is still held to the windows
     guess = [line for line in GUESS.read_text().splitlines() if line.startswith(".nodeset")]
@@ -213,6 +223,17 @@ def includes(header, netlist, upper):
     """The corner's models, the leaf cells and the upper levels, in that order."""
     files = [header, netlist, *(upper[name] for name in UPPER_LEVELS)]
     return [f'.include "{Path(file).resolve()}"' for file in files]
+
+
+def circuit_deck(path, title, header, netlist, root, extra=()):
+    """A deck of the whole circuit in the testbench, with the corner's models and the leaves from signoff."""
+    upper = {name: Path(root) / "circuits" / f"{name}.spice" for name in UPPER_LEVELS}
+    for file in upper.values():
+        if not file.is_file():
+            raise SpiceError(f"{file} is missing")
+    lines = [f"* {title}", *includes(header, netlist, upper), *fixture(LEVEL_CENTRE, SLOPE_CENTRE), *extra, ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
 
 
 def outside_windows(vref, vreg):

@@ -159,9 +159,7 @@ class SpiceBench:
         self.count += 1
         table = self.folder / f"trim_run{self.count}.txt"
         table.unlink(missing_ok=True)
-        pins = spice.LEVEL_PINS + spice.SLOPE_PINS
-        lines = [f"alter v{pin} dc = {self.high if bit else 0}"
-                 for pin, bit in zip(pins, spice.bits(level, 5) + spice.bits(slope, 4))]
+        lines = spice.code_lines(level, slope, self.high)
         lines += [f"dc temp {start:g} {stop:g} {step:g}", f"wrdata {table.name} v(vref) v(xdut.vreg)"]
         text = self.session.command(lines, f"the sweep at level {level}, slope {slope}")
         if spice.transient_op(text):
@@ -172,15 +170,7 @@ class SpiceBench:
 
 
 def deck(folder, header, netlist, root):
-    upper = {name: root / "circuits" / f"{name}.spice" for name in spice.UPPER_LEVELS}
-    for path in upper.values():
-        if not path.is_file():
-            raise spice.SpiceError(f"{path} is missing")
-    lines = ["* LADREF trim search", *spice.includes(header, netlist, upper),
-             *spice.fixture(LEVEL_CENTRE, SLOPE_CENTRE), ".end"]
-    path = Path(folder) / "trim.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return spice.circuit_deck(Path(folder) / "trim.spice", "LADREF trim search", header, netlist, root)
 
 
 def write_sweep(path, sweep):

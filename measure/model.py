@@ -1,0 +1,190 @@
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure import spice
+from model import fit as fitting
+
+SUPPLIES = (2.3, 3.6)
+COLD, HOT = -20.0, 85.0
+MODEL = "ladref_fit"
+CARD = "ladref_fit.model"
+
+
+@dataclass(frozen=True)
+class Run:
+    level: int
+    slope: int
+    supply: str
+    step: float
+
+    def volts(self, nominal):
+        if self.supply == "corner":
+            return nominal
+        if self.supply == "other":
+            return max(SUPPLIES, key=lambda volts: abs(volts - nominal))
+        return {"low": SUPPLIES[0], "high": SUPPLIES[1]}[self.supply]
+
+    def temperatures(self):
+        count = int(round((HOT - COLD) / self.step)) + 1
+        return [COLD + index * self.step for index in range(count)]
+
+
+# fit: the temperature shape at three slope codes, the level trim at its ends, the supply at its far end
+FIT = [Run(16, 8, "corner", 7.5), Run(16, 0, "corner", 7.5), Run(16, 15, "corner", 7.5),
+       Run(0, 8, "corner", 35.0), Run(31, 8, "corner", 35.0), Run(16, 8, "other", 35.0)]
+
+# comparison: codes, supplies and temperatures that the fit does not use; every level and slope bit is 1 in one of
+# the first two codes and 0 in the other, and the binary weights show only there (0, 8 and 15 are the same codes
+# whether or not a slope segment follows its own bit)
+CHECK = [Run(21, 5, "low", 15.0), Run(10, 10, "high", 15.0), Run(31, 15, "low", 35.0), Run(0, 0, "high", 35.0)]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def points(runs, tables, nominal):
+    data = {name: [] for name in fitting.COLUMNS}
+    for run, (temps, vref, idd) in zip(runs, tables):
+        for temp, value, current in zip(temps, vref, idd):
+            data["temp_c"].append(temp)
+            data["vdd_v"].append(run.volts(nominal))
+            data["level"].append(run.level)
+            data["slope"].append(run.slope)
+            data["vref_v"].append(value)
+            data["idd_a"].append(current)
+    return {name: np.array(column) for name, column in data.items()}
+
+
+def expect_temperatures(run, temps, what):
+    expected = run.temperatures()
+    if len(temps) != len(expected) or not np.allclose(temps, expected, atol=1e-6):
+        raise ModelError(f"{what} at level {run.level}, slope {run.slope} returned {list(temps)}, not {expected}")
+
+
+class Transistors:
+    """The whole circuit in one ngspice session, swept in temperature at a pair of codes and a supply."""
+
+    def __init__(self, session, folder, nominal):
+        self.session, self.folder, self.nominal = session, Path(folder), nominal
+        self.count = 0
+
+    def set(self, run):
+        volts = f"{run.volts(self.nominal):g}"
+        return [f"alter vsupply dc = {volts}", *spice.code_lines(run.level, run.slope, volts)]
+
+    def sweep(self, run):
+        self.count += 1
+        table = self.folder / f"transistors_run{self.count}.txt"
+        table.unlink(missing_ok=True)
+        vectors = ["v(vref)", "v(xdut.vreg)", "i(vsupply)"]
+        lines = self.set(run) + [f"dc temp {COLD:g} {HOT:g} {run.step:g}", f"wrdata {table.name} {' '.join(vectors)}"]
+        where = f"the sweep at level {run.level}, slope {run.slope}, {run.volts(self.nominal):g} V"
+        text = self.session.command(lines, where)
+        if spice.transient_op(text):
+            print(f"model: {where} needed the transient fallback for its operating point", file=sys.stderr)
+        temps, columns = spice.read_table(table, vectors)
+        expect_temperatures(run, temps, "the transistor sweep")
+        for temp, vref, vreg in zip(temps, columns["v(vref)"], columns["v(xdut.vreg)"]):
+            problems = spice.outside_windows(vref, vreg)
+            if problems:
+                raise ModelError(f"not the working operating point in {where} at {temp:g} C: " + " and ".join(problems))
+        return temps, columns["v(vref)"], -columns["i(vsupply)"]
+
+    def output_resistance(self):
+        """|Z| at VREF at 1 Hz, centre codes, the corner's supply and 27 C, with the 5 pF load in parallel."""
+        lines = self.set(Run(spice.LEVEL_CENTRE, spice.SLOPE_CENTRE, "corner", 1.0))
+        lines += ["option temp = 27", "op", "print v(vref) v(xdut.vreg)", "ac lin 1 1 1",
+                  "let zout = mag(v(vref))", "print zout"]
+        text = self.session.command(lines, "the output resistance")
+        values = spice.read_values(text, ["v(vref)", "v(xdut.vreg)", "zout"])
+        problems = spice.outside_windows(values["v(vref)"], values["v(xdut.vreg)"])
+        if problems:
+            raise ModelError("not the working operating point for the output resistance: " + " and ".join(problems))
+        return values["zout"]
+
+
+def card(params):
+    return f".model {MODEL} ladref " + " ".join(f"{name}={value:.9g}" for name, value in params.items())
+
+
+def model_deck(folder, header, params, runs, nominal):
+    lines = ["* LADREF model on the comparison conditions", f'.include "{Path(header).resolve()}"', card(params),
+             *spice.fixture(spice.LEVEL_CENTRE, spice.SLOPE_CENTRE, model=MODEL), ".control",
+             "set wr_vecnames", "set wr_singlescale"]
+    bench = Transistors(None, folder, nominal)
+    for index, run in enumerate(runs, 1):
+        lines += bench.set(run)
+        lines += [f"dc temp {COLD:g} {HOT:g} {run.step:g}", f"wrdata model_run{index}.txt v(vref) i(vsupply)"]
+    lines += [".endc", ".end"]
+    path = Path(folder) / "model.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_model(folder, header, params, runs, nominal):
+    folder = Path(folder)
+    for index in range(1, len(runs) + 1):
+        (folder / f"model_run{index}.txt").unlink(missing_ok=True)
+    spice.run(model_deck(folder, header, params, runs, nominal), folder / "model.log")
+    tables = []
+    for index, run in enumerate(runs, 1):
+        temps, columns = spice.read_table(folder / f"model_run{index}.txt", ["v(vref)", "i(vsupply)"])
+        expect_temperatures(run, temps, "the model sweep")
+        tables.append((temps, columns["v(vref)"], -columns["i(vsupply)"]))
+    return tables
+
+
+def compare(modelled, measured):
+    """Largest VREF and supply current differences, with the point of the first."""
+    index, vref_error = fitting.worst(modelled["vref_v"], measured["vref_v"])
+    _, idd_error = fitting.worst(modelled["idd_a"], measured["idd_a"])
+    where = {name: measured[name][index] for name in ("temp_c", "vdd_v", "level", "slope")}
+    return vref_error, idd_error, where
+
+
+def main():
+    try:
+        folder = Path(spice.setting("SIGNOFF_DIR"))
+        header = spice.setting("SIGNOFF_HEADER")
+        nominal = spice.number(spice.setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
+        deck = spice.circuit_deck(folder / "transistors.spice", "LADREF transistor runs for the model", header,
+                                  spice.setting("SIGNOFF_NETLIST"), Path.cwd(), extra=["iout 0 vref dc 0 ac 1"])
+
+        with spice.Session(deck, folder / "transistors.log") as session:
+            bench = Transistors(session, folder, nominal)
+            fit_data = points(FIT, [bench.sweep(run) for run in FIT], nominal)
+            check_data = points(CHECK, [bench.sweep(run) for run in CHECK], nominal)
+            zout = bench.output_resistance()
+        fitting.write_points(folder / "fit_points.csv", fit_data)
+        fitting.write_points(folder / "check_points.csv", check_data)
+
+        fitted, residual = fitting.fit(fit_data, nominal)
+        params = fitting.card_parameters(fitted, zout)
+        params.update(fitting.fit_supply(fit_data, nominal))
+        params["vdd_nominal"] = nominal
+        (folder / CARD).write_text(card(params) + "\n")
+
+        modelled = points(CHECK, run_model(folder, header, params, CHECK, nominal), nominal)
+        vref_error, idd_error, where = compare(modelled, check_data)
+    except (spice.SpiceError, fitting.FitError, ModelError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model: {len(fit_data['vref_v'])} points fitted, {len(check_data['vref_v'])} compared; largest error at "
+          f"level {where['level']}, slope {where['slope']}, {where['vdd_v']:g} V, {where['temp_c']:g} C",
+          file=sys.stderr)
+    for name, value in params.items():
+        print(f"model: {name} = {value:.6g}", file=sys.stderr)
+    print(f"fit_rms_mv = {np.sqrt(np.mean(residual ** 2)) * 1e3:.4f}")
+    print(f"err_mv = {vref_error * 1e3:.4f}")
+    print(f"idd_err_ua = {idd_error * 1e6:.4f}")
+    print(f"zout_kohm = {zout * 1e-3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+// LADREF behavioural model: VREF against temperature, supply and both trim codes
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0,
+              TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0);
+    inout VDD, VSS, VREF;
+    input TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0;
+    input TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0;
+    electrical VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0;
+    electrical TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0;
+
+    // unit counts of core_res
+    parameter real n_r1 = 11;
+    parameter real n_r2 = 90;
+    parameter real n_out = 104;
+
+    // npn13G2 emission coefficient and its temperature coefficient, slope factor of the weak-inversion pair
+    parameter real nf = 1.018;
+    parameter real tnf = 1.5e-4;
+    parameter real n_pair = 1.31;
+
+    // fitted at each corner by model/fit.py, defaults from the typical corner
+    parameter real k_ptat = 1.00857;
+    parameter real vg0 = 0.983805;
+    parameter real vbe0 = 0.553581;
+    parameter real eta = 4.10467;
+    parameter real i_exp0 = 1.76124e-08;
+    parameter real r_level = 0.181375;
+    parameter real r_companion = 0.278057;
+    parameter real r_slope = 0.452774;
+    parameter real r_switch = 0.00450939;
+    parameter real tc_switch = 0.000692078;
+    parameter real tc_trim = -3.50894e-05;
+    parameter real k_supply = 7.8867e-06;
+    parameter real vdd_nominal = 3;
+
+    // main rppd unit at 27 C, from the output resistance; supply current
+    parameter real r_unit = 4989.21 from (0:inf);
+    parameter real tc1_unit = 170e-6;
+    parameter real tc2_unit = 0.4e-6;
+    parameter real idd0 = 1.25615e-05;
+    parameter real tc_idd = 0.00107004;
+    parameter real g_idd = 1.14898e-07;
+
+    // pin threshold of the trim input stage, and the width of its smooth step
+    parameter real vth_trim = 0.85;
+    parameter real width_trim = 0.01 from (0:inf);
+
+    real kelvin, room, delta, ratio, vt, vt_room;
+    real trim, switch, r_out, r2, r2_centre;
+    real ptat, ptat_centre, vbe, ctat, ctat_centre, pair, curvature;
+    real level[0:4], slope[0:3];
+    real v_open, r_output;
+    integer bit;
+
+    analog begin
+        kelvin = $temperature;
+        room = 27 + `P_CELSIUS0;
+        delta = kelvin - room;
+        ratio = kelvin / room;
+        vt = `P_K * kelvin / `P_Q;
+        vt_room = `P_K * room / `P_Q;
+
+        // a pin reads as 1 above the input stage's threshold
+        level[4] = 0.5 * (1 + tanh((V(TRIM_LEVEL4, VSS) - vth_trim) / width_trim));
+        level[3] = 0.5 * (1 + tanh((V(TRIM_LEVEL3, VSS) - vth_trim) / width_trim));
+        level[2] = 0.5 * (1 + tanh((V(TRIM_LEVEL2, VSS) - vth_trim) / width_trim));
+        level[1] = 0.5 * (1 + tanh((V(TRIM_LEVEL1, VSS) - vth_trim) / width_trim));
+        level[0] = 0.5 * (1 + tanh((V(TRIM_LEVEL0, VSS) - vth_trim) / width_trim));
+        slope[3] = 0.5 * (1 + tanh((V(TRIM_SLOPE3, VSS) - vth_trim) / width_trim));
+        slope[2] = 0.5 * (1 + tanh((V(TRIM_SLOPE2, VSS) - vth_trim) / width_trim));
+        slope[1] = 0.5 * (1 + tanh((V(TRIM_SLOPE1, VSS) - vth_trim) / width_trim));
+        slope[0] = 0.5 * (1 + tanh((V(TRIM_SLOPE0, VSS) - vth_trim) / width_trim));
+
+        // R_out and R2 in main units, binary segments, a closed switch across every bit at 0
+        trim = 1 + tc_trim * delta;
+        switch = r_switch * (1 + tc_switch * delta);
+        r_out = n_out;
+        r2 = n_r2;
+        r2_centre = n_r2 + 8 * r_slope + 3 * r_switch;
+        for (bit = 0; bit < 5; bit = bit + 1)
+            r_out = r_out + level[bit] * pow(2, bit) * r_level * trim + (1 - level[bit]) * switch;
+        for (bit = 0; bit < 4; bit = bit + 1) begin
+            r_out = r_out + slope[bit] * pow(2, bit) * r_companion * trim + (1 - slope[bit]) * switch;
+            r2 = r2 + slope[bit] * pow(2, bit) * r_slope * trim + (1 - slope[bit]) * switch;
+        end
+
+        // core currents; the main unit's temperature coefficient cancels in VREF, so it only sets r_output
+        ptat = k_ptat * nf * (1 + tnf * delta) * vt * ln(8) / (n_r1 * r_unit);
+        vbe = vg0 - (vg0 - vbe0) * ratio - (eta - 1) * vt * ln(ratio);
+        ctat = vbe / (r2 * r_unit);
+        ptat_centre = k_ptat * nf * vt_room * ln(8) / (n_r1 * r_unit);
+        ctat_centre = vbe0 / (r2_centre * r_unit);
+
+        // the pair's gate-source difference is V_BE3 - V_BE4, so I_EXP follows (I3 / I4) to the power nf / n_pair
+        pair = (ptat / ctat) / (ptat_centre / ctat_centre);
+        curvature = i_exp0 * ptat / ptat_centre * pow(abs(pair), nf / n_pair);
+
+        // output through the core's output resistance
+        v_open = r_out * r_unit * (ptat + ctat + curvature) * (1 + k_supply * (V(VDD, VSS) - vdd_nominal));
+        r_output = r_out * r_unit * (1 + tc1_unit * delta + tc2_unit * delta * delta);
+        I(VREF, VSS) <+ (V(VREF, VSS) - v_open) / r_output;
+
+        // supply current
+        I(VDD, VSS) <+ idd0 * (1 + tc_idd * delta) + g_idd * (V(VDD, VSS) - vdd_nominal);
+    end
+endmodule

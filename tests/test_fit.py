@@ -1,0 +1,175 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import model as bench
+from model import fit
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+# a parameter set near the typical corner's, with k_supply away from zero so that its sign shows
+KNOWN = {"k_ptat": 1.0099, "vg0": 0.9854, "vbe0": 0.5499, "eta": 4.03, "v_exp": 9.2e-5, "r_level": 0.1817,
+         "r_companion": 0.2788, "r_slope": 0.4541, "r_switch": 0.0047, "tc_switch": 4.7e-4, "tc_trim": -3.9e-5,
+         "k_supply": 2e-4}
+NOMINAL = 3.0
+
+
+def synthetic(runs, params=KNOWN, idd=(12.5e-6, 1.1e-3, 1.2e-7)):
+    tables = []
+    for run in runs:
+        temps = np.array(run.temperatures())
+        volts = run.volts(NOMINAL)
+        vref = fit.vref(params, temps, volts, run.level, run.slope, NOMINAL)
+        current = idd[0] * (1 + idd[1] * (temps - fit.ROOM)) + idd[2] * (volts - NOMINAL)
+        tables.append((temps, vref, current))
+    return bench.points(runs, tables, NOMINAL)
+
+
+def test_fit_recovers_known_parameters():
+    params, residual = fit.fit(synthetic(bench.FIT), NOMINAL)
+    assert np.max(np.abs(residual)) < 1e-7
+    for name in ("k_ptat", "vbe0", "r_level", "r_companion", "r_slope"):
+        assert params[name] == pytest.approx(KNOWN[name], rel=1e-3), name
+    for name in ("v_exp", "r_switch", "k_supply"):
+        assert params[name] == pytest.approx(KNOWN[name], rel=0.1), name
+
+
+def test_fitted_model_predicts_the_comparison_codes():
+    params, _ = fit.fit(synthetic(bench.FIT), NOMINAL)
+    check = synthetic(bench.CHECK)
+    _, error = fit.worst(fit.evaluate(params, check, NOMINAL), check["vref_v"])
+    assert error < 1e-6
+
+
+def test_supply_term_keeps_its_sign():
+    falling = dict(KNOWN, k_supply=-2e-4)
+    params, _ = fit.fit(synthetic(bench.FIT, falling), NOMINAL)
+    assert params["k_supply"] == pytest.approx(-2e-4, rel=0.1)
+
+
+def test_supply_current_known_answer():
+    data = synthetic(bench.FIT, idd=(12.5e-6, 1.1e-3, -1.2e-7))
+    result = fit.fit_supply(data, NOMINAL)
+    assert result["idd0"] == pytest.approx(12.5e-6, rel=1e-9)
+    assert result["tc_idd"] == pytest.approx(1.1e-3, rel=1e-6)
+    assert result["g_idd"] == pytest.approx(-1.2e-7, rel=1e-6)
+
+
+def test_supply_current_needs_two_supplies():
+    data = synthetic(bench.FIT[:3])
+    with pytest.raises(fit.FitError, match="two supplies"):
+        fit.fit_supply(data, NOMINAL)
+
+
+def test_card_takes_the_unit_from_the_output_resistance():
+    r_out, _ = fit.strings(KNOWN, fit.ROOM, fit.LEVEL_CENTRE, fit.SLOPE_CENTRE)
+    card = fit.card_parameters(KNOWN, 2 * 4988.0 * float(r_out))
+    assert card["r_unit"] == pytest.approx(2 * 4988.0)
+    assert card["i_exp0"] == pytest.approx(KNOWN["v_exp"] / (2 * 4988.0))
+    assert "v_exp" not in card
+
+
+@pytest.mark.parametrize("modelled, measured, index", [([1.0, 5.0, 2.0], [1.0, 2.0, 2.5], 1),
+                                                        ([2.0, 5.0, 1.0], [2.5, 2.0, 1.0], 1),
+                                                        ([1.0, 1.0], [4.0, 1.5], 0),
+                                                        ([1.0, 1.0], [1.5, 4.0], 1)])
+def test_worst_picks_the_largest_difference_in_either_order(modelled, measured, index):
+    found, error = fit.worst(modelled, measured)
+    assert found == index
+    assert error == pytest.approx(abs(modelled[index] - measured[index]))
+
+
+def test_worst_refuses_unequal_or_empty_or_nan():
+    with pytest.raises(fit.FitError):
+        fit.worst([1.0, 2.0], [1.0])
+    with pytest.raises(fit.FitError):
+        fit.worst([], [])
+    with pytest.raises(fit.FitError):
+        fit.worst([1.0, float("nan")], [1.0, 2.0])
+
+
+def test_points_round_trip(tmp_path):
+    data = synthetic(bench.CHECK)
+    fit.write_points(tmp_path / "points.csv", data)
+    back = fit.read_points(tmp_path / "points.csv")
+    for name in fit.COLUMNS:
+        assert np.allclose(back[name], data[name], rtol=1e-7), name
+
+
+def test_missing_points_fail(tmp_path):
+    with pytest.raises(fit.FitError, match="missing"):
+        fit.read_points(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("case, message", [("fit_points_garbled.csv", "not a number"),
+                                           ("fit_points_header.csv", "header"),
+                                           ("fit_points_short.csv", "fields"),
+                                           ("fit_points_code.csv", "whole number"),
+                                           ("fit_points_nan.csv", "nan")])
+def test_garbled_points_fail(case, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.read_points(CASES / case)
+
+
+def test_too_few_points_fail():
+    data = synthetic([bench.Run(16, 8, "corner", 35.0)])
+    with pytest.raises(fit.FitError, match="cannot fit"):
+        fit.fit(data, NOMINAL)
+
+
+def test_comparison_exercises_every_bit_both_ways_on_codes_the_fit_does_not_use():
+    fitted = {(run.level, run.slope) for run in bench.FIT}
+    for run in bench.CHECK:
+        assert (run.level, run.slope) not in fitted
+    for width, codes in ((fit.LEVEL_BITS, [run.level for run in bench.CHECK[:2]]),
+                         (fit.SLOPE_BITS, [run.slope for run in bench.CHECK[:2]])):
+        for bit in range(width):
+            assert sorted((code >> bit) & 1 for code in codes) == [0, 1]
+    assert {run.volts(NOMINAL) for run in bench.CHECK} == set(bench.SUPPLIES)
+
+
+def test_verilog_a_model_matches_the_fit_equations(tmp_path):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on the PATH"
+    osdi = tmp_path / "ladref.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "ladref.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    params = fit.card_parameters(KNOWN, 545e3)
+    params.update({"idd0": 12.5e-6, "tc_idd": 1.1e-3, "g_idd": 1.2e-7, "vdd_nominal": NOMINAL})
+    runs = bench.CHECK
+    (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.0\n")
+    modelled = bench.points(runs, bench.run_model(tmp_path, header, params, runs, NOMINAL), NOMINAL)
+    expected = synthetic(runs, idd=(12.5e-6, 1.1e-3, 1.2e-7))
+    _, error = fit.worst(modelled["vref_v"], expected["vref_v"])
+    assert error < 1e-7
+    _, current = fit.worst(modelled["idd_a"], expected["idd_a"])
+    assert current < 1e-10
+
+
+def test_output_equation_known_answer():
+    plain = dict(KNOWN, k_ptat=1.0, vbe0=0.55, v_exp=0.0, r_switch=0.0, tc_trim=0.0, k_supply=0.0)
+    vt = fit.BOLTZMANN * (27 + 273.15) / fit.CHARGE
+    r_out = 104 + 16 * plain["r_level"] + 8 * plain["r_companion"]
+    r2 = 90 + 8 * plain["r_slope"]
+    expected = r_out * (1.018 * vt * np.log(8) / 11 + 0.55 / r2)
+    assert fit.vref(plain, 27.0, 3.0, 16, 8, 3.0) == pytest.approx(expected, rel=1e-12)
+    step = fit.vref(plain, 27.0, 3.0, 17, 8, 3.0) - fit.vref(plain, 27.0, 3.0, 16, 8, 3.0)
+    assert step == pytest.approx(plain["r_level"] * expected / r_out, rel=1e-12)
+
+
+def test_base_emitter_voltage_falls_with_temperature():
+    plain = dict(KNOWN, v_exp=0.0)
+    _, ctat_room, _ = fit.currents(plain, 27.0, 16, 8)
+    _, ctat_hot, _ = fit.currents(plain, 85.0, 16, 8)
+    _, r2 = fit.strings(plain, 85.0, 16, 8)
+    ratio = (85 + 273.15) / (27 + 273.15)
+    vt = fit.BOLTZMANN * (85 + 273.15) / fit.CHARGE
+    vbe = plain["vg0"] - (plain["vg0"] - plain["vbe0"]) * ratio - (plain["eta"] - 1) * vt * np.log(ratio)
+    assert ctat_hot * r2 == pytest.approx(vbe, rel=1e-12)
+    assert ctat_hot < ctat_room
