@@ -58,6 +58,11 @@ main: extract
 trim: extract
 	signoff sim signoff/ladref.toml trim --corner tt
 
+# every code of the fitted model at each corner, outside CI: the model bench's transistor runs, then the map
+trim-map: extract model
+	signoff sim signoff/ladref.toml model --out build/trim-map/model
+	$(PYTHON) model/trim_map.py build/trim-map/model --out build/trim-map --plot doc/trim_transfer.png
+
 # each block's benches at the crossings of the specification's ranges, outside CI
 crossings: extract
 	@status=0; \

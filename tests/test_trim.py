@@ -19,8 +19,9 @@ class Synthetic:
 
     def vref(self, temp, level, slope):
         rise = 1.2 * self.slope_step * (slope - self.slope_best) * (temp - 27) + self.curvature * (temp - 27) ** 2
-        # the slope that cancels the curvature between 27 and 85 C sits at slope_best
+        # at slope_best the rise from 27 to 85 C is exactly the search's target
         rise -= self.curvature * (85 - 27) * (temp - 27)
+        rise += trim.SLOPE_TARGET * (temp - 27) / (85 - 27)
         return 1.2 + self.level_step * (level - self.level_best) + rise
 
     def sweep(self, level, slope, start, stop, step):
@@ -52,8 +53,9 @@ def test_untrimmed_figures_are_known():
     v_room = bench.vref(27, 16, 8)
     v_hot = bench.vref(85, 16, 8)
     assert result.figures["vref_centre_v"] == pytest.approx(1.2 + 2e-3 * 6.7)
-    # 2.7 codes below the best at 8 ppm/C a code, plus nothing from the cancelled curvature
-    assert result.figures["slope_centre_ppm"] == pytest.approx(-2.7 * 8 * 1.2 / v_room, rel=1e-9)
+    # 2.7 codes below the best at 8 ppm/C a code, plus the target rise, and nothing from the cancelled curvature
+    target_ppm = trim.SLOPE_TARGET / (v_room * 58) * 1e6
+    assert result.figures["slope_centre_ppm"] == pytest.approx(-2.7 * 8 * 1.2 / v_room + target_ppm, rel=1e-9)
     assert result.figures["slope_centre_ppm"] == pytest.approx((v_hot - v_room) / (v_room * 58) * 1e6)
 
 
