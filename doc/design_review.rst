@@ -73,3 +73,41 @@ The plan for the drawn core and the crossings was reviewed by reading it against
      - minor
      - The loop is judged on the extracted core, whose wiring of X and YQ is added to the estimated loads of the nets between leaves.
      - loops bench (pm_ptat) on the extracted core at every corner and supply
+
+Review of the model and trim plan
+---------------------------------
+
+The plan for the model, its fault, the trim target and the noise bench was reviewed by reading it against the drawn core and the sign-off manual, and the cases below were found while building them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A slope-bit fault planted in the schematic generator alone rewrites circuits/core_trim.spice, but every bench simulates core_trim's extraction from the drawn cell, so the fault never reaches the simulated netlist and no row can catch it.
+     - serious
+     - The fault's build reruns both the generator and the layout script, which takes its segments and their switch bits from the same table.
+     - the slope_bit fault of ladref, caught by model_err at every corner (7.2 mV against 0.5)
+   * - The codes of the fit (slope 0, 8 and 15) are the same whether or not a segment follows its own bit, so a model fitted and compared on them would pass a wrong segment weight.
+     - serious
+     - The comparison runs on level 21 with slope 5 and level 10 with slope 10, so that every level and slope bit is 1 in one of them and 0 in the other, and the model holds the weights binary.
+     - model bench; pytest checks that every bit is exercised both ways on codes the fit does not use
+   * - A slope target of zero rise from 27 to 85 C leaves the cold end of the sagging curve 0.35 mV above 27 C at tt, which set the box alone and made the trimmed TC worse than at the centre codes (4.61 against 4.27 ppm/C on commit ee7f081).
+     - minor
+     - The target is the rise that centres the model's curve in its box, +0.19 mV.
+     - trim bench at every corner; make trim-map over the untrimmed spread
+   * - With the pair's exponent free, the fit moved the curvature into eta and reported a curvature current near 1 nA, so the model met its row with parameters that misdescribe the circuit.
+     - minor
+     - The exponent is NF over the pair's subthreshold slope factor, held fixed.
+     - model bench (the fitted curvature current is printed); core_curv's own row
+   * - A fault aimed at a row that is still in the pending list ends open rather than failed, so it would not count as caught.
+     - minor
+     - model_err left the pending list once it was met at every corner, before the fault was judged.
+     - faults check of the ladref configuration
+   * - .noise is refused under KLU, and a run that fell back to it would give no figure.
+     - minor
+     - The noise decks select the sparse solver before the analysis.
+     - noise and noise_resistors benches

@@ -117,3 +117,13 @@ Curvature current short of its sizing
 -------------------------------------
 
 The first row of core_curv held the curvature current to the 15 to 40 nA at 27 C that the correction was sized for, scaled to each corner's temperature (9.5 to 66 nA). With the Q3 copy at one sixteenth of the PTAT master the leaf gave 13.2 nA at tt and 8.17 nA at slow_cold, on the schematic and the extraction alike, so the row missed at slow_cold. I_EXP grows as the Q3 current to the power 1.94, so the Q3 copy was widened from 1.25 to 1.4 um (0.14 of the master), which gives 16.5 nA at tt, 10.2 nA at slow_cold and 27.5 nA at fast_hot.
+
+Curvature moved into the V_BE exponent
+--------------------------------------
+
+The first fit of the model left the exponent of the weak-inversion pair free beside eta. It matched the transistors within 0.04 mV, but it put the exponent near 3 and the curvature current at 27 C near 1 nA, against 10 to 27 nA in core_curv's own row. The temperature shape alone cannot tell the pair's exponent from eta, so the fit had moved the curvature into eta. The exponent is now NF over the pair's subthreshold slope factor, 1.31 from a sweep of the sg13_hv_nmos pair at 20 to 60 nA, and the fit returns a curvature current of 12.8 to 19.3 nA at 27 C with the same error.
+
+Model and fit on different constants
+------------------------------------
+
+The compiled model and the fit's own equations first differed by 0.7 uV on the same parameters, because the fit used the 2019 values of k and q and OpenVAF's constants.vams the NIST 1998 ones. The fit now uses the values of constants.vams, and pytest holds the two within 0.1 uV on the comparison codes.

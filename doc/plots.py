@@ -76,8 +76,17 @@ def startup(run):
     finish(figure, axes, "time from the start of the supply ramp (us)", "VREF (V)", "startup.png", legend_size=7)
 
 
+def noise(run):
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    frequency, (density,) = table(folder(run, "noise", "tt") / "noise_curve.txt", 1)
+    axes.loglog(frequency, 1e9 * density, label="tt, centre codes")
+    axes.axvspan(0.05, 150, color="grey", alpha=0.15, label="0.05 to 150 Hz")
+    finish(figure, axes, "frequency (Hz)", "output noise (nV/sqrt(Hz))", "noise.png", legend_size=7)
+
+
 if __name__ == "__main__":
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ladref"
     trimmed(run)
     rejection(run)
     startup(run)
+    noise(run)
