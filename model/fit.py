@@ -25,9 +25,9 @@ LEVEL_CENTRE, SLOPE_CENTRE = 16, 8
 # npn13G2 card: emission coefficient and its temperature coefficient, about tnom 27 C
 NF, TNF = 1.018, 1.5e-4
 
-# subthreshold slope factor of the sg13_hv_nmos pair at 20 to 60 nA (1.29 to 1.33 at tt); held fixed, because the
-# temperature shape alone cannot tell the pair's exponent from eta, and with both free the fit moved the curvature
-# into eta and left a curvature current near 1 nA
+# subthreshold slope factor of the sg13_hv_nmos pair at 20 to 60 nA (1.29 to 1.33 at tt, model/pair_slope.sp); held
+# fixed, because the temperature shape alone cannot tell the pair's exponent from eta, and with both free the fit
+# moved the curvature into eta and left a curvature current near 1 nA
 N_PAIR = 1.31
 
 COLUMNS = ("temp_c", "vdd_v", "level", "slope", "vref_v", "idd_a")

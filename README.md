@@ -18,9 +18,9 @@ LADREF is a 1.200 V curvature-corrected bandgap reference hard macro on IHP SG13
 
 ## Results
 
-The schematic column comes from `signoff run signoff/ladref.toml` of 2026-12-25 on the circuits of commit ee7f081, the first cut, with every block as a transistor schematic with estimated wire loads. The extracted column comes from the same command on commit dde41f6, on 2026-12-25, in which the four drawn core leaves (core_npn, core_curv, core_res and core_trim) are simulated from their extracted layout and the other blocks stay schematics with estimated wire loads. Between the two, the copy of the PTAT current into Q3 was widened from a sixteenth to 0.14 of the master, and the weak-inversion pair was split into two gates a side. Both runs ended SIGNOFF OPEN with model_err as their only open row, and both used ngspice 45. Worst is over the corners tt, slow_cold and fast_hot and the conditions that each row sweeps. The datasheet (`doc/datasheet.rst`) gives the trim codes, the trim ranges and the curves of the first cut, and `doc/crossings.rst` the figures at the crossings of the specification's ranges.
+The schematic column comes from `signoff run signoff/ladref.toml` of 2026-12-25 on the circuits of commit ee7f081, the first cut, with every block as a transistor schematic with estimated wire loads. That run ended SIGNOFF OPEN with model_err as its only open row. The extracted column comes from `signoff run --release signoff/ladref.toml` on commit 092bd67, on 2026-12-25, which ended SIGNOFF PASS. In it the four drawn core leaves (core_npn, core_curv, core_res and core_trim) are simulated from their extracted layout and the other blocks stay schematics with estimated wire loads. Between the two, the copy of the PTAT current into Q3 was widened from a sixteenth to 0.14 of the master, and the weak-inversion pair was split into two gates a side. Both used ngspice 45. Worst is over the corners tt, slow_cold and fast_hot and the conditions that each row sweeps. The datasheet (`doc/datasheet.rst`) gives every figure with its minimum, typical and maximum, the trim procedure, the trim map and ranges, the noise and the curves, and `doc/crossings.rst` the figures at the crossings of the specification's ranges.
 
-| Row | Limit | Schematic (ee7f081) | Extracted core (dde41f6) | Where, extracted |
+| Row | Limit | Schematic (ee7f081) | Extracted core (092bd67) | Where, extracted |
 |---|---|---|---|---|
 | VREF at centre codes, tt | 1.190 to 1.210 V | 1.2014 V | 1.2030 V | tt |
 | VREF at centre codes, every corner | 1.180 to 1.220 V | 1.1970 to 1.2068 V | 1.1996 to 1.2077 V | fast_hot, slow_cold |
@@ -39,17 +39,21 @@ The schematic column comes from `signoff run signoff/ladref.toml` of 2026-12-25 
 | Phase margin, PTAT loop | at least 45 deg | 49.4 deg | 49.3 deg | fast_hot, 2.3 V |
 | Phase margin, CTAT loop | at least 45 deg | 63.5 deg | 63.3 deg | fast_hot, 2.3 V |
 | Core trim gate above VREG, ramp to 3.6 V | at most 0.1 V | 0.0036 V | 0.0027 V | slow_cold, 3.6 V |
-| Model error, -20 to 85 C | at most 0.5 mV | not measured | not measured | the model is not built yet |
+| Model error, -20 to 85 C | at most 0.5 mV | not measured | 0.038 mV | tt |
+| Output noise, 0.1 to 10 Hz (stretch) | none | not measured | 36.4 uV rms | tt |
+| Output noise, 0.05 to 150 Hz (stretch) | none | not measured | 47.6 uV rms | tt |
 
 The extraction is capacitance only, except core_res, whose wire resistance is extracted too because its long R1 links would otherwise be missed. The wiring that each leaf now carries replaces none of the estimated wire loads, since those sit on the nets between leaves and stay in the upper levels until they are drawn. The PTAT loop holds 49.3 degrees at fast_hot and 2.3 V against the limit of 45, and does not reach the 55 degrees that the design aimed for; no change was tried for it. The VREF sigma of 5.47 mV is within the limit of 6 mV and above the design's budget of 4.9 mV. The untrimmed slope at tt is +11.7 ppm/C with the wider Q3 copy, so the trim picks slope code 7 there rather than the centre code 8.
 
 The npn13G2 units of core_npn and core_curv are simulated in the whole circuit without self-heating. signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating comes back on every unit. With it on, every transient and ac row was met at every corner in `signoff run signoff/ladref.toml` on commit 5ab5826 (the circuit before the wider Q3 copy), but the operating points of the trim search stalled at slow_cold, and those of the loop measurement at fast_hot until its starting guess was made to follow V_BE with temperature. The whole circuit therefore simulates the project's own extracted netlist of these two leaves: signoff's extraction with selft=0 added to every npn13G2 by `layout/selft.py` and nothing else changed. Their analog configurations sign off that netlist, so it is checked against the schematic and against Magic's capacitance, and `signoff/selfheat.toml` runs the supply ramps on signoff's own extraction, with self-heating, at every corner in CI. The temperature rise that self-heating gives is below 1 mK in these units, and it changed the npn array's own row by under 0.001 %.
 
-Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints: the model and its row, the slope-bit fault that the model must catch, and 100 mismatch samples at tt that run outside CI (all 100 ran through on commit b84d0e2, with a sigma of 5.42 mV).
+`model/ladref.va` is a Verilog-A model of the macro for OpenVAF, whose parameters `model/fit.py` fits at each corner from transistor runs of the whole circuit in the model bench. On codes, supplies and temperatures that the fit does not use, with every trim bit both set and clear, it agrees with the extracted core within 0.032 to 0.038 mV at the three corners (model_err, limit 0.5 mV). With slope bit 2 wired to the bit 1 segment in core_trim's table, rebuilt into the netlist and the drawn cell, the same comparison gives 7.2 mV, so the planted slope_bit fault is caught. The Miller capacitor fault is caught by pm_ptat, and the dummy-emitter fault of core_npn by LVS. `make trim-map` evaluates the fitted model at all 32 by 16 codes, and its steps, monotonicity, reach and trimmed TC over the untrimmed spread are in the datasheet. The slope target of the trim search, a rise of +0.19 mV from 27 to 85 C, comes from the curvature of that model. On the extracted core it picks the same codes at the three corners as the former zero target, and over the untrimmed spread it lowers the worst trimmed TC of the map from 7.85 to 6.36 ppm/C.
+
+`signoff/pending`, which CI prints, holds one row of the project's own: 100 mismatch samples at tt run outside CI, because they take 86 CPU minutes (all 100 ran through on commit b84d0e2, with a sigma of 5.42 mV). No row of the specification is open, and `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 092bd67.
 
 ## Layout
 
-`layout/core.py` draws the four core leaves from the kit's PCells with KLayout, each as its own top cell in `build/gds/`. The placement of core_npn and the segments of core_trim with the bit that switches each of them come from the same tables that write their netlists. Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS, in its own configuration of kind analog with one row on that leaf alone. The figures are from `signoff run signoff/CELL.toml` of 2026-12-25 on commit 98df6c0, and on commit dde41f6 for core_curv (extracted, at tt, slow_cold and fast_hot), each of which ended SIGNOFF PASS.
+`layout/core.py` draws the four core leaves from the kit's PCells with KLayout, each as its own top cell in `build/gds/`. The placement of core_npn and the segments of core_trim with the bit that switches each of them come from the same tables that write their netlists. Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS, in its own configuration of kind analog with one row on that leaf alone. The figures are from `signoff run signoff/CELL.toml` of 2026-12-25 on commit 98df6c0, and on commit dde41f6 for core_curv (extracted, at tt, slow_cold and fast_hot), each of which ended SIGNOFF PASS. `signoff run --release` on each leaf configuration ended SIGNOFF PASS on commit 092bd67.
 
 | Leaf | Size | Contents | Own row | Worst, extracted |
 |---|---|---|---|---|
@@ -84,19 +88,19 @@ A trim input reads as 1 above 1.6 V and as 0 below 0.4 V. Each input enters the 
 
 ## Using it
 
-The project needs these tools on the PATH: ngspice 45, `signoff` (the sign-off command installed on this machine), Magic and KLayout (which signoff calls for DRC, LVS and extraction), Python 3 with numpy, pytest and the klayout module, and the IHP SG13G2 PDK under `PDK_ROOT`. The layout script runs with `$PYTHON_EXE` where it is set, and with `python3` otherwise. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has met every check except those listed in `signoff/pending`.
+The project needs these tools on the PATH: ngspice 45, `signoff` (the sign-off command installed on this machine), Magic and KLayout (which signoff calls for DRC, LVS and extraction), OpenVAF (which compiles the model), Python 3 with numpy, pytest and the klayout module, and the IHP SG13G2 PDK under `PDK_ROOT`. The layout script runs with `$PYTHON_EXE` where it is set, and with `python3` otherwise. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has met every check except those listed in `signoff/pending`.
 
 On a fresh machine, the main job (the whole circuit from a 10 us supply ramp at the typical corner, printing VREF, VREG and the supply current):
 
     make main
 
-The tests, which are what `.ci/run` calls (the generated netlists, the layout and its rule measurement, pytest, and `signoff run` on every configuration, then the pending list):
+The tests, which are what `.ci/run` calls (the generated netlists, the layout and its rule measurement, pytest, the compiled model, and `signoff run` on every configuration, then the pending list):
 
     make test
 
 `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, on this 8-core machine (2026-12-25, commit 6a88e4e), took 15 min 20 s of wall time, 511 s of it in the rows of the whole circuit, and exited with status 0. The four leaf configurations, `selfheat` and the two crossing configurations ended SIGNOFF PASS, and `ladref` ended SIGNOFF OPEN with model_err as its only open row. The commits after 6a88e4e change only this README.
 
-`make layout` draws the four core leaves into `build/gds/`, and `make extract` writes signoff's extraction of core_npn and core_curv with selft=0 added. `make trim` runs the trim search at the typical corner. `make crossings` runs every bench of the whole circuit and of the drawn leaves at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its figures. `python3 doc/plots.py build/signoff/ladref` draws the datasheet curves from a finished sign-off run, and needs matplotlib.
+`make layout` draws the four core leaves into `build/gds/`, and `make extract` writes signoff's extraction of core_npn and core_curv with selft=0 added. `make trim` runs the trim search at the typical corner. `make model` compiles the Verilog-A model into `build/model/ladref.osdi`. `make trim-map` runs the model bench at every corner and then `model/trim_map.py` on its fitted cards, writing `build/trim-map/report.txt` and `doc/trim_transfer.png`; it takes about 5 minutes and needs matplotlib. `make crossings` runs every bench of the whole circuit and of the drawn leaves at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its figures. `python3 doc/plots.py build/signoff/ladref` draws the datasheet curves from a finished sign-off run, and needs matplotlib.
 
 ## Files
 
@@ -104,9 +108,10 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 |---|---|
 | `circuits/` | one subcircuit a file; `core_npn`, `core_res` and `core_trim` are written by the `gen_*.py` scripts beside them, every other file is hand-written |
 | `layout/` | `core.py`, the KLayout script that draws the core leaves; `rules.py`, the LU.b and wide-line spacing measurement; `selft.py`, which adds selft=0 to signoff's extraction; `pictures.py`, which writes the layout pictures in `doc/` |
-| `benches/` | ngspice decks: main, startup, line, psrr, mismatch, and one for each drawn leaf |
-| `measure/` | the trim search and the loop-gain measurement, run by `signoff` as command benches |
+| `benches/` | ngspice decks: main, startup, line, psrr, mismatch, noise, noise_resistors, and one for each drawn leaf |
+| `measure/` | the trim search, the loop-gain measurement and the model bench, run by `signoff` as command benches |
+| `model/` | `ladref.va`, the Verilog-A model; `fit.py`, its fit from transistor runs; `trim_map.py`, the trim map; `pair_slope.sp`, the deck that gives the curvature pair's slope factor |
 | `signoff/` | `ladref.toml` (the whole circuit), one analog configuration for each drawn leaf, `selfheat.toml` (the supply ramps with self-heating), two crossing cases kept as rows, the locked corners and limits, `pending`, and `include/` with the cells and simulator options that the configurations share |
 | `crossings/` | the configurations of `make crossings`, which CI does not run |
-| `tests/` | pytest tests of `measure/` and `layout/`, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of `measure/`, `model/` and `layout/`, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, crossings, design review, design failures, plots and pictures, and their scripts |
