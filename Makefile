@@ -5,7 +5,7 @@ LEAVES := core_npn core_curv core_res core_trim
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := circuits/core_npn.spice circuits/core_res.spice circuits/core_trim.spice
 
-.PHONY: all generate check-generated layout extract model rules pytest signoff test main trim trim-map crossings clean
+.PHONY: all generate check-generated layout extract model rules pytest signoff test main trim trim-map mismatch-100 crossings clean
 
 all: generate
 
@@ -62,6 +62,10 @@ trim: extract
 trim-map: extract model
 	signoff sim signoff/ladref.toml model --out build/trim-map/model
 	$(PYTHON) model/trim_map.py build/trim-map/model --out build/trim-map --plot doc/trim_transfer.png
+
+# 100 mismatch samples at tt, 86 CPU minutes on the extracted core, outside CI
+mismatch-100: extract model
+	signoff sim signoff/ladref.toml mismatch --samples 100 --out build/mismatch-100
 
 # each block's benches at the crossings of the specification's ranges, outside CI
 crossings: extract

@@ -65,6 +65,12 @@ def expect_temperatures(run, temps, what):
         raise ModelError(f"{what} at level {run.level}, slope {run.slope} returned {list(temps)}, not {expected}")
 
 
+def conditions(run, nominal):
+    """Control lines that set the supply and both codes of a run."""
+    volts = f"{run.volts(nominal):g}"
+    return [f"alter vsupply dc = {volts}", *spice.code_lines(run.level, run.slope, volts)]
+
+
 class Transistors:
     """The whole circuit in one ngspice session, swept in temperature at a pair of codes and a supply."""
 
@@ -72,16 +78,13 @@ class Transistors:
         self.session, self.folder, self.nominal = session, Path(folder), nominal
         self.count = 0
 
-    def set(self, run):
-        volts = f"{run.volts(self.nominal):g}"
-        return [f"alter vsupply dc = {volts}", *spice.code_lines(run.level, run.slope, volts)]
-
     def sweep(self, run):
         self.count += 1
         table = self.folder / f"transistors_run{self.count}.txt"
         table.unlink(missing_ok=True)
         vectors = ["v(vref)", "v(xdut.vreg)", "i(vsupply)"]
-        lines = self.set(run) + [f"dc temp {COLD:g} {HOT:g} {run.step:g}", f"wrdata {table.name} {' '.join(vectors)}"]
+        lines = conditions(run, self.nominal)
+        lines += [f"dc temp {COLD:g} {HOT:g} {run.step:g}", f"wrdata {table.name} {' '.join(vectors)}"]
         where = f"the sweep at level {run.level}, slope {run.slope}, {run.volts(self.nominal):g} V"
         text = self.session.command(lines, where)
         if spice.transient_op(text):
@@ -96,7 +99,7 @@ class Transistors:
 
     def output_resistance(self):
         """|Z| at VREF at 1 Hz, centre codes, the corner's supply and 27 C, with the 5 pF load in parallel."""
-        lines = self.set(Run(spice.LEVEL_CENTRE, spice.SLOPE_CENTRE, "corner", 1.0))
+        lines = conditions(Run(spice.LEVEL_CENTRE, spice.SLOPE_CENTRE, "corner", 1.0), self.nominal)
         lines += ["option temp = 27", "op", "print v(vref) v(xdut.vreg)", "ac lin 1 1 1",
                   "let zout = mag(v(vref))", "print zout"]
         text = self.session.command(lines, "the output resistance")
@@ -115,9 +118,8 @@ def model_deck(folder, header, params, runs, nominal):
     lines = ["* LADREF model on the comparison conditions", f'.include "{Path(header).resolve()}"', card(params),
              *spice.fixture(spice.LEVEL_CENTRE, spice.SLOPE_CENTRE, model=MODEL), ".control",
              "set wr_vecnames", "set wr_singlescale"]
-    bench = Transistors(None, folder, nominal)
     for index, run in enumerate(runs, 1):
-        lines += bench.set(run)
+        lines += conditions(run, nominal)
         lines += [f"dc temp {COLD:g} {HOT:g} {run.step:g}", f"wrdata model_run{index}.txt v(vref) i(vsupply)"]
     lines += [".endc", ".end"]
     path = Path(folder) / "model.spice"

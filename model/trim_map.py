@@ -172,8 +172,7 @@ def compiled_check(card, vdd, folder):
 
 def corner_report(name, params, card, folder, target):
     vdd = card["vdd_nominal"]
-    fine = np.sort(np.concatenate([FINE, [trim.ROOM]]))
-    fine = np.unique(np.round(fine, 6))
+    fine = np.unique(np.append(FINE, trim.ROOM))
     vref = surface(params, fine, vdd)
     level_step, slope_step, level_shift, slope = steps(vref, fine)
     room = at(fine, trim.ROOM)

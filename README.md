@@ -49,7 +49,7 @@ The npn13G2 units of core_npn and core_curv are simulated in the whole circuit w
 
 `model/ladref.va` is a Verilog-A model of the macro for OpenVAF, whose parameters `model/fit.py` fits at each corner from transistor runs of the whole circuit in the model bench. On codes, supplies and temperatures that the fit does not use, with every trim bit both set and clear, it agrees with the extracted core within 0.032 to 0.038 mV at the three corners (model_err, limit 0.5 mV). With slope bit 2 wired to the bit 1 segment in core_trim's table, rebuilt into the netlist and the drawn cell, the same comparison gives 7.2 mV, so the planted slope_bit fault is caught. The Miller capacitor fault is caught by pm_ptat, and the dummy-emitter fault of core_npn by LVS. `make trim-map` evaluates the fitted model at all 32 by 16 codes, and its steps, monotonicity, reach and trimmed TC over the untrimmed spread are in the datasheet. The slope target of the trim search, a rise of +0.19 mV from 27 to 85 C, comes from the curvature of that model. On the extracted core it picks the same codes at the three corners as the former zero target, and over the untrimmed spread it lowers the worst trimmed TC of the map from 7.85 to 6.36 ppm/C.
 
-`signoff/pending`, which CI prints, holds one row of the project's own: 100 mismatch samples at tt run outside CI, because they take 86 CPU minutes (all 100 ran through on commit b84d0e2, with a sigma of 5.42 mV). No row of the specification is open, and `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 092bd67.
+`signoff/pending`, which CI prints, is empty: no row, cell or fault of the specification is open or unbuilt. 100 mismatch samples at tt run outside CI as `make mismatch-100`, because they take 86 CPU minutes, and CI runs the row's 30 samples. All 100 ran through on commit b84d0e2 with a sigma of 5.42 mV (`signoff sim signoff/ladref.toml mismatch --samples 100`, the command of that target), and `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 092bd67.
 
 ## Layout
 
