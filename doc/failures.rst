@@ -127,3 +127,8 @@ Model and fit on different constants
 ------------------------------------
 
 The compiled model and the fit's own equations first differed by 0.7 uV on the same parameters, because the fit used the 2019 values of k and q and OpenVAF's constants.vams the NIST 1998 ones. The fit now uses the values of constants.vams, and pytest holds the two within 0.1 uV on the comparison codes.
+
+Slope target of zero rise
+-------------------------
+
+The trim search first aimed the rise from 27 to 85 C at zero. The curve that the curvature correction leaves sags between its ends, so a zero rise left the -20 C end highest, and at tt the trimmed TC was worse than at the centre codes (4.61 against 4.27 ppm/C on commit ee7f081). The target is now +0.19 mV, the rise that centres the fitted model's curve in its box. On the extracted core it picks the same codes as before at the three corners, and over the untrimmed spread in the trim map it lowers the worst trimmed TC by 1.0 to 1.5 ppm/C at each corner.

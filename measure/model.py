@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import spice
+from measure import spice, trim
 from model import fit as fitting
 
 SUPPLIES = (2.3, 3.6)
@@ -28,8 +28,7 @@ class Run:
         return {"low": SUPPLIES[0], "high": SUPPLIES[1]}[self.supply]
 
     def temperatures(self):
-        count = int(round((HOT - COLD) / self.step)) + 1
-        return [COLD + index * self.step for index in range(count)]
+        return trim.temperatures(COLD, HOT, self.step)
 
 
 # fit: the temperature shape at three slope codes, the level trim at its ends, the supply at its far end

@@ -9,10 +9,9 @@ from measure import spice
 
 VREF_TARGET = 1.200
 # aim for V(85 C) - V(27 C), in volts. The fitted model's curve sags between its ends, and with a zero rise the
-# -20 C end sits 0.35 mV above 27 C at tt and sets the box alone. The rise that centres the
-# curve of the centre codes in its smallest box is +0.195 mV at tt, +0.128 mV at slow_cold and +0.232 mV at
-# fast_hot (make trim-map on commit 9aa86a2); one target near their mean is within a sixth of a
-# slope step (about 0.56 mV of rise) of each
+# -20 C end sits 0.35 mV above 27 C at tt and sets the box alone. The rise that centres the curve of the centre
+# codes in its smallest box is +0.195 mV at tt, +0.128 mV at slow_cold and +0.232 mV at fast_hot (make trim-map on
+# commit 9aa86a2), and one target near their mean is within a sixth of a slope step (about 0.56 mV of rise) of each
 SLOPE_TARGET = 0.19e-3
 ROOM, HOT = 27.0, 85.0
 SWEEP = (-20.0, 85.0, 5.0)

@@ -104,9 +104,9 @@ def two_point(params, vdd, target):
     """Codes that the trim search's rule picks, exactly: slope from 27 and 85 C, then level at 27 C."""
     room = fit.vref(params, trim.ROOM, vdd, trim.LEVEL_CENTRE, np.arange(SLOPES), vdd)
     hot = fit.vref(params, trim.HOT, vdd, trim.LEVEL_CENTRE, np.arange(SLOPES), vdd)
-    slope = int(min(range(SLOPES), key=lambda code: (abs(hot[code] - room[code] - target), abs(code - 8), code)))
+    slope = int(trim.best(dict(enumerate(hot - room)), target, trim.SLOPE_CENTRE))
     levels = fit.vref(params, trim.ROOM, vdd, np.arange(LEVELS), slope, vdd)
-    level = int(min(range(LEVELS), key=lambda code: (abs(levels[code] - trim.VREF_TARGET), abs(code - 16), code)))
+    level = int(trim.best(dict(enumerate(levels)), trim.VREF_TARGET, trim.LEVEL_CENTRE))
     curve = fit.vref(params, GRID, vdd, level, slope, vdd)
     v_room = curve[at(GRID, trim.ROOM)]
     return level, slope, float(v_room), trim.box_ppm(list(curve), v_room)
@@ -196,12 +196,14 @@ def corner_report(name, params, card, folder, target):
              f"greatest {slope_step.max():.3f}",
              f"  level shift of a slope step at 27 C: {level_shift.min() * 1e3:+.4f} to {level_shift.max() * 1e3:+.4f} mV",
              f"  VREF at 27 C, level code 0, 16 and 31 at slope 8: "
-             + ", ".join(f"{vref[code, 8, room]:.5f}" for code in (0, 16, 31)) + " V",
+             + ", ".join(f"{vref[code, trim.SLOPE_CENTRE, room]:.5f}" for code in (0, trim.LEVEL_CENTRE, LEVELS - 1))
+             + " V",
              f"  slope from 27 to 85 C, slope code 0, 8 and 15 at level 16: "
-             + ", ".join(f"{slope[16, code]:+.2f}" for code in (0, 8, 15)) + " ppm/C",
+             + ", ".join(f"{slope[trim.LEVEL_CENTRE, code]:+.2f}" for code in (0, trim.SLOPE_CENTRE, SLOPES - 1))
+             + " ppm/C",
              f"  monotonic in level at every slope code: {'yes' if level_ok else 'no, at ' + str(level_bad)}",
              f"  monotonic in slope at every level code: {'yes' if slope_ok else 'no, at ' + str(slope_bad)}",
-             f"  centre codes: the box is least ({box / (vref[16, 8, room] * 105) * 1e6:.3f} ppm/C) with a rise of "
+             f"  centre codes: the box is least ({box / (vref[trim.LEVEL_CENTRE, trim.SLOPE_CENTRE, room] * (trim.SWEEP[1] - trim.SWEEP[0])) * 1e6:.3f} ppm/C) with a rise of "
              f"{rise * 1e3:+.4f} mV from 27 to 85 C",
              f"  untrimmed spread over {len(sets)} cases: VREF at 27 C {min(u[1] for u in untrimmed):.5f} to "
              f"{max(u[1] for u in untrimmed):.5f} V, slope {min(u[2] for u in untrimmed):+.2f} to "
@@ -230,8 +232,9 @@ def plot(surfaces, path):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     for name, (vref, temps) in surfaces.items():
         room, hot = at(temps, trim.ROOM), at(temps, trim.HOT)
-        left.plot(range(LEVELS), vref[:, 8, room], marker=".", label=name)
-        right.plot(range(SLOPES), trim.slope_ppm(vref[16, :, room], vref[16, :, hot]), marker=".", label=name)
+        centre = vref[trim.LEVEL_CENTRE]
+        left.plot(range(LEVELS), vref[:, trim.SLOPE_CENTRE, room], marker=".", label=name)
+        right.plot(range(SLOPES), trim.slope_ppm(centre[:, room], centre[:, hot]), marker=".", label=name)
     left.set_xlabel("level code (slope 8)")
     left.set_ylabel("VREF at 27 C (V)")
     right.set_xlabel("slope code (level 16)")
