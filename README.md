@@ -98,7 +98,7 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 
     make test
 
-`.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, on this 8-core machine (2026-12-25, commit 6a93a56), took 19 min 7 s of wall time, 655 s of it in the rows of the whole circuit and 243 s in its two faults, and exited with status 0. Every configuration in `signoff/` ended SIGNOFF PASS, 135 tests passed, and the pending list printed empty. The commits after 6a93a56 change only this README.
+`.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, on this 8-core machine (2026-12-25, commit ad75194), took 18 min 56 s of wall time, 629 s of it in the rows of the whole circuit and 261 s in its two faults, and exited with status 0. Every configuration in `signoff/` ended SIGNOFF PASS, 135 tests passed, and the pending list printed empty. The commits after ad75194 change only this README.
 
 `make layout` draws the four core leaves into `build/gds/`, and `make extract` writes signoff's extraction of core_npn and core_curv with selft=0 added. `make trim` runs the trim search at the typical corner. `make model` compiles the Verilog-A model into `build/model/ladref.osdi`. `make trim-map` runs the model bench at every corner and then `model/trim_map.py` on its fitted cards, writing `build/trim-map/report.txt` and `doc/trim_transfer.png`; it takes about 5 minutes and needs matplotlib. `make crossings` runs every bench of the whole circuit and of the drawn leaves at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its figures. `python3 doc/plots.py build/signoff/ladref` draws the datasheet curves from a finished sign-off run, and needs matplotlib.
 
