@@ -5,7 +5,7 @@ LEAVES := core_npn core_curv core_res core_trim
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := circuits/core_npn.spice circuits/core_res.spice circuits/core_trim.spice
 
-.PHONY: all generate check-generated layout extract model rules pytest signoff test main trim trim-map mismatch-100 crossings clean
+.PHONY: all generate check-generated layout extract model rules pytest signoff test main trim trim-map mismatch-100 crossings filter clean
 
 all: generate
 
@@ -41,21 +41,32 @@ rules: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration whole; FAIL and ERROR exit non-zero, OPEN lists what stands in signoff/pending
+# every configuration whole, side by side; each report is printed whole once its run ends, and a FAIL or
+# ERROR (non-zero exit) stops the test, while OPEN lists what stands in signoff/pending
+CONFIG_NAMES := $(filter-out corners ladref.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
+# the whole circuit is the longest run, so it starts first and takes the most cores
+SIGNOFF_CORES ?= 2
+SIGNOFF_CORES_ladref ?= 6
+SIGNOFF_PARALLEL ?= 4
+
 signoff: extract model
-	@for config in $$(ls signoff/*.toml | grep -v limits.toml | grep -v corners.toml); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/ci
+	@$(MAKE) --no-print-directory -j $(SIGNOFF_PARALLEL) $(addprefix signoff-,ladref $(filter-out ladref,$(CONFIG_NAMES)))
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+signoff-%:
+	@status=0; \
+	signoff run -j $(or $(SIGNOFF_CORES_$*),$(SIGNOFF_CORES)) signoff/$*.toml > build/ci/$*.log 2>&1 || status=$$?; \
+	flock build/ci/print.lock sh -c 'echo "== signoff run signoff/$*.toml"; cat build/ci/$*.log'; \
+	exit $$status
+
 test: check-generated rules pytest signoff
 
-main: extract
+main: extract model
 	signoff sim signoff/ladref.toml main --corner tt
 
-trim: extract
+trim: extract model
 	signoff sim signoff/ladref.toml trim --corner tt
 
 # every code of the fitted model at each corner, outside CI: the model bench's transistor runs, then the map
@@ -67,8 +78,12 @@ trim-map: extract model
 mismatch-100: extract model
 	signoff sim signoff/ladref.toml mismatch --samples 100 --out build/mismatch-100
 
+# noise and start-up time with an RC filter at VREF for the datasheet, outside CI
+filter: extract model
+	signoff sim doc/filter.toml filter_noise filter_startup --corner tt --at cfilt=10n,100n,1u --out build/filter
+
 # each block's benches at the crossings of the specification's ranges, outside CI
-crossings: extract
+crossings: extract model
 	@status=0; \
 	signoff run crossings/circuit.toml || status=1; \
 	signoff run crossings/leaves.toml || status=1; \
