@@ -8,22 +8,20 @@ xload OUT GP VREG VREG sg13_hv_pmos w=2.5u l=10u ; 0.25 uA into the second stage
 xin1 n1 INP ts VREG sg13_hv_pmos w={wpair} l=10u ng={fingers} ; 2500 um2 a side gives a 0.1 mV offset sigma, weak inversion
 xin2 n2 INN ts VREG sg13_hv_pmos w={wpair} l=10u ng={fingers}
 
-* mirror load, four 4/10 um in series a side on 1.8 MOhm of rhigh
+* mirror load, two 8/10 um in series a side on 1.8 MOhm of rhigh
 * the 0.25 V drop divides the stack's gm by three, so the load adds about 0.06 mV of offset referred to the
 * pair. twelve devices in series matched as well but left ngspice with no operating point at 3.6 V.
+* four 4/10 um a side, the same gate area, sat 0.13 V higher and left the pair of A1 on the edge of triode at
+* sf, wcs and 85 C, where the trimmed output fell 0.8 mV in its last 10 C.
 * output on the INP side so that OUT follows INP
-xmir2_1 n2 n2 mir2__1 VSS sg13_hv_nmos w=4u l=10u
-xmir2_2 mir2__1 n2 mir2__2 VSS sg13_hv_nmos w=4u l=10u
-xmir2_3 mir2__2 n2 mir2__3 VSS sg13_hv_nmos w=4u l=10u
-xmir2_4 mir2__3 n2 deg2 VSS sg13_hv_nmos w=4u l=10u
+xmir2_1 n2 n2 mir2__1 VSS sg13_hv_nmos w=8u l=10u
+xmir2_2 mir2__1 n2 deg2 VSS sg13_hv_nmos w=8u l=10u
 xdeg2_1 deg2 deg2__1 VSS rhigh w=1u l=330u ; four segments of about 450 kOhm
 xdeg2_2 deg2__1 deg2__2 VSS rhigh w=1u l=330u
 xdeg2_3 deg2__2 deg2__3 VSS rhigh w=1u l=330u
 xdeg2_4 deg2__3 VSS VSS rhigh w=1u l=330u
-xmir1_1 n1 n2 mir1__1 VSS sg13_hv_nmos w=4u l=10u
-xmir1_2 mir1__1 n2 mir1__2 VSS sg13_hv_nmos w=4u l=10u
-xmir1_3 mir1__2 n2 mir1__3 VSS sg13_hv_nmos w=4u l=10u
-xmir1_4 mir1__3 n2 deg1 VSS sg13_hv_nmos w=4u l=10u
+xmir1_1 n1 n2 mir1__1 VSS sg13_hv_nmos w=8u l=10u
+xmir1_2 mir1__1 n2 deg1 VSS sg13_hv_nmos w=8u l=10u
 xdeg1_1 deg1 deg1__1 VSS rhigh w=1u l=330u
 xdeg1_2 deg1__1 deg1__2 VSS rhigh w=1u l=330u
 xdeg1_3 deg1__2 deg1__3 VSS rhigh w=1u l=330u
