@@ -5,7 +5,7 @@ LEAVES := core_npn core_curv core_res core_trim
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := circuits/core_npn.spice circuits/core_res.spice circuits/core_trim.spice
 
-.PHONY: all generate check-generated layout extract model rules pytest signoff test main trim trim-map mismatch-100 crossings filter clean
+.PHONY: all generate check-generated layout extract model rules pytest signoff test main trim trim-map mismatch-100 mismatch-groups crossings filter clean
 
 all: generate
 
@@ -81,6 +81,10 @@ mismatch-100: extract model
 # noise and start-up time with an RC filter at VREF for the datasheet, outside CI
 filter: extract model
 	signoff sim doc/filter.toml filter_noise filter_startup --corner tt --at cfilt=10n,100n,1u --out build/filter
+
+# the vref sigma of each device group, with every other device's mismatch off, outside CI
+mismatch-groups: extract model
+	$(PYTHON) -m measure.sigma_groups --samples 30 --jobs 3 --transient --out build/mismatch-groups
 
 # each block's benches at the crossings of the specification's ranges, outside CI
 crossings: extract model
