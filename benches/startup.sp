@@ -41,6 +41,9 @@ let vreg_settle_pct = 100 * vreg_worst / vreg_final_v
 echo "settle_pct = $&settle_pct"
 echo "vreg_settle_pct = $&vreg_settle_pct"
 
+* time from the start of the ramp until VREF stays within 1 %
+.include benches/settle.inc
+
 * trim gates against the rail
 let trim_gate_over_v = -10
 foreach node level0_clamp level0_bar level0_bit level0_gate level1_clamp level1_bar level1_bit level1_gate level2_clamp level2_bar level2_bit level2_gate level3_clamp level3_bar level3_bit level3_gate level4_clamp level4_bar level4_bit level4_gate slope0_clamp slope0_bar slope0_bit slope0_gate slope1_clamp slope1_bar slope1_bit slope1_gate slope2_clamp slope2_bar slope2_bit slope2_gate slope3_clamp slope3_bar slope3_bit slope3_gate

@@ -3,10 +3,16 @@
 xtail ts GP VREG VREG sg13_hv_pmos w={wtail} l=10u ; 0.25 uA at 2.5u, a quarter of the master's w/l
 xload OUT GP VREG VREG sg13_hv_pmos w=2.5u l=10u ; 0.25 uA into the second stage
 
-* input pair, wells on VREG: the body effect lifts ts and leaves the pair 0.37 V above the load stack
-* at fast_hot, where V_BE is lowest
-xin1 n1 INP ts VREG sg13_hv_pmos w={wpair} l=10u ng={fingers} ; 2500 um2 a side gives a 0.1 mV offset sigma, weak inversion
-xin2 n2 INN ts VREG sg13_hv_pmos w={wpair} l=10u ng={fingers}
+* input pair, wells on VREG through a low-pass: the body effect lifts ts and leaves the pair 0.37 V above
+* the load stack at fast_hot, where V_BE is lowest
+xin1 n1 INP ts well sg13_hv_pmos w={wpair} l=10u ng={fingers} ; 2500 um2 a side gives a 0.1 mV offset sigma, weak inversion
+xin2 n2 INN ts well sg13_hv_pmos w={wpair} l=10u ng={fingers}
+
+* well filter
+* with the wells straight on VREG, the drain junctions of the pair coupled supply ripple into n1 above the
+* mirror's pole, and the PTAT loop passed it to VREF (the rejection dip near 50 kHz)
+xrwell VREG well VSS rhigh w=0.5u l=1100u ; about 3.3 MOhm, only junction leakage flows
+xcwell well VSS cap_cmim w=36u l=36u ; 2 pF, pole near 25 kHz
 
 * mirror load, two 8/10 um in series a side on 1.8 MOhm of rhigh
 * the 0.25 V drop divides the stack's gm by three, so the load adds about 0.06 mV of offset referred to the
@@ -33,7 +39,9 @@ xcs_1 OUT n1 cs_1 VSS sg13_hv_nmos w=2u l=10u
 xcs_2 cs_1 n1 cs_2 VSS sg13_hv_nmos w=2u l=10u
 xcs_3 cs_2 n1 VSS VSS sg13_hv_nmos w=2u l=10u
 
-* miller compensation, nulling resistor above 1/gm of the second stage
+* miller compensation, nulling resistor well above 1/gm of the second stage
+* its left-half-plane zero sits near the ptat crossing and offsets the pole of the master on GP, which the
+* larger copies of core_mirror moved down
 xcc OUT nz cap_cmim w=70u l=70u ; 7.5 pF, crossing well below the pole of the load stack
-xrz nz n1 VSS rhigh w=0.5u l=220u ; about 650 kOhm
+xrz nz n1 VSS rhigh w=0.5u l=500u ; about 1.5 MOhm
 .ends core_amp

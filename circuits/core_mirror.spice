@@ -5,34 +5,54 @@ xrp sp VSS VSS rhigh w=0.5u l=70u ; about 190 kOhm
 xnb VCP GATE_PTAT sb VSS sg13_hv_nmos w=2u l=4u
 xrb sb VSS VSS rhigh w=0.5u l=280u ; four times xrp for a quarter of the current
 
-* ptat master, two stacks of two w=10u l=10u
-xmpa1 mpa GP VREG VREG sg13_hv_pmos w=10u l=10u
-xmpa2 GP GP mpa VREG sg13_hv_pmos w=10u l=10u
-xmpb1 mpb GP VREG VREG sg13_hv_pmos w=10u l=10u
-xmpb2 GP GP mpb VREG sg13_hv_pmos w=10u l=10u
+* ptat master, three stacks of three w=10u l=10u
+xmpa1 mpa1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xmpa2 mpa2 GP mpa1 VREG sg13_hv_pmos w=10u l=10u
+xmpa3 GP GP mpa2 VREG sg13_hv_pmos w=10u l=10u
+xmpb1 mpb1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xmpb2 mpb2 GP mpb1 VREG sg13_hv_pmos w=10u l=10u
+xmpb3 GP GP mpb2 VREG sg13_hv_pmos w=10u l=10u
+xmpc1 mpc1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xmpc2 mpc2 GP mpc1 VREG sg13_hv_pmos w=10u l=10u
+xmpc3 GP GP mpc2 VREG sg13_hv_pmos w=10u l=10u
 
 * cascode bias, long diode that leaves the copies 0.3 V at slow_cold
 xcb VCP VCP VREG VREG sg13_hv_pmos w=0.9u l=10u
 
 * ptat copy into q1
-xxa1 xa GP VREG VREG sg13_hv_pmos w=10u l=10u
-xxa2 xc GP xa VREG sg13_hv_pmos w=10u l=10u
-xxb1 xb GP VREG VREG sg13_hv_pmos w=10u l=10u
-xxb2 xc GP xb VREG sg13_hv_pmos w=10u l=10u
+xxa1 xa1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xxa2 xa2 GP xa1 VREG sg13_hv_pmos w=10u l=10u
+xxa3 xc GP xa2 VREG sg13_hv_pmos w=10u l=10u
+xxb1 xb1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xxb2 xb2 GP xb1 VREG sg13_hv_pmos w=10u l=10u
+xxb3 xc GP xb2 VREG sg13_hv_pmos w=10u l=10u
+xxc1 xc1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xxc2 xc2 GP xc1 VREG sg13_hv_pmos w=10u l=10u
+xxc3 xc GP xc2 VREG sg13_hv_pmos w=10u l=10u
 xxc X VCP xc VREG sg13_hv_pmos w=10u l=1u
 
 * ptat copy into r1 and q2
-xya1 ya GP VREG VREG sg13_hv_pmos w=10u l=10u
-xya2 yc GP ya VREG sg13_hv_pmos w=10u l=10u
-xyb1 yb GP VREG VREG sg13_hv_pmos w=10u l=10u
-xyb2 yc GP yb VREG sg13_hv_pmos w=10u l=10u
+xya1 ya1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xya2 ya2 GP ya1 VREG sg13_hv_pmos w=10u l=10u
+xya3 yc GP ya2 VREG sg13_hv_pmos w=10u l=10u
+xyb1 yb1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xyb2 yb2 GP yb1 VREG sg13_hv_pmos w=10u l=10u
+xyb3 yc GP yb2 VREG sg13_hv_pmos w=10u l=10u
+xyc1 yc1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xyc2 yc2 GP yc1 VREG sg13_hv_pmos w=10u l=10u
+xyc3 yc GP yc2 VREG sg13_hv_pmos w=10u l=10u
 xyc Y VCP yc VREG sg13_hv_pmos w=10u l=1u
 
 * ptat copy into the output
-xpa1 pa GP VREG VREG sg13_hv_pmos w=10u l=10u
-xpa2 pc GP pa VREG sg13_hv_pmos w=10u l=10u
-xpb1 pb GP VREG VREG sg13_hv_pmos w=10u l=10u
-xpb2 pc GP pb VREG sg13_hv_pmos w=10u l=10u
+xpa1 pa1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xpa2 pa2 GP pa1 VREG sg13_hv_pmos w=10u l=10u
+xpa3 pc GP pa2 VREG sg13_hv_pmos w=10u l=10u
+xpb1 pb1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xpb2 pb2 GP pb1 VREG sg13_hv_pmos w=10u l=10u
+xpb3 pc GP pb2 VREG sg13_hv_pmos w=10u l=10u
+xpc1 pc1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xpc2 pc2 GP pc1 VREG sg13_hv_pmos w=10u l=10u
+xpc3 pc GP pc2 VREG sg13_hv_pmos w=10u l=10u
 xpc VREF VCP pc VREG sg13_hv_pmos w=10u l=1u
 
 * ptat copy into the curvature pair, 0.14 of the master
@@ -46,23 +66,38 @@ xnc GC GATE_CTAT sc VSS sg13_hv_nmos w=2u l=4u
 xrc sc VSS VSS rhigh w=0.5u l=70u
 
 * ctat master
-xmca1 mca GC VREG VREG sg13_hv_pmos w=10u l=10u
-xmca2 GC GC mca VREG sg13_hv_pmos w=10u l=10u
-xmcb1 mcb GC VREG VREG sg13_hv_pmos w=10u l=10u
-xmcb2 GC GC mcb VREG sg13_hv_pmos w=10u l=10u
+xmca1 mca1 GC VREG VREG sg13_hv_pmos w=10u l=10u
+xmca2 mca2 GC mca1 VREG sg13_hv_pmos w=10u l=10u
+xmca3 GC GC mca2 VREG sg13_hv_pmos w=10u l=10u
+xmcb1 mcb1 GC VREG VREG sg13_hv_pmos w=10u l=10u
+xmcb2 mcb2 GC mcb1 VREG sg13_hv_pmos w=10u l=10u
+xmcb3 GC GC mcb2 VREG sg13_hv_pmos w=10u l=10u
+xmcc1 mcc1 GC VREG VREG sg13_hv_pmos w=10u l=10u
+xmcc2 mcc2 GC mcc1 VREG sg13_hv_pmos w=10u l=10u
+xmcc3 GC GC mcc2 VREG sg13_hv_pmos w=10u l=10u
 
 * ctat copy into r2
-xza1 za GC VREG VREG sg13_hv_pmos w=10u l=10u
-xza2 zc GC za VREG sg13_hv_pmos w=10u l=10u
-xzb1 zb GC VREG VREG sg13_hv_pmos w=10u l=10u
-xzb2 zc GC zb VREG sg13_hv_pmos w=10u l=10u
+xza1 za1 GC VREG VREG sg13_hv_pmos w=10u l=10u
+xza2 za2 GC za1 VREG sg13_hv_pmos w=10u l=10u
+xza3 zc GC za2 VREG sg13_hv_pmos w=10u l=10u
+xzb1 zb1 GC VREG VREG sg13_hv_pmos w=10u l=10u
+xzb2 zb2 GC zb1 VREG sg13_hv_pmos w=10u l=10u
+xzb3 zc GC zb2 VREG sg13_hv_pmos w=10u l=10u
+xzc1 zc1 GC VREG VREG sg13_hv_pmos w=10u l=10u
+xzc2 zc2 GC zc1 VREG sg13_hv_pmos w=10u l=10u
+xzc3 zc GC zc2 VREG sg13_hv_pmos w=10u l=10u
 xzc Z VCP zc VREG sg13_hv_pmos w=10u l=1u
 
 * ctat copy into the output
-xca1 ca GC VREG VREG sg13_hv_pmos w=10u l=10u
-xca2 cc GC ca VREG sg13_hv_pmos w=10u l=10u
-xcb1 cb GC VREG VREG sg13_hv_pmos w=10u l=10u
-xcb2 cc GC cb VREG sg13_hv_pmos w=10u l=10u
+xca1 ca1 GC VREG VREG sg13_hv_pmos w=10u l=10u
+xca2 ca2 GC ca1 VREG sg13_hv_pmos w=10u l=10u
+xca3 cc GC ca2 VREG sg13_hv_pmos w=10u l=10u
+xcb1 cb1 GC VREG VREG sg13_hv_pmos w=10u l=10u
+xcb2 cb2 GC cb1 VREG sg13_hv_pmos w=10u l=10u
+xcb3 cc GC cb2 VREG sg13_hv_pmos w=10u l=10u
+xcc1 cc1 GC VREG VREG sg13_hv_pmos w=10u l=10u
+xcc2 cc2 GC cc1 VREG sg13_hv_pmos w=10u l=10u
+xcc3 cc GC cc2 VREG sg13_hv_pmos w=10u l=10u
 xcc VREF VCP cc VREG sg13_hv_pmos w=10u l=1u
 
 * ctat copy into q4, one quarter

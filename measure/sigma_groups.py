@@ -66,14 +66,14 @@ TOP = [
 
 PARTS = {
     "mirror": [
-        group("ptat_master", "PTAT master and its driver", Select("core_mirror", r"xnp|xrp|xmp[ab][12]")),
-        group("copy_x", "PTAT copy into X (Q1)", Select("core_mirror", r"xx[ab][12]")),
-        group("copy_y", "PTAT copy into Y (R1, Q2)", Select("core_mirror", r"xy[ab][12]")),
-        group("ptat_out", "PTAT copy into VREF", Select("core_mirror", r"xp[ab][12]")),
+        group("ptat_master", "PTAT master and its driver", Select("core_mirror", r"xnp|xrp|xmp[abc][123]")),
+        group("copy_x", "PTAT copy into X (Q1)", Select("core_mirror", r"xx[abc][123]")),
+        group("copy_y", "PTAT copy into Y (R1, Q2)", Select("core_mirror", r"xy[abc][123]")),
+        group("ptat_out", "PTAT copy into VREF", Select("core_mirror", r"xp[abc][123]")),
         group("copy_q3", "PTAT copy into Q3", Select("core_mirror", r"xq3[ab]")),
-        group("ctat_master", "CTAT master and its driver", Select("core_mirror", r"xnc|xrc|xmc[ab][12]")),
-        group("copy_z", "CTAT copy into Z (R2)", Select("core_mirror", r"xz[ab][12]")),
-        group("ctat_out", "CTAT copy into VREF", Select("core_mirror", r"xc[ab][12]")),
+        group("ctat_master", "CTAT master and its driver", Select("core_mirror", r"xnc|xrc|xmc[abc][123]")),
+        group("copy_z", "CTAT copy into Z (R2)", Select("core_mirror", r"xz[abc][123]")),
+        group("ctat_out", "CTAT copy into VREF", Select("core_mirror", r"xc[abc][123]")),
         group("copy_q4", "CTAT copy into Q4", Select("core_mirror", r"xq4[ab]")),
         group("cascodes", "cascodes and their bias", Select("core_mirror", r"x[xypzc]c|xq[34]c|xcb|xnb|xrb")),
     ],
@@ -82,6 +82,7 @@ PARTS = {
         group("a1_load", "A1 mirror load with degeneration", Select("core_amp", r"xmir[12]_\d+|xdeg[12]_\d+", "xa1")),
         group("a1_stage2", "A1 second stage and compensation", Select("core_amp", r"xcs_\d+|xcc|xrz", "xa1")),
         group("a1_copies", "A1 tail and load copies", Select("core_amp", r"xtail|xload", "xa1")),
+        group("a1_well", "A1 well filter", Select("core_amp", r"xrwell|xcwell", "xa1")),
     ],
 }
 
