@@ -17,8 +17,8 @@ op
 let r1 = (v(Y) - v(YQ)) / 1u
 let r2 = (v(Z) - v(ZT)) / 1.15u
 let rout = (v(VREF) - v(RT)) / 2.3u
-let err_r2 = 100 * (r2 / r1 / (90 / 11) - 1)
-let err_rout = 100 * (rout / r1 / (104 / 11) - 1)
+let err_r2 = 100 * (r2 / r1 / (92 / 11) - 1)
+let err_rout = 100 * (rout / r1 / (107 / 11) - 1)
 let err = err_r2
 if abs(err_rout) > abs(err_r2)
   let err = err_rout

@@ -55,10 +55,11 @@ xpc2 pc2 GP pc1 VREG sg13_hv_pmos w=10u l=10u
 xpc3 pc GP pc2 VREG sg13_hv_pmos w=10u l=10u
 xpc VREF VCP pc VREG sg13_hv_pmos w=10u l=1u
 
-* ptat copy into the curvature pair, 0.14 of the master
-* at one sixteenth the curvature current was 13 nA at tt, short of the 15 nA that the correction is sized for
-xq3a q3a GP VREG VREG sg13_hv_pmos w=1.4u l=10u
-xq3b q3c GP q3a VREG sg13_hv_pmos w=1.4u l=10u
+* ptat copy into the curvature pair, 70 nA at tt, the feed of core_curv's own bench
+* at one sixteenth the curvature current was 13 nA at tt, short of the 15 nA that the correction is sized for.
+* at 1.4 um it gave 74 nA, and once the larger Q1 and Q2 lowered I_C by 5 % the curvature current rose by a tenth
+xq3a q3a GP VREG VREG sg13_hv_pmos w=1.33u l=10u
+xq3b q3c GP q3a VREG sg13_hv_pmos w=1.33u l=10u
 xq3c IQ3 VCP q3c VREG sg13_hv_pmos w=2u l=1u
 
 * ctat driver

@@ -3,7 +3,9 @@
 
 from pathlib import Path
 
-TILES = 8
+# eleven tiles a side, 121 Q1 and 968 Q2 units: the kit gives every npn13G2 instance the same area
+# mismatch, so the array's share of the VREF sigma falls as one over the root of the unit count (4.5 mV at 64)
+TILES = 11
 TILE = 3
 RING = 1
 

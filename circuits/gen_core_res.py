@@ -7,8 +7,10 @@ UNIT_W = "2u"
 UNIT_L = "38.24u"
 
 R1_UNITS = 11
-R2_UNITS = 90
-ROUT_UNITS = 104
+# at 121 units Q1's V_BE is 16.5 mV lower and falls 55 uV/K faster than at 64; R2 and R_out were raised
+# together so that the slope sits near slope code 8 and VREF at centre codes near 1.203 V again
+R2_UNITS = 92
+ROUT_UNITS = 107
 DUMMIES = 2
 
 OUTPUT = Path(__file__).with_name("core_res.spice")

@@ -132,3 +132,22 @@ Slope target of zero rise
 -------------------------
 
 The trim search first aimed the rise from 27 to 85 C at zero. The curve that the curvature correction leaves sags between its ends, so a zero rise left the -20 C end highest, and at tt the trimmed TC was worse than at the centre codes (4.61 against 4.27 ppm/C on commit ee7f081). The target is now +0.19 mV, the rise that centres the fitted model's curve in its box. On the extracted core it picks the same codes as before at the three corners, and over the untrimmed spread in the trim map it lowers the worst trimmed TC by 1.0 to 1.5 ppm/C at each corner.
+
+Trimmed output bent at the hot end of a skewed corner
+-----------------------------------------------------
+
+A run outside the project at sf MOS with wcs passives and npn13G2, at 2.3 V, found the trimmed output rising to 75 C and falling about 0.8 mV by 85 C. On the circuit of commit 9def794 the trim bench at that case (``signoff sim signoff/crossing_sf_wcs_hot.toml trim --corner sf_wcs_hot_low``) gave 11.94 ppm/C after trim, against 1.6 to 5.1 ppm/C at every other corner and crossing. An operating-point sweep of the same netlist at centre codes showed the cause: A1's mirror load, four 4/10 um devices in series a side, held the diode side of the load at 1.10 V, so the source-drain voltage of A1's input device on that side fell from 0.26 V at 27 C to 0.13 V at 85 C, about four V_T, and the pair left saturation. VREF at centre codes rose to 1.2103 V at 75 C and fell to 1.2096 V at 85 C. VREG falls from 2.040 to 1.977 V over -20 to 85 C at that case, but it does the same after the fix, so it is the pre-regulator's own drift and not the cause. The load is now two 8/10 um devices in series a side, the same gate area at four times the W/L, which lowers the diode side to 0.97 V and leaves the pair 0.26 V at 85 C; VREF at centre codes then rises steadily to 85 C. The case is now a row of ``signoff/crossing_sf_wcs_hot.toml``.
+
+The new load moved A1's systematic offset and its drift: at tt the untrimmed slope went from +11.7 to +16.1 ppm/C and the trimmed TC from 2.17 to 5.79 ppm/C (trim bench at tt on commits 9def794 and ca2247f), since the slope then fell between two slope codes.
+
+Rejection dip near 50 kHz
+-------------------------
+
+At fast_hot and 2.3 V the supply rejection fell to 34.7 dB at 50 kHz and was 39.7 dB at 100 kHz (psrr bench on commit ca2247f), below the 45 dB that the design aims for. A1's input pair had its wells on VREG, so VREG ripple reached the pair of 2500 um2 devices a side through their body and junctions, and above the PTAT loop's crossing near 15 kHz the loop no longer held it off VREF. The pair's wells now sit on a low-pass from VREG (about 3.3 MOhm of rhigh and 2 pF, a pole near 25 kHz). That change alone lifted the dip to 46.9 dB at 45 kHz and the figure at 100 kHz to 53.9 dB, which locates the dip in the wells' path. With the longer nulling resistor and the larger mirror copies as well, the figure at 100 kHz is 57.1 dB and the curve stays above 50 dB from 1 kHz to 1 MHz (commit 7f2ee8d).
+
+Output level and slope after the larger npn13G2 array
+-----------------------------------------------------
+
+The npn13G2 array carried 4.51 mV of the VREF sigma alone (make mismatch-groups on commit 5c3c8db), so Q1 and Q2 went from 64 and 512 units to 121 and 968. With R2 and R_out unchanged, VREF at centre codes fell from 1.2033 to 1.1841 V at tt, below the 1.190 V of its row, and the untrimmed slope from +15.8 to -36.0 ppm/C (trim bench at tt). At the same current Q1's V_BE is V_T ln(121/64) = 16.5 mV lower and falls 55 uV/K faster, and R_out / R2 is 1.16, which gives both shifts. R2 went from 90 to 92 units and R_out from 104 to 107, from the same two equations, which put VREF at centre codes on 1.2033 V and the slope on +2.2 ppm/C.
+
+The lower I_C also raised the curvature current by a tenth, since I_EXP grows as the ratio of the Q3 and Q4 currents to the power 1.94, and the trimmed output bowed up at the hot end: the trimmed TC at tt was 6.72 ppm/C. The Q3 copy went from 1.4 to 1.33 um, which brings its current to the 70 nA that core_curv's own bench feeds and the curvature current at 27 C back to its former value, and the trimmed TC at tt to 5.47 ppm/C. The bow that is left comes from the faster fall of I_C at the hot end, which grows the curvature current by 3 % more from 27 to 85 C than before. The former 2.2 ppm/C at tt is not recovered: a slope step of about 0.6 mV of rise is coarse against this curve, and the smallest box of that curve at tt with a free slope is 4.0 ppm/C.
