@@ -13,8 +13,8 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
 
     // unit counts of core_res
     parameter real n_r1 = 11;
-    parameter real n_r2 = 90;
-    parameter real n_out = 104;
+    parameter real n_r2 = 92;
+    parameter real n_out = 107;
 
     // npn13G2 emission coefficient and its temperature coefficient, slope factor of the weak-inversion pair
     parameter real nf = 1.018;

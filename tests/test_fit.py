@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -155,8 +156,8 @@ def test_verilog_a_model_matches_the_fit_equations(tmp_path):
 def test_output_equation_known_answer():
     plain = dict(KNOWN, k_ptat=1.0, vbe0=0.55, v_exp=0.0, r_switch=0.0, tc_trim=0.0, k_supply=0.0)
     vt = fit.BOLTZMANN * (27 + 273.15) / fit.CHARGE
-    r_out = 104 + 16 * plain["r_level"] + 8 * plain["r_companion"]
-    r2 = 90 + 8 * plain["r_slope"]
+    r_out = 107 + 16 * plain["r_level"] + 8 * plain["r_companion"]
+    r2 = 92 + 8 * plain["r_slope"]
     expected = r_out * (1.018 * vt * np.log(8) / 11 + 0.55 / r2)
     assert fit.vref(plain, 27.0, 3.0, 16, 8, 3.0) == pytest.approx(expected, rel=1e-12)
     step = fit.vref(plain, 27.0, 3.0, 17, 8, 3.0) - fit.vref(plain, 27.0, 3.0, 16, 8, 3.0)
@@ -173,3 +174,9 @@ def test_base_emitter_voltage_falls_with_temperature():
     vbe = plain["vg0"] - (plain["vg0"] - plain["vbe0"]) * ratio - (plain["eta"] - 1) * vt * np.log(ratio)
     assert ctat_hot * r2 == pytest.approx(vbe, rel=1e-12)
     assert ctat_hot < ctat_room
+
+
+def test_model_unit_counts_are_the_generator_table():
+    text = (ROOT / "model" / "ladref.va").read_text()
+    counts = {name: float(re.search(rf"parameter real {name} = (\S+);", text)[1]) for name in ("n_r1", "n_r2", "n_out")}
+    assert counts == {"n_r1": fit.R1_UNITS, "n_r2": fit.R2_UNITS, "n_out": fit.ROUT_UNITS}
