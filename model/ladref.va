@@ -21,28 +21,28 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
     parameter real tnf = 1.5e-4;
     parameter real n_pair = 1.31;
 
-    // fitted at each corner by model/fit.py, defaults from the typical corner
-    parameter real k_ptat = 1.00857;
-    parameter real vg0 = 0.983805;
-    parameter real vbe0 = 0.553581;
-    parameter real eta = 4.10467;
-    parameter real i_exp0 = 1.76124e-08;
-    parameter real r_level = 0.181375;
-    parameter real r_companion = 0.278057;
-    parameter real r_slope = 0.452774;
-    parameter real r_switch = 0.00450939;
-    parameter real tc_switch = 0.000692078;
-    parameter real tc_trim = -3.50894e-05;
-    parameter real k_supply = 7.8867e-06;
+    // fitted at each corner by model/fit.py, defaults from its fit at tt (model bench on commit 90fcb8d)
+    parameter real k_ptat = 0.977134;
+    parameter real vg0 = 0.962197;
+    parameter real vbe0 = 0.545796;
+    parameter real eta = 5.30288;
+    parameter real i_exp0 = 2.98553e-08;
+    parameter real r_level = 0.181094;
+    parameter real r_companion = 0.27297;
+    parameter real r_slope = 0.441002;
+    parameter real r_switch = 0.00326341;
+    parameter real tc_switch = 0.000172973;
+    parameter real tc_trim = -4.03125e-05;
+    parameter real k_supply = -1.52984e-05;
     parameter real vdd_nominal = 3;
 
     // main rppd unit at 27 C, from the output resistance; supply current
-    parameter real r_unit = 4989.21 from (0:inf);
+    parameter real r_unit = 4991.61 from (0:inf);
     parameter real tc1_unit = 170e-6;
     parameter real tc2_unit = 0.4e-6;
-    parameter real idd0 = 1.25615e-05;
-    parameter real tc_idd = 0.00107004;
-    parameter real g_idd = 1.14898e-07;
+    parameter real idd0 = 1.23601e-05;
+    parameter real tc_idd = 0.00107957;
+    parameter real g_idd = 1.13386e-07;
 
     // pin threshold of the trim input stage, and the width of its smooth step
     parameter real vth_trim = 0.85;
