@@ -44,9 +44,9 @@ pytest:
 # every configuration whole, side by side; each report is printed whole once its run ends, and a FAIL or
 # ERROR (non-zero exit) stops the test, while OPEN lists what stands in signoff/pending
 CONFIG_NAMES := $(filter-out corners ladref.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
-# the whole circuit is the longest run, so it starts first and takes the most cores
+# the whole circuit is the longest run, so it starts first and may take every core; the others share them while they run
 SIGNOFF_CORES ?= 2
-SIGNOFF_CORES_ladref ?= 6
+SIGNOFF_CORES_ladref ?= 8
 SIGNOFF_PARALLEL ?= 4
 
 signoff: extract model

@@ -1,9 +1,9 @@
 LADREF datasheet
 ================
 
-LADREF is a 1.200 V curvature-corrected bandgap reference hard macro for IHP SG13G2. It runs straight from a single cell at 2.3 to 3.6 V over -20 to 85 C, draws 11 to 15 uA and is trimmed by static pins to 1.200 V within about 1 mV at 27 C, with a box-method temperature coefficient of 1.6 to 2.5 ppm/C after trim at the three corners.
+LADREF is a 1.200 V curvature-corrected bandgap reference hard macro for IHP SG13G2. It runs straight from a single cell at 2.3 to 3.6 V over -20 to 85 C, draws 10.5 to 14.8 uA and is trimmed by static pins to 1.200 V within about 1 mV at 27 C, with a box-method temperature coefficient of 5.4 to 6.2 ppm/C after trim at the three corners.
 
-A pre-regulator makes a 2.0 V rail (VREG) from the cell with a PMOS pass device, a five-transistor OTA and a cascode self-biased current source with a diode-and-switch start-up. The core runs on VREG and sums three currents into an output resistor R_out. The PTAT current is NF V_T ln(8) / R1 from a pair of 64 and 512 npn13G2 units, held by a two-stage Miller amplifier (A1). The CTAT current is V_BE / R2, held by a second amplifier (A2). The curvature current comes from two groups of npn13G2 units, Q3 on a copy of the PTAT current and Q4 on a copy of the CTAT current, whose V_BE difference drives a matched sg13_hv NMOS pair in weak inversion. The pair's current grows exponentially with that difference and cancels most of the T ln(T/T0) term of V_BE. The level trim shorts binary segments of R_out, and the slope trim shorts binary segments of R2, each slope bit with a companion segment of R_out that holds the output at 27 C.
+A pre-regulator makes a 2.0 V rail (VREG) from the cell with a PMOS pass device, a five-transistor OTA and a cascode self-biased current source with a diode-and-switch start-up. The core runs on VREG and sums three currents into an output resistor R_out. The PTAT current is NF V_T ln(8) / R1 from a pair of 121 and 968 npn13G2 units, held by a two-stage Miller amplifier (A1). The CTAT current is V_BE / R2, held by a second amplifier (A2). The curvature current comes from two groups of npn13G2 units, Q3 on a copy of the PTAT current and Q4 on a copy of the CTAT current, whose V_BE difference drives a matched sg13_hv NMOS pair in weak inversion. The pair's current grows exponentially with that difference and cancels most of the T ln(T/T0) term of V_BE. The level trim shorts binary segments of R_out, and the slope trim shorts binary segments of R2, each slope bit with a companion segment of R_out that holds the output at 27 C.
 
 .. code-block:: text
 
@@ -12,7 +12,7 @@ A pre-regulator makes a 2.0 V rail (VREG) from the cell with a PMOS pass device,
           │         prereg_ota ── gate ──> prereg_pass ───────────────┼── VREG 2.0 V
           │                                                           │
           │ core (on VREG)                                            │
-          │  core_npn Q1 64 / Q2 512 ── X, Y ──> A1 ──> core_mirror ── I_P ──┐
+          │  core_npn Q1 121 / Q2 968 ── X, Y > A1 ──> core_mirror ── I_P ──┐
           │  R2 at Z ──────────────────────────> A2 ──> core_mirror ── I_C ──┤
           │  core_curv Q3, Q4, weak-inversion pair ──────────────── I_EXP ───┤
           │  core_start                                                      v
@@ -32,17 +32,25 @@ Every figure names the run that made it and whether it comes from the extracted 
      - Command
      - Netlist
    * - R1
-     - ``signoff run --release signoff/ladref.toml`` on commit 092bd67, 2026-12-25, ngspice 45. Verdict SIGNOFF PASS.
+     - ``signoff run --release -j 2 signoff/ladref.toml`` on commit 471cbc3, 2026-12-25, ngspice 45. Verdict SIGNOFF PASS.
      - extracted core
    * - R2
-     - ``signoff run --release signoff/CELL.toml`` for each drawn leaf on commit 092bd67, 2026-12-25. Each ended SIGNOFF PASS.
+     - ``signoff run --release signoff/CELL.toml`` for each drawn leaf on commit 471cbc3, 2026-12-25. Each ended SIGNOFF PASS.
      - each leaf extracted, against its schematic
    * - R3
-     - ``make trim-map`` on commit 9aa86a2, 2026-12-25: the model bench's transistor runs and fit at each corner, then every code of the fitted model
+     - the commands of ``make trim-map`` on commit 90fcb8d, 2026-12-25, with three cores for the model bench (``signoff sim signoff/ladref.toml model -j 3 --out build/trim-map/model``), then ``model/trim_map.py`` on its fitted cards with the 100-sample sigma of R4 (``SIGMA_V`` in ``model/trim_map.py``, 4.02 mV)
      - model, fitted on the extracted core
    * - R4
-     - ``signoff sim signoff/ladref.toml mismatch --samples 100`` on commit b84d0e2, whose circuit is that of R1
+     - ``signoff sim signoff/ladref.toml mismatch --samples 100 -j 3 --out build/mismatch-100``, the command of ``make mismatch-100`` with three cores, on commit 471cbc3
      - extracted core
+   * - R5
+     - ``make mismatch-groups`` on commits 5c3c8db (before the resizing) and 90fcb8d (the circuit of R1)
+     - extracted core, operating point
+   * - R6
+     - ``make filter`` on commit 90fcb8d, whose circuit is that of R1
+     - extracted core, external capacitor on VREF
+
+Commit 471cbc3 differs from 90fcb8d only in the model's default parameters, which no bench uses.
 
 Ports
 -----
@@ -127,60 +135,60 @@ The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and HBT, 2.
      - Limit
      - Source
    * - VREF at centre codes (level 16, slope 8), settled 1 ms after a 10 us ramp
-     - 1.1996
-     - 1.2030
-     - 1.2077
+     - 1.1978
+     - 1.2024
+     - 1.2085
      - V
      - 1.180 to 1.220, 1.190 to 1.210 at tt
      - R1, main bench
    * - VREF at 27 C after trim
-     - 1.1994
-     - 1.2008
-     - 1.2010
+     - 1.2004
+     - 1.2004
+     - 1.2007
      - V
      - 1.198 to 1.202
      - R1, trim bench
    * - Box-method TC, -20 to 85 C, after trim
-     - 1.61
-     - 2.17
-     - 2.53
+     - 5.35
+     - 5.47
+     - 6.20
      - ppm/C
      - 20, and 8 at tt
      - R1, trim bench
    * - VREF sigma before trim, mismatch, 27 C
      -
-     - 5.47
+     - 3.70
      -
      - mV
-     - 6
-     - R1, 30 samples at tt; 5.42 in R4, 100 samples
+     - 6, and 5.1 as a design target
+     - R1, 30 samples at tt; 4.02 in R4, 100 samples
    * - Line regulation, 2.3 to 3.6 V, at -20 and 85 C
-     - 0.00009
-     - 0.00039
-     - 0.00059
+     - 0.00025
+     - 0.00067
+     - 0.0051
      - mV
      - 0.5
      - R1, line bench
    * - PSRR at 1 kHz, 2.3 and 3.6 V
-     - 90.8
-     - 93.1
+     - 90.7
+     - 93.2
      - 96.1
      - dB
      - 55 min
      - R1, psrr bench
    * - PSRR at 100 kHz, 2.3 and 3.6 V
-     - 40.2
-     - 46.9
-     - 47.3
+     - 57.1
+     - 58.5
+     - 58.7
      - dB
-     - 30 min
+     - 30 min, and 45 as a design target
      - R1, psrr bench
    * - Supply current at the corner's supply and temperature
-     - 10.71
-     - 12.55
-     - 15.06
+     - 10.54
+     - 12.35
+     - 14.84
      - uA
-     - 30, at 3.0 V and 27 C
+     - 30, and 16 as a design target, at 3.0 V and 27 C
      - R1, main bench
    * - VREG
      - 1.976
@@ -191,79 +199,261 @@ The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and HBT, 2.
      - R1, main bench
    * - VREF error 200 us after a 10 us ramp to 2.3 and 3.6 V
      -
-     - 0.00004
-     - 0.0070
+     - 0.028
+     - 0.232
      - %
      - 1
      - R1, startup bench
    * - VREG error 50 us after the same ramp
      -
-     - 0.0072
-     - 0.0078
+     - 0.0042
+     - 0.0042
      - %
      - 1
      - R1, startup bench
+   * - Start-up time, from the start of the ramp until VREF stays within 1 %
+     - 47.5
+     - 103.1
+     - 154.4
+     - us
+     - aim of 50 (stretch)
+     - R1, startup bench
    * - Phase margin, pre-regulator loop, 2.3 and 3.6 V
-     - 85.0
-     - 90.5
-     - 95.4
+     - 93.3
+     - 99.0
+     - 103.9
      - deg
      - 45 min
      - R1, loops bench
    * - Phase margin, PTAT loop (A1)
-     - 49.3
-     - 65.7
-     - 74.4
+     - 68.0
+     - 86.0
+     - 96.3
      - deg
-     - 45 min
+     - 45 min, and 55 as a design target
      - R1, loops bench
    * - Phase margin, CTAT loop (A2)
-     - 63.3
-     - 79.2
-     - 90.4
+     - 92.9
+     - 115.2
+     - 115.5
      - deg
      - 45 min
      - R1, loops bench
    * - Core trim gate above VREG during the ramp
      -
-     - 0.0021
-     - 0.0027
+     - 0.0025
+     - 0.0029
      - V
      - 0.1
      - R1, startup bench
    * - Output resistance at 27 C, centre codes
-     - 491
-     - 545
-     - 599
+     - 504
+     - 560
+     - 615
      - kOhm
      -
      - R1, model bench (\|Z\| at 1 Hz)
    * - Model error against the transistors, -20 to 85 C
-     - 0.032
-     - 0.038
-     - 0.038
+     - 0.076
+     - 0.085
+     - 0.103
      - mV
      - 0.5
      - R1, model bench
 
-The PTAT and CTAT loops run on VREG, so their margins do not depend on VDD. The PTAT loop holds 49.3 degrees at fast_hot, above the limit of 45 and short of the 55 degrees that the design aimed for. Between 100 Hz and 1 MHz the rejection is lowest at fast_hot and 2.3 V, near 50 kHz (see the curve below).
+The PTAT and CTAT loops run on VREG, so their margins do not depend on VDD. The PTAT loop holds 68.0 degrees at fast_hot and 2.3 V, its least, against the limit of 45 and the design target of 55. The start-up time is a stretch figure that gates nothing: the output is within 1 % after 47 to 154 us (fast_hot to slow_cold), inside the 200 us of the specification, and longer than the 50 us that the design aimed for.
+
+Supply rejection
+^^^^^^^^^^^^^^^^
+
+Between 1 kHz and 1 MHz the rejection is least at fast_hot near 35 kHz (52.0 dB at 2.3 V, 52.7 dB at 3.6 V), at slow_cold near 350 kHz (50.2 dB at 2.3 V), and at 1 MHz it is 50.5 to 51.6 dB at every corner (see the curve below). Before this design had its margins, the rejection at fast_hot and 2.3 V had a dip to 34.7 dB at 50 kHz and was 39.7 dB at 100 kHz (psrr bench on commit ca2247f). A1's input pair had its wells on VREG, so ripple on VREG reached the pair of 2500 um2 devices a side through their body and junctions, and above the PTAT loop's crossing near 15 kHz the loop no longer held it off VREF. The pair's wells now sit on a low-pass from VREG, 3.3 MOhm of rhigh and 2 pF with a pole near 25 kHz. That change alone lifted the dip to 46.9 dB at 45 kHz and the figure at 100 kHz to 53.9 dB, and the longer nulling resistor of A1 and the larger copies of core_mirror brought it to 57.1 dB (psrr bench at fast_hot and 2.3 V, each on the circuit of its step; the design failures give the commits).
 
 Line regulation
 ^^^^^^^^^^^^^^^
 
 The line bench starts the circuit at 2.3 V and holds plateaus at 2.3, 2.95 and 3.6 V, and reads the output on each plateau as the average over its last 50 us, in microvolts from 1.2 V, because a measure keeps only seven digits. The figure is the spread of the three plateaus. Its resolution was checked by running R1's line deck at tt and 85 C once more with reltol 1e-6 and vntol 1 nV in place of the sign-off options (reltol 1e-4). The plateaus moved by less than 0.005 uV and the figure from 0.393 to 0.394 uV, so the bench resolves line regulation to about 0.01 uV, and the figures above are well resolved against the limit of 0.5 mV.
 
+VREF sigma by device group
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make mismatch-groups`` runs ``python3 -m measure.sigma_groups --samples 30 --jobs 3 --transient``. For each group of devices it writes a copy of the whole circuit in which every kit device outside the group, and the bench's own load, carries ``mm_ok=0``, and runs ``benches/mismatch_op.sp``, an operating-point copy of the mismatch bench, at tt and 27 C with seeds 1 to 30. A1 and A2 are two instances of core_amp, so the copy gives each device of core_amp its own switch, which each instance sets. With every group varied, the operating points were checked against the transient mismatch bench on the same 30 seeds: they agreed within 0.48 uV before and 0.52 uV after. With no device varied the output moved by 0.0000 uV over 3 seeds. Every group had 30 samples, so each sigma2 carries a standard error of about 26 %, shown as +- on the sums.
+
+"Before" is the run on commit 5c3c8db, whose circuit is that of commit 9def794 with A1's new mirror load (see the design failures). "After" is the run on commit 90fcb8d, the circuit of this datasheet, with Q1 and Q2 at 121 and 968 units, R2 and R_out at 92 and 107 units, the masters and copies of core_mirror as three stacks of three and A1's well filter. The share is each group's sigma2 against the whole circuit's, so the shares do not add to 100 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Before: sigma, mV (share of the whole)
+     - After: sigma, mV (share of the whole)
+   * - npn
+     - core_npn, npn13G2 units of Q1, Q2 and dummies
+     - 4.511 (75.4 %)
+     - 3.242 (76.8 %)
+   * - a1
+     - A1, core_amp xa1
+     - 1.891 (13.2 %)
+     - 2.622 (50.3 %)
+   * - mirror
+     - core_mirror, masters, copies and cascodes
+     - 2.299 (19.6 %)
+     - 1.312 (12.6 %)
+   * - curv
+     - core_curv
+     - 0.832 (2.6 %)
+     - 0.816 (4.9 %)
+   * - a2
+     - A2, core_amp xa2
+     - 0.591 (1.3 %)
+     - 0.739 (4.0 %)
+   * - res
+     - core_res
+     - 0.430 (0.7 %)
+     - 0.446 (1.5 %)
+   * - trim
+     - core_trim
+     - 0.067 (0.0 %)
+     - 0.065 (0.0 %)
+   * - prereg
+     - prereg_bias, prereg_ota, prereg_pass
+     - 0.008 (0.0 %)
+     - 0.008 (0.0 %)
+   * - start
+     - core_start
+     - 0.000 (0.0 %)
+     - 0.000 (0.0 %)
+   * - sum of squares
+     - 
+     - 30.439 mV2 (5.517 mV)
+     - 20.520 mV2 (4.530 mV)
+   * - whole circuit
+     - the group itself varied
+     - 26.993 mV2 +- 7.09 (5.195 mV)
+     - 13.674 mV2 +- 3.59 (3.698 mV)
+   * - residue
+     - whole minus the sum of squares
+     - -3.446 mV2 +- 9.04
+     - -6.846 mV2 +- 4.90
+
+Before the change the npn13G2 array alone held 20.3 mV2 of the 27.0 mV2 of the whole, where the plan's budget had put the array and A1 together at 4.2 mV: that is where the excess that sat on no block was. The array went from 64 and 512 to 121 and 968 units, which cut its term to 3.24 mV (3.28 mV from the root of 121/64), and the copies of core_mirror went to 2.25 times their gate area, which cut the mirror's term from 2.30 to 1.31 mV (1.53 mV expected). The sums of squares and the wholes agree within two standard errors in both runs. The output of the group runs is not kept; the command writes its report to ``build/mismatch-groups/report.txt``.
+
+The parts of core_mirror and of A1, each varied alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Before: sigma, mV (share of the whole)
+     - After: sigma, mV (share of the whole)
+   * - copy_y
+     - PTAT copy into Y (R1, Q2)
+     - 1.592 (48.0 %)
+     - 1.064 (65.8 %)
+   * - ctat_out
+     - CTAT copy into VREF
+     - 1.095 (22.7 %)
+     - 0.711 (29.4 %)
+   * - copy_z
+     - CTAT copy into Z (R2)
+     - 1.080 (22.0 %)
+     - 0.701 (28.6 %)
+   * - ptat_out
+     - PTAT copy into VREF
+     - 0.988 (18.5 %)
+     - 0.662 (25.5 %)
+   * - copy_x
+     - PTAT copy into X (Q1)
+     - 0.572 (6.2 %)
+     - 0.382 (8.5 %)
+   * - copy_q3
+     - PTAT copy into Q3
+     - 0.122 (0.3 %)
+     - 0.122 (0.9 %)
+   * - copy_q4
+     - CTAT copy into Q4
+     - 0.028 (0.0 %)
+     - 0.028 (0.0 %)
+   * - cascodes
+     - cascodes and their bias
+     - 0.010 (0.0 %)
+     - 0.006 (0.0 %)
+   * - ctat_master
+     - CTAT master and its driver
+     - 0.000 (0.0 %)
+     - 0.000 (0.0 %)
+   * - ptat_master
+     - PTAT master and its driver
+     - 0.000 (0.0 %)
+     - 0.000 (0.0 %)
+   * - sum of squares
+     - 
+     - 6.218 mV2 (2.494 mV)
+     - 2.730 mV2 (1.652 mV)
+   * - core_mirror
+     - the group itself varied
+     - 5.288 mV2 +- 1.39 (2.299 mV)
+     - 1.721 mV2 +- 0.45 (1.312 mV)
+   * - residue
+     - whole minus the sum of squares
+     - -0.931 mV2 +- 1.62
+     - -1.009 mV2 +- 0.58
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Before: sigma, mV (share of the whole)
+     - After: sigma, mV (share of the whole)
+   * - a1_pair
+     - A1 input pair
+     - 1.314 (48.3 %)
+     - 1.346 (26.4 %)
+   * - a1_load
+     - A1 mirror load with degeneration
+     - 1.105 (34.2 %)
+     - 1.133 (18.7 %)
+   * - a1_copies
+     - A1 tail and load copies
+     - 0.006 (0.0 %)
+     - 0.006 (0.0 %)
+   * - a1_stage2
+     - A1 second stage and compensation
+     - 0.002 (0.0 %)
+     - 0.002 (0.0 %)
+   * - a1_well
+     - A1 well filter
+     - not in the circuit
+     - 0.000 (0.0 %)
+   * - sum of squares
+     - 
+     - 2.948 mV2 (1.717 mV)
+     - 3.095 mV2 (1.759 mV)
+   * - A1
+     - the group itself varied
+     - 3.575 mV2 +- 0.94 (1.891 mV)
+     - 6.876 mV2 +- 1.81 (2.622 mV)
+   * - residue
+     - whole minus the sum of squares
+     - 0.627 mV2 +- 1.09
+     - 3.780 mV2 +- 1.90
+
+
+The masters carry no sigma of their own, because A1 and A2 set the gate voltages and only the copies' ratios reach VREF. A1's group is 2.0 standard errors above the sum of its parts after the change, which 30 samples a group can't resolve; its input pair and its mirror load each gave the same figure before and after within their errors.
+
 Trim
 ----
 
-The output at 27 C moves about 2.0 mV a level code, and the slope about 8.4 ppm/C a slope code, which is about 0.58 mV of rise from 27 to 85 C. The companion segments hold the output at 27 C within -0.25 to +0.14 mV of a slope step (R3). The procedure has two temperature insertions:
+The output at 27 C moves about 1.94 mV a level code, and the slope about 8.6 ppm/C a slope code, which is about 0.6 mV of rise from 27 to 85 C. The companion segments hold the output at 27 C within -0.18 to +0.18 mV of a slope step (R3). The procedure has two temperature insertions:
 
 1. At level 16 and slope 8, measure VREF at 27 C and at 85 C.
 2. Choose the slope code whose rise from 27 to 85 C is nearest +0.19 mV. A higher slope code gives a larger rise.
 3. With that slope code, choose the level code that puts VREF at 27 C nearest 1.200 V.
 4. Tie or drive both codes.
 
-The rise of +0.19 mV centres the remaining curvature in its box. It was derived from the fitted model (R3), where the rise that centres the curve of the centre codes in its least box is +0.195 mV at tt, +0.128 mV at slow_cold and +0.232 mV at fast_hot. The trim bench follows this procedure with a search (a probe code, a straight-line guess and its neighbours), then holds both codes and sweeps -20 to 85 C in 5 C steps.
+The rise of +0.19 mV was derived from the fitted model of the circuit of commit 9aa86a2, where the rise that centres the curve of the centre codes in its least box was +0.195 mV at tt, +0.128 mV at slow_cold and +0.232 mV at fast_hot. On the present circuit that rise is +0.361, +0.342 and +0.372 mV (R3), since the curve now bows up at the hot end; the target was not moved in this release, and at the three corners of R1 the trim picks the slope code nearest to either. The trim bench follows this procedure with a search (a probe code, a straight-line guess and its neighbours), then holds both codes and sweeps -20 to 85 C in 5 C steps.
 
 .. list-table::
    :header-rows: 1
@@ -276,28 +466,30 @@ The rise of +0.19 mV centres the remaining curvature in its box. It was derived 
      - Trimmed VREF at 27 C (V)
      - Trimmed TC (ppm/C)
    * - tt
-     - 1.20295
-     - +11.71
-     - 7
+     - 1.20240
+     - -5.62
+     - 9
      - 15
-     - 1.20081
-     - 2.17
+     - 1.20036
+     - 5.47
    * - slow_cold
-     - 1.20900
-     - +25.92
-     - 5
+     - 1.20854
+     - +10.77
+     - 7
      - 12
-     - 1.20103
-     - 1.61
+     - 1.20063
+     - 5.35
    * - fast_hot
-     - 1.19936
-     - +3.24
-     - 8
-     - 16
-     - 1.19936
-     - 2.53
+     - 1.19875
+     - -14.02
+     - 10
+     - 17
+     - 1.20074
+     - 6.20
 
-The table is R1's trim bench on the extracted core. The target of +0.19 mV replaced a target of zero rise. On the extracted core the two targets pick the same codes at all three corners, so the trimmed TC is 2.17, 1.61 and 2.53 ppm/C with either (R1, and the sign-off run of commit dde41f6 with the former target). Over the untrimmed spread below the new target lowers the worst trimmed TC in the model from 7.00 to 5.66 ppm/C at tt, from 6.24 to 5.28 at slow_cold and from 7.85 to 6.36 at fast_hot (R3, and ``model/trim_map.py`` on R3's cards with ``--target-mv 0``).
+The table is R1's trim bench on the extracted core. The target of +0.19 mV replaced a target of zero rise, on the circuit of commit 9aa86a2; there the two targets picked the same codes at all three corners, and over the untrimmed spread the new target lowered the worst trimmed TC in the model from 7.00 to 5.66 ppm/C at tt, from 6.24 to 5.28 at slow_cold and from 7.85 to 6.36 at fast_hot (``make trim-map`` on commit 9aa86a2, and ``model/trim_map.py`` on its cards with ``--target-mv 0``).
+
+The trimmed TC was 1.61 to 2.53 ppm/C at the three corners before the margins were bought (the release run on commit 092bd67), and is 5.35 to 6.20 ppm/C now. Two changes moved it, both recorded in the design failures: A1's new mirror load moved the untrimmed slope between two slope codes, and the larger npn13G2 array makes I_C fall faster with temperature, so the curvature current grows faster towards 85 C and the trimmed curve bows up at the hot end. At tt the curve's least box with a free slope is 4.0 ppm/C, and a slope step moves the rise from 27 to 85 C by about 0.6 mV, which is coarse against that bow.
 
 Trim map
 ^^^^^^^^
@@ -312,17 +504,17 @@ Trim map
      - slow_cold
      - fast_hot
    * - Level step at 27 C, mean (least to greatest), mV
-     - 1.994 (1.915 to 2.194)
-     - 2.001 (1.923 to 2.200)
-     - 1.991 (1.911 to 2.198)
+     - 1.940 (1.876 to 2.088)
+     - 1.947 (1.885 to 2.090)
+     - 1.937 (1.872 to 2.091)
    * - Slope step, 27 to 85 C, mean (least to greatest), ppm/C
-     - 8.42 (8.09 to 8.69)
-     - 8.29 (7.95 to 8.60)
-     - 8.49 (8.16 to 8.77)
+     - 8.59 (8.30 to 8.82)
+     - 8.50 (8.23 to 8.71)
+     - 8.65 (8.35 to 8.90)
    * - Level shift of one slope step at 27 C, mV
-     - -0.234 to +0.134
-     - -0.251 to +0.120
-     - -0.225 to +0.143
+     - -0.160 to +0.172
+     - -0.175 to +0.157
+     - -0.150 to +0.182
    * - VREF rises with the level code at every slope code
      - yes
      - yes
@@ -331,29 +523,33 @@ Trim map
      - yes
      - yes
      - yes
+   * - Least box of the centre codes' curve with a free slope, ppm/C
+     - 3.76
+     - 3.66
+     - 3.80
    * - Trimmed TC by the two-point rule over the untrimmed spread, ppm/C
-     - 2.24 to 5.66
-     - 1.53 to 5.28
-     - 2.46 to 6.36
+     - 3.77 to 10.92
+     - 3.59 to 7.03
+     - 4.76 to 8.47
    * - Trimmed VREF at 27 C over the same spread, V
-     - 1.19909 to 1.20095
-     - 1.19898 to 1.20107
-     - 1.19908 to 1.20088
+     - 1.19990 to 1.20061
+     - 1.20025 to 1.20082
+     - 1.20010 to 1.20086
    * - Level codes used (margin to the ends)
-     - 6 to 23 (6 and 8)
-     - 3 to 20 (3 and 11)
-     - 8 to 25 (8 and 6)
+     - 9 to 21 (9 and 10)
+     - 6 to 18 (6 and 13)
+     - 11 to 23 (11 and 8)
    * - Slope codes used (margin to the ends)
-     - 1 to 13 (1 and 2)
-     - 0 to 11 (0 and 4)
-     - 2 to 14 (2 and 1)
+     - 5 to 13 (5 and 2)
+     - 3 to 11 (3 and 4)
+     - 6 to 14 (6 and 1)
 
-The largest level steps (near 2.2 mV) are those from code 15 to 16, where the largest segment enters the string and the switches across the four smaller segments close, each adding its on-resistance of about 22 Ohm. No failure was found in the map.
+The largest level steps (near 2.1 mV) are those from code 15 to 16, where the largest segment enters the string and the switches across the four smaller segments close, each adding its on-resistance of about 22 Ohm. No failure was found in the map. The worst trimmed TC over the spread, 10.92 ppm/C at tt, is the case with 3 sigma less CTAT current; it is within the limit of 20 ppm/C. With a target rise of +0.36 mV the same map gives 3.77 to 7.38 ppm/C at tt, 3.59 to 7.03 ppm/C at slow_cold and 4.61 to 7.18 ppm/C at fast_hot (``model/trim_map.py --target-mv 0.36`` on R3's cards), but the case of 3 sigma less PTAT current at fast_hot then takes slope code 15, the end of the range. The target was not moved in this release, since that would change the trim search that the sign-off runs; it is left for the next release.
 
 Trim ranges
 ^^^^^^^^^^^
 
-The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma of mismatch. In the map (R3) the mismatch moves each corner's model by up to 3 sigma of VREF (3 times 5.42 mV from R4), carried by the PTAT current, by the CTAT current or by a mixture of the two. Thirteen cases a corner are trimmed.
+The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma of mismatch. In the map (R3) the mismatch moves each corner's model by up to 3 sigma of VREF (3 times 4.02 mV from R4), carried by the PTAT current, by the CTAT current or by a mixture of the two. Thirteen cases a corner are trimmed.
 
 .. list-table::
    :header-rows: 1
@@ -363,20 +559,20 @@ The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma
      - Reach from the centre code
      - Margin left
    * - Level, 5 bits, centre code 16
-     - VREF at 27 C from 1.18309 (fast_hot) to 1.22525 V (slow_cold), so corrections of -25.3 to +16.9 mV
-     - -31.9 to -32.1 mV at code 0, +29.7 to +29.9 mV at code 31
-     - 3 codes below and 6 codes above at the worst corner, about 6 mV and 12 mV
+     - VREF at 27 C from 1.18668 (fast_hot) to 1.22058 V (slow_cold), so corrections of -20.6 to +13.3 mV
+     - -31.0 to -31.2 mV at code 0, +29.0 to +29.1 mV at code 31
+     - 6 codes below and 8 codes above at the worst corner, about 12 mV and 16 mV
    * - Slope, 4 bits, centre code 8
-     - slope from -44.5 (fast_hot) to +72.5 ppm/C (slow_cold)
-     - -67.5 to -69.1 ppm/C at code 0, +56.9 to +58.3 ppm/C at code 15
-     - none at slow_cold, where the case of +3 sigma of PTAT current takes code 0; 1 code above at fast_hot
+     - slope from -50.2 (fast_hot) to +45.6 ppm/C (slow_cold)
+     - -68.9 to -70.3 ppm/C at code 0, +58.5 to +59.5 ppm/C at code 15
+     - 3 codes below at slow_cold, 1 code above at fast_hot
 
-At slow_cold the case with 3 sigma more PTAT current asks for about 2 ppm/C more slope correction than code 0 gives, and it trims to a box TC within the 5.28 ppm/C worst of that corner. The slope range is therefore used in full at slow_cold and still meets the limit of 20 ppm/C with margin. The mismatch of the slope is modelled, not simulated, because the mismatch bench runs at 27 C only.
+The mismatch of the slope is modelled, not simulated, because the mismatch bench runs at 27 C only.
 
 Noise
 -----
 
-The noise bench runs ``.noise`` from VDD to VREF on the working operating point at tt and centre codes, with the 5 pF load and the sparse solver (R1). Its figures are stretch rows, which gate nothing.
+The noise bench runs ``.noise`` from VDD to VREF on the working operating point at tt and centre codes, with the 5 pF load and the sparse solver (R1). The noise from 0.1 to 10 Hz is a row of the project's own, at most 30 uV rms at tt; the other figures are stretch rows, which gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -385,19 +581,50 @@ The noise bench runs ``.noise`` from VDD to VREF on the working operating point 
      - Value
      - Unit
    * - Output noise density at 10 Hz
-     - 4.63
+     - 3.64
      - uV/sqrt(Hz)
    * - Output noise density at 1 kHz
-     - 1.24
+     - 1.25
      - uV/sqrt(Hz)
    * - Integrated output noise, 0.1 to 10 Hz
-     - 36.4
+     - 27.8
      - uV rms
    * - Integrated output noise, 0.05 to 150 Hz (the ECG band)
-     - 47.6
+     - 37.6
      - uV rms
 
-The bench integrates the density over one spectrum at 20 points a decade. In a comparison run once outside the project, 100 points a decade changed the integrals by less than 0.02 %. The kit's rppd and rhigh resistors make noise in ``.noise``: one unbiased bar of each gives 1.000 times 4kTR (R1, noise_resistors bench). A listing of the device contributions from ngspice's noise summary, run once outside the project on R1's netlist, put three quarters of the power at 10 Hz in the flicker noise of the PMOS copies in core_mirror and a fifth in A1's input pair, and two thirds of the power at 1 kHz in A1's input pair. The noise is high for a reference of an ECG front end, and it must be filtered where the application needs less, for example by an RC low-pass filter at VREF ahead of a buffered load.
+The bench integrates the density over one spectrum at 20 points a decade. In a comparison run once outside the project, 100 points a decade changed the integrals by less than 0.02 %. The kit's rppd and rhigh resistors make noise in ``.noise``: one unbiased bar of each gives 1.000 times 4kTR (R1, noise_resistors bench). A listing of the device contributions from ngspice's noise summary, run once outside the project on the netlist of commit 092bd67, put three quarters of the power at 10 Hz in the flicker noise of the PMOS copies in core_mirror and a fifth in A1's input pair, and two thirds of the power at 1 kHz in A1's input pair. The masters and copies of core_mirror have since gone to 2.25 times their gate area, which lowered the noise from 0.1 to 10 Hz from 36.4 to 27.8 uV rms; the listing was not run again. The noise is high for a reference of an ECG front end, and it must be filtered where the application needs less, for example by an RC low-pass filter at VREF ahead of a buffered load.
+
+RC filter at VREF
+^^^^^^^^^^^^^^^^^
+
+VREF is driven through R_out, about 0.56 MOhm at tt and centre codes (\|Z\| at 1 Hz in the model bench of R1), so a capacitor from VREF to ground forms a low-pass filter with no part in series. ``make filter`` (``signoff sim doc/filter.toml filter_noise filter_startup --corner tt --at cfilt=10n,100n,1u``) runs ``.noise`` with an ideal external capacitor in place of the 5 pF load, and a 10 us supply ramp to 3.0 V with the same capacitor, on commit 90fcb8d, whose circuit is that of R1. The start-up time runs from the start of the ramp until VREF stays within 1 % of its final value. These are datasheet figures, not rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor on VREF
+     - Noise, 0.1 to 10 Hz (uV rms)
+     - Noise, 0.05 to 150 Hz (uV rms)
+     - Start-up time to 1 %
+   * - 5 pF (the specification's load, noise bench of R1)
+     - 27.8
+     - 37.6
+     - 100 to 103 us at 3.6 and 2.3 V (startup bench of R1)
+   * - 10 nF
+     - 27.6
+     - 33.0
+     - 25.8 ms
+   * - 100 nF
+     - 24.3
+     - 27.5
+     - 258 ms
+   * - 1 uF
+     - 14.9
+     - 19.3
+     - 2.58 s
+
+The capacitor removes the noise above its corner (28 Hz with 10 nF, 2.8 Hz with 100 nF and 0.28 Hz with 1 uF), and the flicker noise below it stays. The start-up time is about 4.6 R_out C, the time constant times ln 100. The filtered VREF is as high-impedance as before, so its load must draw no DC current: a load of 1 nA moves it by about 0.56 mV. A buffer after the filter drives the ADC.
 
 Model
 -----
@@ -430,20 +657,20 @@ The four drawn core leaves come from ``layout/core.py`` and pass the kit's DRC w
      - Size (um)
      - Area (um2)
    * - core_npn
-     - 192.0 x 229.6
-     - 44083
+     - 256.8 x 307.0
+     - 78838
    * - core_curv
      - 43.1 x 62.6
      - 2698
    * - core_res
-     - 229.5 x 152.1
-     - 34898
+     - 235.5 x 152.1
+     - 35810
    * - core_trim
      - 237.5 x 59.9
      - 14232
    * - total drawn
      -
-     - 95911
+     - 131578
 
 .. figure:: layout_core_npn.png
 

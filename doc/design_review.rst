@@ -111,3 +111,37 @@ The plan for the model, its fault, the trim target and the noise bench was revie
      - minor
      - The noise decks select the sparse solver before the analysis.
      - noise and noise_resistors benches
+
+Review of the margins plan
+--------------------------
+
+The plan beyond the specification was reviewed by reading and arithmetic against the specification, the plan, the built circuits and the sign-off manual, and a run outside the project at skewed MOS corners added one more case (22). Findings 16 to 18 of that review belong to the temperature output and to power-down, which are not built yet, and are taken up with them. The cases below are those of the margins, with the run that covers each, and one case met on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Margin targets together: 20 uV rms of noise from 0.1 to 10 Hz would need copies about 3.8 times wider and longer, about 8.5 pF more on GP and Miller capacitors near 100 pF each to keep 55 degrees, about 0.27 mm2 before the rest of the macro.
+     - serious
+     - The noise target is 30 uV rms, sized together with the sigma and the phase margin: the masters and copies of core_mirror went from two stacks of two to three stacks of three 10/10 um devices (2.25 times the gate area at the same W/L), with A1's wells on a low-pass and a longer nulling resistor for the phase margin; the datasheet gives the RC filtering at VREF.
+     - noise bench at tt (noise_01_10, 27.8 uV rms against 30); loops bench at every corner and supply (pm_ptat_design, worst 68.0 deg against 55), both in the release run of ladref on commit 471cbc3. The macro's area is judged once the whole macro is drawn; the four drawn leaves now take 131578 um2 (0.13 mm2).
+   * - vref_sigma_design at 4.5 mV on 30 samples: the npn13G2 term and A1 alone give 4.2 mV by the plan's budget, so a 30-sample figure would exceed 4.5 mV about four times in ten, and 9 mV2 of the measured 5.42 mV sat on no block.
+     - serious
+     - The excess was located first with one group of devices varied at a time: the npn13G2 array alone held 4.51 mV, above the plan's estimate. Q1 and Q2 went from 64 and 512 to 121 and 968 units. 4.5 mV is judged over 100 samples on the make target, and CI holds 5.1 mV on 30.
+     - make mismatch-groups on commits 5c3c8db and 90fcb8d (the datasheet's table); make mismatch-100 (4.02 mV); vref_sigma_design in the release run of ladref on commit 471cbc3 (3.70 mV against 5.1)
+   * - CI time: a whole-circuit start-up transient costs about 52 CPU s, so nine more configurations run one after another would take CI near 34 minutes.
+     - minor
+     - The Makefile runs the configurations side by side (the whole circuit on 6 cores and four configurations at a time), prints each report whole when its run ends, and a FAIL or ERROR stops make test.
+     - .ci/run in a fresh clone, @CIT@ of wall time on 8 cores (README)
+   * - A skewed MOS corner with the passives at one edge, at 2.3 V: the trimmed output rises to 75 C and falls about 0.8 mV by 85 C, so the two-point trim leaves about 12 ppm/C against 1.6 to 2.6 ppm/C elsewhere. The locked corners move NMOS and PMOS together and never reach it.
+     - serious
+     - sf and fs MOS joined the crossings. A1's input device on the diode side of its mirror load fell to about four V_T of source-drain voltage at 85 C; the load is now two 8/10 um devices a side in place of four 4/10 um, which leaves the pair 0.26 V there.
+     - make crossings with the eight skewed cases (the crossings document); tc_trim_skew of the configuration crossing_sf_wcs_hot in CI (5.38 ppm/C against 8 in the release run of ladref on commit 471cbc3)
+   * - The README's main job stopped on a fresh clone with "spice.osdi: there is no file build/model/ladref.osdi", because the configurations load the model and only make model built it.
+     - minor
+     - Every make target that runs signoff on a configuration that loads the model builds the model first.
+     - make main in a fresh clone (@MAINFRESH@)

@@ -136,7 +136,7 @@ The trim search first aimed the rise from 27 to 85 C at zero. The curve that the
 Trimmed output bent at the hot end of a skewed corner
 -----------------------------------------------------
 
-A run outside the project at sf MOS with wcs passives and npn13G2, at 2.3 V, found the trimmed output rising to 75 C and falling about 0.8 mV by 85 C. On the circuit of commit 9def794 the trim bench at that case (``signoff sim signoff/crossing_sf_wcs_hot.toml trim --corner sf_wcs_hot_low``) gave 11.94 ppm/C after trim, against 1.6 to 5.1 ppm/C at every other corner and crossing. An operating-point sweep of the same netlist at centre codes showed the cause: A1's mirror load, four 4/10 um devices in series a side, held the diode side of the load at 1.10 V, so the source-drain voltage of A1's input device on that side fell from 0.26 V at 27 C to 0.13 V at 85 C, about four V_T, and the pair left saturation. VREF at centre codes rose to 1.2103 V at 75 C and fell to 1.2096 V at 85 C. VREG falls from 2.040 to 1.977 V over -20 to 85 C at that case, but it does the same after the fix, so it is the pre-regulator's own drift and not the cause. The load is now two 8/10 um devices in series a side, the same gate area at four times the W/L, which lowers the diode side to 0.97 V and leaves the pair 0.26 V at 85 C; VREF at centre codes then rises steadily to 85 C. The case is now a row of ``signoff/crossing_sf_wcs_hot.toml``.
+A run outside the project at sf MOS with wcs passives and npn13G2, at 2.3 V, found the trimmed output rising to 75 C and falling about 0.8 mV by 85 C. On the circuit of commit 9def794 the trim bench at that case (``signoff sim signoff/crossing_sf_wcs_hot.toml trim --corner sf_wcs_hot_low``) gave 11.94 ppm/C after trim, against 1.6 to 5.1 ppm/C at every other corner and crossing. An operating-point sweep of the same netlist at centre codes showed the cause: A1's mirror load, four 4/10 um devices in series a side, held the diode side of the load at 1.10 V, so the source-drain voltage of A1's input device on that side fell from 0.26 V at 27 C to 0.13 V at 85 C, about four V_T, and the pair left saturation. VREF at centre codes rose to 1.2103 V at 75 C and fell to 1.2096 V at 85 C. VREG falls from 2.040 to 1.977 V over -20 to 85 C at that case, but it does the same after the fix, so it is the pre-regulator's own drift and not the cause. The load is now two 8/10 um devices in series a side, the same gate area at four times the W/L, which lowers the diode side to 0.97 V and leaves the pair 0.26 V at 85 C; VREF at centre codes then rises steadily to 85 C. The case is now the row tc_trim_skew of ``signoff/crossing_sf_wcs_hot.toml``, and with the rest of the margins it trims to 5.38 ppm/C (release run of that configuration on commit 471cbc3).
 
 The new load moved A1's systematic offset and its drift: at tt the untrimmed slope went from +11.7 to +16.1 ppm/C and the trimmed TC from 2.17 to 5.79 ppm/C (trim bench at tt on commits 9def794 and ca2247f), since the slope then fell between two slope codes.
 

@@ -20,9 +20,9 @@ LEVELS, SLOPES = 2 ** fit.LEVEL_BITS, 2 ** fit.SLOPE_BITS
 GRID = np.array(trim.temperatures(*trim.SWEEP) + [trim.ROOM])
 FINE = np.linspace(trim.SWEEP[0], trim.SWEEP[1], 421)
 
-# untrimmed mismatch: sigma of VREF at 27 C and centre codes over 100 samples of the extracted core (commit b84d0e2),
-# shared between the PTAT and the CTAT current so that VREF moves by at most 3 sigma
-SIGMA_V = 5.42e-3
+# untrimmed mismatch: sigma of VREF at 27 C and centre codes over 100 samples of the extracted core (make
+# mismatch-100 on commit 471cbc3), shared between the PTAT and the CTAT current so that VREF moves by at most 3 sigma
+SIGMA_V = 4.02e-3
 SPREAD = [(ptat, ctat) for ptat in (-1.0, -0.5, 0.0, 0.5, 1.0) for ctat in (-1.0, -0.5, 0.0, 0.5, 1.0)
           if abs(ptat) + abs(ctat) <= 1.0]
 

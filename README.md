@@ -8,7 +8,7 @@ LADREF is a 1.200 V curvature-corrected bandgap reference hard macro on IHP SG13
        │         prereg_ota ── gate ──> prereg_pass ───────────────┼── VREG 2.0 V
        │                                                           │      │
        │ core (on VREG)                                            │      │
-       │  core_npn Q1 64 / Q2 512 ── X, Y ──> core_amp A1 ── gate_ptat ──> core_mirror ── I_P ──┐
+       │  core_npn Q1 121 / Q2 968 ── X, Y > core_amp A1 ── gate_ptat ──> core_mirror ── I_P ──┐
        │  R2 at Z ──────────────────────────> core_amp A2 ── gate_ctat ──> core_mirror ── I_C ──┤
        │  core_curv Q3, Q4, weak-inversion pair ─────────────────────────────────── I_EXP ─────┤
        │  core_start                                                                          v
@@ -18,51 +18,64 @@ LADREF is a 1.200 V curvature-corrected bandgap reference hard macro on IHP SG13
 
 ## Results
 
-The schematic column comes from `signoff run signoff/ladref.toml` of 2026-12-25 on the circuits of commit ee7f081, the first cut, with every block as a transistor schematic with estimated wire loads. That run ended SIGNOFF OPEN with model_err as its only open row. The extracted column comes from `signoff run --release signoff/ladref.toml` on commit 092bd67, on 2026-12-25, which ended SIGNOFF PASS. In it the four drawn core leaves (core_npn, core_curv, core_res and core_trim) are simulated from their extracted layout and the other blocks stay schematics with estimated wire loads. Between the two, the copy of the PTAT current into Q3 was widened from a sixteenth to 0.14 of the master, and the weak-inversion pair was split into two gates a side. Both used ngspice 45. Worst is over the corners tt, slow_cold and fast_hot and the conditions that each row sweeps. The datasheet (`doc/datasheet.rst`) gives every figure with its minimum, typical and maximum, the trim procedure, the trim map and ranges, the noise and the curves, and `doc/crossings.rst` the figures at the crossings of the specification's ranges.
+Both columns come from `signoff run --release signoff/ladref.toml` of 2026-12-25 with ngspice 45, on the extracted core: the four drawn core leaves (core_npn, core_curv, core_res and core_trim) are simulated from their extracted layout, and the other blocks stay schematics with estimated wire loads. "Before" is the run on commit 092bd67, which ended SIGNOFF PASS. "Now" is the run on commit 471cbc3, which ended SIGNOFF PASS. Between the two the margins were bought: A1's mirror load and its well filter, a longer nulling resistor, three stacks of three in the masters and copies of core_mirror, Q1 and Q2 at 121 and 968 units with R2 and R_out at 92 and 107 units, and the Q3 copy at 1.33 um (`doc/failures.rst` gives each step). Worst is over the corners tt, slow_cold and fast_hot and the conditions that each row sweeps. The datasheet (`doc/datasheet.rst`) gives every figure with its minimum, typical and maximum, the sigma of each device group, the trim procedure, the trim map and ranges, the noise with an RC filter at VREF and the curves, and `doc/crossings.rst` the figures at the crossings of the specification's ranges and at the skewed MOS corners.
 
-| Row | Limit | Schematic (ee7f081) | Extracted core (092bd67) | Where, extracted |
+| Row | Limit | Before (092bd67) | Now (471cbc3) | Where, now |
 |---|---|---|---|---|
-| VREF at centre codes, tt | 1.190 to 1.210 V | 1.2014 V | 1.2030 V | tt |
-| VREF at centre codes, every corner | 1.180 to 1.220 V | 1.1970 to 1.2068 V | 1.1996 to 1.2077 V | fast_hot, slow_cold |
-| VREF at 27 C after trim | 1.198 to 1.202 V | 1.1993 V | 1.1994 to 1.2010 V | fast_hot, slow_cold |
-| Box-method TC after trim, -20 to 85 C | at most 20 ppm/C | 5.33 ppm/C | 2.53 ppm/C | fast_hot |
-| Box-method TC after trim, tt (stretch) | at most 8 ppm/C | 4.61 ppm/C | 2.17 ppm/C | tt |
-| VREF sigma before trim, mismatch | at most 6 mV | 4.32 mV | 5.47 mV | tt, 30 samples |
-| Line regulation, 2.3 to 3.6 V | at most 0.5 mV | 0.0006 mV | 0.0006 mV | slow_cold, 85 C |
-| PSRR at 1 kHz | at least 55 dB | 90.9 dB | 90.8 dB | fast_hot, 3.6 V |
-| PSRR at 100 kHz | at least 30 dB | 40.2 dB | 40.2 dB | fast_hot, 2.3 V |
-| Supply current, 3.0 V, 27 C | at most 30 uA | 12.56 uA | 12.55 uA | tt |
-| VREF error 200 us after a 10 us ramp | at most 1 % | 0.0068 % | 0.0070 % | slow_cold, 2.3 V |
-| VREG error 50 us after a 10 us ramp | at most 1 % | 0.0072 % | 0.0078 % | slow_cold, 2.3 V |
-| VREF at the end of the start-up run | 1.1 to 1.3 V | 1.1970 to 1.2068 V | 1.1996 to 1.2077 V | fast_hot, slow_cold |
-| Phase margin, pre-regulator | at least 45 deg | 85.4 deg | 85.0 deg | fast_hot, 2.3 V |
-| Phase margin, PTAT loop | at least 45 deg | 49.4 deg | 49.3 deg | fast_hot, 2.3 V |
-| Phase margin, CTAT loop | at least 45 deg | 63.5 deg | 63.3 deg | fast_hot, 2.3 V |
-| Core trim gate above VREG, ramp to 3.6 V | at most 0.1 V | 0.0036 V | 0.0027 V | slow_cold, 3.6 V |
-| Model error, -20 to 85 C | at most 0.5 mV | not measured | 0.038 mV | tt |
-| Output noise, 0.1 to 10 Hz (stretch) | none | not measured | 36.4 uV rms | tt |
-| Output noise, 0.05 to 150 Hz (stretch) | none | not measured | 47.6 uV rms | tt |
+| VREF at centre codes, tt | 1.190 to 1.210 V | 1.2030 V | 1.2024 V | tt |
+| VREF at centre codes, every corner | 1.180 to 1.220 V | 1.1996 to 1.2077 V | 1.1978 to 1.2085 V | fast_hot, slow_cold |
+| VREF at 27 C after trim | 1.198 to 1.202 V | 1.1994 to 1.2010 V | 1.2004 to 1.2007 V | tt, fast_hot |
+| Box-method TC after trim, -20 to 85 C | at most 20 ppm/C | 2.53 ppm/C | 6.20 ppm/C | fast_hot |
+| Box-method TC after trim, tt (stretch) | at most 8 ppm/C | 2.17 ppm/C | 5.47 ppm/C | tt |
+| VREF sigma before trim, mismatch | at most 6 mV | 5.47 mV | 3.70 mV | tt, 30 samples |
+| Line regulation, 2.3 to 3.6 V | at most 0.5 mV | 0.0006 mV | 0.0051 mV | slow_cold, -20 C |
+| PSRR at 1 kHz | at least 55 dB | 90.8 dB | 90.7 dB | fast_hot, 3.6 V |
+| PSRR at 100 kHz | at least 30 dB | 40.2 dB | 57.1 dB | fast_hot, 2.3 V |
+| Supply current, 3.0 V, 27 C | at most 30 uA | 12.55 uA | 12.35 uA | tt |
+| VREF error 200 us after a 10 us ramp | at most 1 % | 0.0070 % | 0.232 % | slow_cold, 2.3 V |
+| VREG error 50 us after a 10 us ramp | at most 1 % | 0.0078 % | 0.0042 % | tt, 2.3 V |
+| VREF at the end of the start-up run | 1.1 to 1.3 V | 1.1996 to 1.2077 V | 1.1978 to 1.2085 V | fast_hot, slow_cold |
+| Phase margin, pre-regulator | at least 45 deg | 85.0 deg | 93.3 deg | fast_hot, 2.3 V |
+| Phase margin, PTAT loop | at least 45 deg | 49.3 deg | 68.0 deg | fast_hot, 2.3 V |
+| Phase margin, CTAT loop | at least 45 deg | 63.3 deg | 92.9 deg | fast_hot, 2.3 V |
+| Core trim gate above VREG, ramp to 3.6 V | at most 0.1 V | 0.0027 V | 0.0029 V | slow_cold, 3.6 V |
+| Model error, -20 to 85 C | at most 0.5 mV | 0.038 mV | 0.103 mV | slow_cold |
 
-The extraction is capacitance only, except core_res, whose wire resistance is extracted too because its long R1 links would otherwise be missed. The wiring that each leaf now carries replaces none of the estimated wire loads, since those sit on the nets between leaves and stay in the upper levels until they are drawn. The PTAT loop holds 49.3 degrees at fast_hot and 2.3 V against the limit of 45, and does not reach the 55 degrees that the design aimed for; no change was tried for it. The VREF sigma of 5.47 mV is within the limit of 6 mV and above the design's budget of 4.9 mV. The untrimmed slope at tt is +11.7 ppm/C with the wider Q3 copy, so the trim picks slope code 7 there rather than the centre code 8.
+The project's own rows of the margins, on the same run:
+
+| Row | Target | Before (092bd67) | Now (471cbc3) | Where, now |
+|---|---|---|---|---|
+| vref_sigma_design, 30 samples | at most 5.1 mV | 5.47 mV | 3.70 mV | tt |
+| VREF sigma over 100 samples (`make mismatch-100`, outside CI) | at most 4.5 mV | 5.42 mV (b84d0e2) | 4.02 mV (471cbc3) | tt |
+| pm_ptat_design | at least 55 deg | 49.3 deg | 68.0 deg | fast_hot, 2.3 V |
+| psrr_100k_design | at least 45 dB | 40.2 dB | 57.1 dB | fast_hot, 2.3 V |
+| noise_01_10 | at most 30 uV rms | 36.4 uV rms (stretch then) | 27.8 uV rms | tt |
+| idd_design | at most 16 uA | 12.55 uA | 12.35 uA | tt |
+| startup_time (stretch) | aim of 50 us | 50 to 135 us (curves of 9def794) | 47.5 to 154.4 us, missed | slow_cold, 2.3 V |
+| Output noise, 0.05 to 150 Hz (stretch) | none | 47.6 uV rms | 37.6 uV rms | tt |
+
+The sigma of each device group was located with `make mismatch-groups` (30 samples a group, every other device without mismatch). Before the resizing (commit 5c3c8db) the npn13G2 array of core_npn held 4.51 mV of the whole circuit's 5.20 mV, core_mirror 2.30 mV, A1 1.89 mV, core_curv 0.83 mV, A2 0.59 mV and core_res 0.43 mV, and the sum of squares was 30.4 mV2 against 27.0 +- 7.1 mV2 for the whole. On the circuit of R1 (commit 90fcb8d) the array holds 3.24 mV, A1 2.62 mV, core_mirror 1.31 mV, core_curv 0.82 mV, A2 0.74 mV and core_res 0.45 mV of 3.70 mV. The datasheet gives the tables with the parts of core_mirror and A1.
+
+The trimmed TC rose from 1.6 to 2.5 ppm/C to 5.4 to 6.2 ppm/C at the three corners, within the limit of 20 and the stretch of 8 at tt. A1's new mirror load moved the untrimmed slope between two slope codes, and with the larger npn13G2 array I_C falls faster with temperature, so the curvature current grows faster towards 85 C; the design failures give both. The start-up time to 1 % is a stretch figure and misses its aim of 50 us at tt and slow_cold; the start-up row (1 % at 200 us) is met with 0.23 % at slow_cold, against 0.007 % before. The extraction is capacitance only, except core_res, whose wire resistance is extracted too because its long R1 links would otherwise be missed. The wiring that each leaf now carries replaces none of the estimated wire loads, since those sit on the nets between leaves and stay in the upper levels until they are drawn.
 
 The npn13G2 units of core_npn and core_curv are simulated in the whole circuit without self-heating. signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating comes back on every unit. With it on, every transient and ac row was met at every corner in `signoff run signoff/ladref.toml` on commit 5ab5826 (the circuit before the wider Q3 copy), but the operating points of the trim search stalled at slow_cold, and those of the loop measurement at fast_hot until its starting guess was made to follow V_BE with temperature. The whole circuit therefore simulates the project's own extracted netlist of these two leaves: signoff's extraction with selft=0 added to every npn13G2 by `layout/selft.py` and nothing else changed. Their analog configurations sign off that netlist, so it is checked against the schematic and against Magic's capacitance, and `signoff/selfheat.toml` runs the supply ramps on signoff's own extraction, with self-heating, at every corner in CI. The temperature rise that self-heating gives is below 1 mK in these units, and it changed the npn array's own row by under 0.001 %.
 
-`model/ladref.va` is a Verilog-A model of the macro for OpenVAF, whose parameters `model/fit.py` fits at each corner from transistor runs of the whole circuit in the model bench. On codes, supplies and temperatures that the fit does not use, with every trim bit both set and clear, it agrees with the extracted core within 0.032 to 0.038 mV at the three corners (model_err, limit 0.5 mV). With slope bit 2 wired to the bit 1 segment in core_trim's table, rebuilt into the netlist and the drawn cell, the same comparison gives 7.2 mV, so the planted slope_bit fault is caught. The Miller capacitor fault is caught by pm_ptat, and the dummy-emitter fault of core_npn by LVS. `make trim-map` evaluates the fitted model at all 32 by 16 codes, and its steps, monotonicity, reach and trimmed TC over the untrimmed spread are in the datasheet. The slope target of the trim search, a rise of +0.19 mV from 27 to 85 C, comes from the curvature of that model. On the extracted core it picks the same codes at the three corners as the former zero target, and over the untrimmed spread it lowers the worst trimmed TC of the map from 7.85 to 6.36 ppm/C.
+`model/ladref.va` is a Verilog-A model of the macro for OpenVAF, whose parameters `model/fit.py` fits at each corner from transistor runs of the whole circuit in the model bench. On codes, supplies and temperatures that the fit does not use, with every trim bit both set and clear, it agrees with the extracted core within 0.076 to 0.103 mV at the three corners (model_err, limit 0.5 mV, release run on commit 471cbc3). With slope bit 2 wired to the bit 1 segment in core_trim's table, rebuilt into the netlist and the drawn cell, the same comparison gives 6.93 to 6.98 mV, so the planted slope_bit fault is caught. The Miller capacitor fault is caught by pm_ptat (-14.7 degrees at fast_hot and 2.3 V), and the dummy-emitter fault of core_npn by LVS. `make trim-map` evaluates the fitted model at all 32 by 16 codes, and its steps, monotonicity, reach and trimmed TC over the untrimmed spread are in the datasheet. The slope target of the trim search, a rise of +0.19 mV from 27 to 85 C, came from the curvature of that model on the circuit of commit 9aa86a2. On the present circuit the model puts that rise at +0.34 to +0.37 mV; the target was not moved in this release, and the datasheet gives what a new target would change.
 
-`signoff/pending`, which CI prints, is empty: no row, cell or fault of the specification is open or unbuilt. 100 mismatch samples at tt run outside CI as `make mismatch-100`, because they take 86 CPU minutes, and CI runs the row's 30 samples. All 100 ran through on commit b84d0e2 with a sigma of 5.42 mV (`signoff sim signoff/ladref.toml mismatch --samples 100`, the command of that target), and `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 092bd67.
+`signoff/pending`, which CI prints, is empty: no row, cell or fault of the specification or of the project's own rows is open or unbuilt. 100 mismatch samples at tt run outside CI as `make mismatch-100`, because they take about 114 CPU minutes, and CI runs the rows' 30 samples. All 100 ran through on commit 471cbc3 with a sigma of 4.02 mV, within the design target of 4.5 mV (`signoff sim signoff/ladref.toml mismatch --samples 100 -j 3 --out build/mismatch-100`, the command of that target with three cores, 40 minutes of wall time). `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 471cbc3.
 
 ## Layout
 
-`layout/core.py` draws the four core leaves from the kit's PCells with KLayout, each as its own top cell in `build/gds/`. The placement of core_npn and the segments of core_trim with the bit that switches each of them come from the same tables that write their netlists. Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS, in its own configuration of kind analog with one row on that leaf alone. The figures are from `signoff run signoff/CELL.toml` of 2026-12-25 on commit 98df6c0, and on commit dde41f6 for core_curv (extracted, at tt, slow_cold and fast_hot), each of which ended SIGNOFF PASS. `signoff run --release` on each leaf configuration ended SIGNOFF PASS on commit 092bd67.
+`layout/core.py` draws the four core leaves from the kit's PCells with KLayout, each as its own top cell in `build/gds/`. The placement of core_npn and the segments of core_trim with the bit that switches each of them come from the same tables that write their netlists. Each leaf passes the kit's DRC deck with no error and matches its schematic in LVS, in its own configuration of kind analog with one row on that leaf alone. The figures are from `signoff run --release signoff/CELL.toml` of 2026-12-25 on commit 471cbc3 (extracted, at tt, slow_cold and fast_hot), each of which ended SIGNOFF PASS.
 
 | Leaf | Size | Contents | Own row | Worst, extracted |
 |---|---|---|---|---|
-| core_npn | 192.0 x 229.6 um | 26 by 26 npn13G2 units, Q1 at the centre of each 3 by 3 tile, a ring of dummies, a substrate-tie strip between rows | V(X) - V(YQ) against NF V_T ln 8 at 1 uA each, -1 to +1 % | +0.70 % at fast_hot |
+| core_npn | 256.8 x 307.0 um | 35 by 35 npn13G2 units: 121 Q1 units at the centres of 11 by 11 tiles of 3 by 3, 968 Q2 units, a ring of 136 dummies, a substrate-tie strip between rows | V(X) - V(YQ) against NF V_T ln 8 at 1 uA each, -1 to +1 % | +0.77 % at fast_hot |
 | core_curv | 43.1 x 62.6 um | Q3 and Q4 in a 4 by 4 checkerboard, the weak-inversion pair as ABBA, the PMOS mirror | curvature current into VREF at 1.2 V, 9.5 to 66 nA | 10.2 nA at slow_cold |
-| core_res | 229.5 x 152.1 um | R1, R2 and R_out interleaved in three rows of one rppd unit, dummies at both ends of each row | R2/R1 and R_out/R1 against their unit counts, -0.1 to +0.1 % | -0.013 % at fast_hot |
+| core_res | 235.5 x 152.1 um | R1, R2 and R_out (11, 92 and 107 units) interleaved in three rows of one rppd unit, dummies at both ends of each row | R2/R1 and R_out/R1 against their unit counts, -0.1 to +0.1 % | -0.015 % at fast_hot |
 | core_trim | 237.5 x 59.9 um | the level, companion and slope segments with their switches, the nine input stages | largest switch resistance, at most 50 Ohm | 21.7 Ohm at fast_hot |
 
-`layout/rules.py` measures two of the kit's rules on every drawn leaf in CI and fails on a violation: the largest distance from an N+ area outside a well to a substrate tie (LU.b, at most 20 um) and the smallest margin beside a wide line (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). The largest distance was 2.10 um in core_npn, 8.80 um in core_curv and 13.12 um in core_trim, and core_res holds no N+ area. The smallest wide-line margin was +0.105 um (M1.e, core_curv).
+`layout/rules.py` measures two of the kit's rules on every drawn leaf in CI and fails on a violation: the largest distance from an N+ area outside a well to a substrate tie (LU.b, at most 20 um) and the smallest margin beside a wide line (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). The largest distance was 2.10 um in core_npn, 8.80 um in core_curv and 13.12 um in core_trim, and core_res holds no N+ area. The smallest wide-line margin was +0.105 um (M1.e, core_curv). These are from `layout/rules.py` on the cells of commit 67cab59, whose layout is that of 471cbc3.
 
 ![core_npn, the npn13G2 array](doc/layout_core_npn.png)
 
@@ -100,7 +113,7 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 
 `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, on this 8-core machine (2026-12-25, commit ad75194), took 18 min 56 s of wall time, 629 s of it in the rows of the whole circuit and 261 s in its two faults, and exited with status 0. Every configuration in `signoff/` ended SIGNOFF PASS, 135 tests passed, and the pending list printed empty. The commits after ad75194 change only this README.
 
-`make layout` draws the four core leaves into `build/gds/`, and `make extract` writes signoff's extraction of core_npn and core_curv with selft=0 added. `make trim` runs the trim search at the typical corner. `make model` compiles the Verilog-A model into `build/model/ladref.osdi`. `make trim-map` runs the model bench at every corner and then `model/trim_map.py` on its fitted cards, writing `build/trim-map/report.txt` and `doc/trim_transfer.png`; it takes about 5 minutes and needs matplotlib. `make crossings` runs every bench of the whole circuit and of the drawn leaves at the crossings of the specification's ranges, outside CI, and `doc/crossings.rst` records its figures. `python3 doc/plots.py build/signoff/ladref` draws the datasheet curves from a finished sign-off run, and needs matplotlib.
+`make layout` draws the four core leaves into `build/gds/`, and `make extract` writes signoff's extraction of core_npn and core_curv with selft=0 added. `make trim` runs the trim search at the typical corner. `make model` compiles the Verilog-A model into `build/model/ladref.osdi`. `make trim-map` runs the model bench at every corner and then `model/trim_map.py` on its fitted cards, writing `build/trim-map/report.txt` and `doc/trim_transfer.png`; it takes about 5 minutes and needs matplotlib. `make crossings` runs every bench of the whole circuit and of the drawn leaves at the crossings of the specification's ranges and at the skewed MOS corners, outside CI (78 minutes on three cores for the whole circuit), and `doc/crossings.rst` records its figures. `make mismatch-groups` runs the VREF sigma of each device group (43 and 68 minutes on three cores in the two runs of the datasheet), and `make filter` the noise and start-up time with an RC filter at VREF (7 minutes); the datasheet records both. `python3 doc/plots.py build/signoff/ladref` draws the datasheet curves from a finished sign-off run, and needs matplotlib.
 
 ## Files
 
@@ -108,10 +121,10 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 |---|---|
 | `circuits/` | one subcircuit a file; `core_npn`, `core_res` and `core_trim` are written by the `gen_*.py` scripts beside them, every other file is hand-written |
 | `layout/` | `core.py`, the KLayout script that draws the core leaves; `rules.py`, the LU.b and wide-line spacing measurement; `selft.py`, which adds selft=0 to signoff's extraction; `pictures.py`, which writes the layout pictures in `doc/` |
-| `benches/` | ngspice decks: main, startup, line, psrr, mismatch, noise, noise_resistors, and one for each drawn leaf |
-| `measure/` | the trim search, the loop-gain measurement and the model bench, run by `signoff` as command benches |
+| `benches/` | ngspice decks: main, startup (with `settle.inc`, the time into the 1 % band), line, psrr, mismatch, noise, noise_resistors, one for each drawn leaf, `mismatch_op.sp` (the operating-point copy of the mismatch bench that `make mismatch-groups` runs) and the RC filter decks of `make filter` |
+| `measure/` | the trim search, the loop-gain measurement and the model bench, run by `signoff` as command benches; `sigma_groups.py`, the VREF sigma of each device group (`make mismatch-groups`) |
 | `model/` | `ladref.va`, the Verilog-A model; `fit.py`, its fit from transistor runs; `trim_map.py`, the trim map; `pair_slope.sp`, the deck that gives the curvature pair's slope factor |
-| `signoff/` | `ladref.toml` (the whole circuit), one analog configuration for each drawn leaf, `selfheat.toml` (the supply ramps with self-heating), two crossing cases kept as rows, the locked corners and limits, `pending`, and `include/` with the cells and simulator options that the configurations share |
+| `signoff/` | `ladref.toml` (the whole circuit), one analog configuration for each drawn leaf, `selfheat.toml` (the supply ramps with self-heating), three crossing cases kept as rows, the locked corners and limits, `pending`, and `include/` with the cells and simulator options that the configurations share |
 | `crossings/` | the configurations of `make crossings`, which CI does not run |
 | `tests/` | pytest tests of `measure/`, `model/` and `layout/`, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, crossings, design review, design failures, plots and pictures, and their scripts |
