@@ -44,20 +44,24 @@ pytest:
 # every configuration whole, side by side; each report is printed whole once its run ends, and a FAIL or
 # ERROR (non-zero exit) stops the test, while OPEN lists what stands in signoff/pending
 CONFIG_NAMES := $(filter-out corners ladref.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
-# the whole circuit is the longest run, so it starts first and may take every core; the others share them while they run
+# the whole circuit is the longest run, so it starts first and may take every core; the others run at a lower
+# priority (nice 10) and take the cores that it leaves idle, mostly while its last benches and its faults run
 SIGNOFF_CORES ?= 2
 SIGNOFF_CORES_ladref ?= 8
 SIGNOFF_PARALLEL ?= 4
+SIGNOFF_NICE ?= nice -n 10
+# the longest runs start first: the whole circuit, then the self-heating start-up and the skewed trim
+SIGNOFF_FIRST := ladref selfheat crossing_sf_wcs_hot
 
 signoff: extract model
 	@mkdir -p build/ci
-	@$(MAKE) --no-print-directory -j $(SIGNOFF_PARALLEL) $(addprefix signoff-,ladref $(filter-out ladref,$(CONFIG_NAMES)))
+	@$(MAKE) --no-print-directory -j $(SIGNOFF_PARALLEL) $(addprefix signoff-,$(SIGNOFF_FIRST) $(filter-out $(SIGNOFF_FIRST),$(CONFIG_NAMES)))
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 signoff-%:
 	@status=0; \
-	signoff run -j $(or $(SIGNOFF_CORES_$*),$(SIGNOFF_CORES)) signoff/$*.toml > build/ci/$*.log 2>&1 || status=$$?; \
+	$(if $(filter ladref,$*),,$(SIGNOFF_NICE)) signoff run -j $(or $(SIGNOFF_CORES_$*),$(SIGNOFF_CORES)) signoff/$*.toml > build/ci/$*.log 2>&1 || status=$$?; \
 	flock build/ci/print.lock sh -c 'echo "== signoff run signoff/$*.toml"; cat build/ci/$*.log'; \
 	exit $$status
 

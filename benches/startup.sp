@@ -19,6 +19,10 @@ rs0 TRIM_SLOPE0 0 10k
 xdut vdd 0 vref TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0 ladref
 xload vref 0 cap_cmim w=57.7u l=57.7u
 
+* KLU in place of ngspice's default Sparse solver: 115 s became 86 s at tt, with the final values the same
+* to the printed digits and the errors within 0.2 uV
+.option klu
+
 .control
 save v(vref) v(xdut.vreg) v(TRIM_LEVEL4) v(xdut.xcore.xtrim.level0_clamp) v(xdut.xcore.xtrim.level0_bar) v(xdut.xcore.xtrim.level0_bit) v(xdut.xcore.xtrim.level0_gate) v(xdut.xcore.xtrim.level1_clamp) v(xdut.xcore.xtrim.level1_bar) v(xdut.xcore.xtrim.level1_bit) v(xdut.xcore.xtrim.level1_gate) v(xdut.xcore.xtrim.level2_clamp) v(xdut.xcore.xtrim.level2_bar) v(xdut.xcore.xtrim.level2_bit) v(xdut.xcore.xtrim.level2_gate) v(xdut.xcore.xtrim.level3_clamp) v(xdut.xcore.xtrim.level3_bar) v(xdut.xcore.xtrim.level3_bit) v(xdut.xcore.xtrim.level3_gate) v(xdut.xcore.xtrim.level4_clamp) v(xdut.xcore.xtrim.level4_bar) v(xdut.xcore.xtrim.level4_bit) v(xdut.xcore.xtrim.level4_gate) v(xdut.xcore.xtrim.slope0_clamp) v(xdut.xcore.xtrim.slope0_bar) v(xdut.xcore.xtrim.slope0_bit) v(xdut.xcore.xtrim.slope0_gate) v(xdut.xcore.xtrim.slope1_clamp) v(xdut.xcore.xtrim.slope1_bar) v(xdut.xcore.xtrim.slope1_bit) v(xdut.xcore.xtrim.slope1_gate) v(xdut.xcore.xtrim.slope2_clamp) v(xdut.xcore.xtrim.slope2_bar) v(xdut.xcore.xtrim.slope2_bit) v(xdut.xcore.xtrim.slope2_gate) v(xdut.xcore.xtrim.slope3_clamp) v(xdut.xcore.xtrim.slope3_bar) v(xdut.xcore.xtrim.slope3_bit) v(xdut.xcore.xtrim.slope3_gate)
 tran 0.5u 1m

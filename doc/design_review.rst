@@ -135,7 +135,7 @@ The plan beyond the specification was reviewed by reading and arithmetic against
      - make mismatch-groups on commits 5c3c8db and 90fcb8d (the datasheet's table); make mismatch-100 (4.02 mV); vref_sigma_design in the release run of ladref on commit 471cbc3 (3.70 mV against 5.1)
    * - CI time: a whole-circuit start-up transient costs about 52 CPU s, so nine more configurations run one after another would take CI near 34 minutes.
      - minor
-     - The Makefile runs the configurations side by side (the whole circuit on 6 cores and four configurations at a time), prints each report whole when its run ends, and a FAIL or ERROR stops make test.
+     - The Makefile runs the configurations side by side (four configurations at a time, the whole circuit first and on up to eight cores), prints each report whole when its run ends, and a FAIL or ERROR stops make test.
      - .ci/run in a fresh clone, @CIT@ of wall time on 8 cores (README)
    * - A skewed MOS corner with the passives at one edge, at 2.3 V: the trimmed output rises to 75 C and falls about 0.8 mV by 85 C, so the two-point trim leaves about 12 ppm/C against 1.6 to 2.6 ppm/C elsewhere. The locked corners move NMOS and PMOS together and never reach it.
      - serious
@@ -144,4 +144,4 @@ The plan beyond the specification was reviewed by reading and arithmetic against
    * - The README's main job stopped on a fresh clone with "spice.osdi: there is no file build/model/ladref.osdi", because the configurations load the model and only make model built it.
      - minor
      - Every make target that runs signoff on a configuration that loads the model builds the model first.
-     - make main in a fresh clone (@MAINFRESH@)
+     - make main in a fresh clone of commit 9ccfd69 with an empty HOME: it drew and extracted the core leaves, built the model and printed VREF 1.2024 V at tt in 1 min 50 s
