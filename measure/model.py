@@ -31,8 +31,10 @@ class Run:
         return trim.temperatures(COLD, HOT, self.step)
 
 
-# fit: the temperature shape at three slope codes, the level trim at its ends, the supply at its far end
-FIT = [Run(16, 8, "corner", 7.5), Run(16, 0, "corner", 7.5), Run(16, 15, "corner", 7.5),
+# fit: the temperature shape at three slope codes, the level trim at its ends, the supply at its far end; the shape
+# at 15 C steps, since at tt 7.5 C steps (57 points in place of 36) gave a larger check error (0.085 against 0.071 mV)
+# and took 41 s more
+FIT = [Run(16, 8, "corner", 15.0), Run(16, 0, "corner", 15.0), Run(16, 15, "corner", 15.0),
        Run(0, 8, "corner", 35.0), Run(31, 8, "corner", 35.0), Run(16, 8, "other", 35.0)]
 
 # comparison: codes, supplies and temperatures that the fit does not use; every level and slope bit is 1 in one of

@@ -225,13 +225,18 @@ def includes(header, netlist, upper):
     return [f'.include "{Path(file).resolve()}"' for file in files]
 
 
+# KLU in place of ngspice's default Sparse solver in the trim and model sessions: at tt the trim search took 335 s in
+# place of 396 s with the same codes and its TC within 0.005 ppm/C, and the model bench 390 s in place of 437 s
+SOLVER = ["* KLU solver, for time", ".option klu"]
+
+
 def circuit_deck(path, title, header, netlist, root, extra=()):
     """A deck of the whole circuit in the testbench, with the corner's models and the leaves from signoff."""
     upper = {name: Path(root) / "circuits" / f"{name}.spice" for name in UPPER_LEVELS}
     for file in upper.values():
         if not file.is_file():
             raise SpiceError(f"{file} is missing")
-    lines = [f"* {title}", *includes(header, netlist, upper), *fixture(LEVEL_CENTRE, SLOPE_CENTRE), *extra, ".end"]
+    lines = [f"* {title}", *includes(header, netlist, upper), *fixture(LEVEL_CENTRE, SLOPE_CENTRE), *SOLVER, *extra, ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 
