@@ -49,8 +49,13 @@ Every figure names the run that made it and whether it comes from the extracted 
    * - R6
      - ``make filter`` on commit 90fcb8d, whose circuit is that of R1
      - extracted core, external capacitor on VREF
+   * - R7
+     - ``.ci/run`` in a fresh clone of commit 749cf25, 2026-12-25 (``signoff run`` of every configuration, without ``--release``). Every verdict SIGNOFF PASS.
+     - extracted core
 
 Commit 471cbc3 differs from 90fcb8d only in the model's default parameters, which no bench uses.
+
+Commits f94098a and 749cf25 change no circuit, for CI time: the main, startup, line and mismatch decks and the trim and model sessions use ngspice's KLU solver in place of its default Sparse solver, and the model bench fits the temperature shape at 15 C steps in place of 7.5 C. R7 ran after both. Its figures of the table below agree with R1 to the printed digits, except the line change (within 0.05 uV, 0.00027 to 0.0051 mV), the trimmed TC at tt (5.48 against 5.47 ppm/C) and the model error, which the new fit gives as 0.061 to 0.083 mV against 0.076 to 0.103 mV in R1.
 
 Ports
 -----
@@ -643,7 +648,7 @@ VREF = R_out (I_P + I_C + I_EXP) (1 + k_supply (VDD - VDD_nominal))
 
 with I_P = k_ptat NF(T) V_T ln 8 / R1, I_C = V_BE(T) / R2, V_BE(T) = V_G0 - (V_G0 - V_BE0) T/T0 - (eta - 1) V_T ln(T/T0), and I_EXP = I_EXP0 (I_P / I_P0) ((I_P / I_C) / (I_P0 / I_C0))^(NF / n), where the index 0 marks 27 C and centre codes. R_out and R2 are counted in main rppd units, with binary trim segments and a closed switch across every bit at 0. VREF is driven through R_out, so a 5 pF load sees the pole near 60 kHz, and the supply current is a linear function of temperature and VDD. A trim pin reads as 1 above 0.85 V through a smooth step 10 mV wide.
 
-The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly, and n is held at 1.31, the pair's subthreshold slope factor at 20 to 60 nA (``model/pair_slope.sp``). The fitted curvature current at 27 C is 17.6 nA at tt, 12.8 nA at slow_cold and 19.3 nA at fast_hot. At each corner the bench fits 57 points at six code and supply pairs (level 16 at slope 0, 8 and 15, levels 0 and 31 at slope 8, and the far supply), and compares the model with the transistors on 24 points at level 21 with slope 5, level 10 with slope 10, level 31 with slope 15 and level 0 with slope 0, at 2.3 and 3.6 V from -20 to 85 C. The largest VREF difference is 0.038 mV (R1), and the largest supply current difference is 0.22 uA. With slope bit 2 wired to the bit 1 segment (the planted fault of the project), the same comparison gives 7.2 mV.
+The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly, and n is held at 1.31, the pair's subthreshold slope factor at 20 to 60 nA (``model/pair_slope.sp``). The fitted curvature current at 27 C is 31.0 nA at tt, 30.5 nA at slow_cold and 32.0 nA at fast_hot (R7). At each corner the bench fits 36 points at six code and supply pairs (level 16 at slope 0, 8 and 15 at 15 C steps, levels 0 and 31 at slope 8 and the far supply at 35 C steps), and compares the model with the transistors on 24 points at level 21 with slope 5, level 10 with slope 10, level 31 with slope 15 and level 0 with slope 0, at 2.3 and 3.6 V from -20 to 85 C. The largest VREF difference is 0.061 to 0.083 mV at the three corners and the largest supply current difference 0.21 uA (R7; R1, with the shape fitted at 7.5 C steps on 57 points, gave 0.076 to 0.103 mV). With slope bit 2 wired to the bit 1 segment (the planted fault of the project), the same comparison gives 6.92 to 6.98 mV (R7).
 
 Layout
 ------

@@ -135,8 +135,8 @@ The plan beyond the specification was reviewed by reading and arithmetic against
      - make mismatch-groups on commits 5c3c8db and 90fcb8d (the datasheet's table); make mismatch-100 (4.02 mV); vref_sigma_design in the release run of ladref on commit 471cbc3 (3.70 mV against 5.1)
    * - CI time: a whole-circuit start-up transient costs about 52 CPU s, so nine more configurations run one after another would take CI near 34 minutes.
      - minor
-     - The Makefile runs the configurations side by side (four configurations at a time, the whole circuit first and on up to eight cores), prints each report whole when its run ends, and a FAIL or ERROR stops make test.
-     - .ci/run in a fresh clone, @CIT@ of wall time on 8 cores (README)
+     - The Makefile runs the configurations side by side (four configurations at a time, the whole circuit first and on up to eight cores), prints each report whole when its run ends, and a FAIL or ERROR stops make test. That alone still took 33 min 48 s on a fresh clone of commit 9ccfd69, with the whole circuit's model bench and its slope_bit fault at the end of the run, so the other configurations now run at a lower priority with the longest first, the whole circuit's transient decks and its trim and model sessions use ngspice's KLU solver, and the model bench fits the temperature shape at 15 C steps, with the same verdicts.
+     - .ci/run in a fresh clone of commit 749cf25: 25 min 20 s of wall time on 8 cores, every configuration SIGNOFF PASS (README)
    * - A skewed MOS corner with the passives at one edge, at 2.3 V: the trimmed output rises to 75 C and falls about 0.8 mV by 85 C, so the two-point trim leaves about 12 ppm/C against 1.6 to 2.6 ppm/C elsewhere. The locked corners move NMOS and PMOS together and never reach it.
      - serious
      - sf and fs MOS joined the crossings. A1's input device on the diode side of its mirror load fell to about four V_T of source-drain voltage at 85 C; the load is now two 8/10 um devices a side in place of four 4/10 um, which leaves the pair 0.26 V there.
