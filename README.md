@@ -62,7 +62,7 @@ The npn13G2 units of core_npn and core_curv are simulated in the whole circuit w
 
 `model/ladref.va` is a Verilog-A model of the macro for OpenVAF, whose parameters `model/fit.py` fits at each corner from transistor runs of the whole circuit in the model bench. On codes, supplies and temperatures that the fit does not use, with every trim bit both set and clear, it agrees with the extracted core within 0.076 to 0.103 mV at the three corners (model_err, limit 0.5 mV, release run on commit 471cbc3). Since commit 749cf25 the bench fits the temperature shape at 15 C steps (36 points in place of 57), and the clean-clone CI run of that commit gives 0.061 to 0.083 mV. With slope bit 2 wired to the bit 1 segment in core_trim's table, rebuilt into the netlist and the drawn cell, the same comparison gives 6.93 to 6.98 mV, so the planted slope_bit fault is caught. The Miller capacitor fault is caught by pm_ptat (-14.7 degrees at fast_hot and 2.3 V), and the dummy-emitter fault of core_npn by LVS. `make trim-map` evaluates the fitted model at all 32 by 16 codes, and its steps, monotonicity, reach and trimmed TC over the untrimmed spread are in the datasheet. The slope target of the trim search, a rise of +0.19 mV from 27 to 85 C, came from the curvature of that model on the circuit of commit 9aa86a2. On the present circuit the model puts that rise at +0.34 to +0.37 mV; the target was not moved in this release, and the datasheet gives what a new target would change.
 
-`signoff/pending`, which CI prints, is empty: no row, cell or fault of the specification or of the project's own rows is open or unbuilt. 100 mismatch samples at tt run outside CI as `make mismatch-100`, because they take about 114 CPU minutes, and CI runs the rows' 30 samples. All 100 ran through on commit 471cbc3 with a sigma of 4.02 mV, within the design target of 4.5 mV (`signoff sim signoff/ladref.toml mismatch --samples 100 -j 3 --out build/mismatch-100`, the command of that target with three cores, 40 minutes of wall time). `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 471cbc3.
+`signoff/pending`, which CI prints, is empty: no row, cell or fault of the specification or of the project's own rows is open or unbuilt. 100 mismatch samples at tt run outside CI as `make mismatch-100`, because they take about 114 CPU minutes, and CI runs the rows' 30 samples. All 100 ran through on commit 471cbc3 with a sigma of 4.02 mV, within the design target of 4.5 mV (`signoff sim signoff/ladref.toml mismatch --samples 100 -j 3 --out build/mismatch-100`, the command of that target with three cores, 40 minutes of wall time). `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 471cbc3, and again on commit 749cf25 for the five configurations whose decks or sessions the CI-time commits changed (ladref, selfheat and the three crossing cases); the four core leaf configurations were not run again, since nothing that they simulate changed.
 
 ## Layout
 
