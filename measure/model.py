@@ -32,12 +32,13 @@ class Run:
 
 
 # fit: the temperature shape at three slope codes, the level trim at its ends, the supply at its far end; the shape
-# at 15 C steps, since at tt 7.5 C steps (57 points in place of 36) gave a larger check error (0.085 against 0.071 mV)
-# and took 41 s more
+# at 15 C steps to keep CI within its time: at tt this took 41 s less than 7.5 C steps (36 points in place of 57), and
+# the check error was 0.071 mV against 0.085 mV
 FIT = [Run(16, 8, "corner", 15.0), Run(16, 0, "corner", 15.0), Run(16, 15, "corner", 15.0),
        Run(0, 8, "corner", 35.0), Run(31, 8, "corner", 35.0), Run(16, 8, "other", 35.0)]
 
-# comparison: codes, supplies and temperatures that the fit does not use; every level and slope bit is 1 in one of
+# comparison: code and supply pairs that the fit does not use, on the fit's temperatures and at 15 and 50 C, which no
+# fitted run visits; every level and slope bit is 1 in one of
 # the first two codes and 0 in the other, and the binary weights show only there (0, 8 and 15 are the same codes
 # whether or not a slope segment follows its own bit)
 CHECK = [Run(21, 5, "low", 15.0), Run(10, 10, "high", 15.0), Run(31, 15, "low", 35.0), Run(0, 0, "high", 35.0)]

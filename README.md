@@ -18,7 +18,7 @@ LADREF is a 1.200 V curvature-corrected bandgap reference hard macro on IHP SG13
 
 ## Results
 
-Both columns come from `signoff run --release signoff/ladref.toml` of 2026-12-25 with ngspice 45, on the extracted core: the four drawn core leaves (core_npn, core_curv, core_res and core_trim) are simulated from their extracted layout, and the other blocks stay schematics with estimated wire loads. "Before" is the run on commit 092bd67, which ended SIGNOFF PASS. "Now" is the run on commit 471cbc3, which ended SIGNOFF PASS. Between the two the margins were bought: A1's mirror load and its well filter, a longer nulling resistor, three stacks of three in the masters and copies of core_mirror, Q1 and Q2 at 121 and 968 units with R2 and R_out at 92 and 107 units, and the Q3 copy at 1.33 um (`doc/failures.rst` gives each step). Worst is over the corners tt, slow_cold and fast_hot and the conditions that each row sweeps. The datasheet (`doc/datasheet.rst`) gives every figure with its minimum, typical and maximum, the sigma of each device group, the trim procedure, the trim map and ranges, the noise with an RC filter at VREF and the curves, and `doc/crossings.rst` the figures at the crossings of the specification's ranges and at the skewed MOS corners.
+Both columns come from `signoff run --release signoff/ladref.toml` of 2026-12-25 with ngspice 45, on the extracted core: the four drawn core leaves (core_npn, core_curv, core_res and core_trim) are simulated from their extracted layout, and the other blocks stay schematics with estimated wire loads. signoff's report therefore marks each row "met on the schematic", and its notes name the netlist of each leaf: core_res and core_trim from signoff's own extraction, core_npn and core_curv from the configured extraction with selft=0 (below), and the six other blocks from their SPICE netlists. "Before" is the run on commit 092bd67, which ended SIGNOFF PASS. "Now" is the run on commit 471cbc3, which ended SIGNOFF PASS. Between the two the margins were bought: A1's mirror load and its well filter, a longer nulling resistor, three stacks of three in the masters and copies of core_mirror, Q1 and Q2 at 121 and 968 units with R2 and R_out at 92 and 107 units, and the Q3 copy at 1.33 um (`doc/failures.rst` gives each step). Worst is over the corners tt, slow_cold and fast_hot and the conditions that each row sweeps. The datasheet (`doc/datasheet.rst`) gives every figure with its minimum, typical and maximum, the sigma of each device group, the trim procedure, the trim map and ranges, the noise with an RC filter at VREF and the curves, and `doc/crossings.rst` the figures at the crossings of the specification's ranges and at the skewed MOS corners.
 
 | Row | Limit | Before (092bd67) | Now (471cbc3) | Where, now |
 |---|---|---|---|---|
@@ -60,9 +60,9 @@ The trimmed TC rose from 1.6 to 2.5 ppm/C to 5.4 to 6.2 ppm/C at the three corne
 
 The npn13G2 units of core_npn and core_curv are simulated in the whole circuit without self-heating. signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating comes back on every unit. With it on, every transient and ac row was met at every corner in `signoff run signoff/ladref.toml` on commit 5ab5826 (the circuit before the wider Q3 copy), but the operating points of the trim search stalled at slow_cold, and those of the loop measurement at fast_hot until its starting guess was made to follow V_BE with temperature. The whole circuit therefore simulates the project's own extracted netlist of these two leaves: signoff's extraction with selft=0 added to every npn13G2 by `layout/selft.py` and nothing else changed. Their analog configurations sign off that netlist, so it is checked against the schematic and against Magic's capacitance, and `signoff/selfheat.toml` runs the supply ramps on signoff's own extraction, with self-heating, at every corner in CI. The temperature rise that self-heating gives is below 1 mK in these units, and it changed the npn array's own row by under 0.001 %.
 
-`model/ladref.va` is a Verilog-A model of the macro for OpenVAF, whose parameters `model/fit.py` fits at each corner from transistor runs of the whole circuit in the model bench. On codes, supplies and temperatures that the fit does not use, with every trim bit both set and clear, it agrees with the extracted core within 0.076 to 0.103 mV at the three corners (model_err, limit 0.5 mV, release run on commit 471cbc3). Since commit 749cf25 the bench fits the temperature shape at 15 C steps (36 points in place of 57), and the clean-clone CI run of that commit gives 0.061 to 0.083 mV. With slope bit 2 wired to the bit 1 segment in core_trim's table, rebuilt into the netlist and the drawn cell, the same comparison gives 6.93 to 6.98 mV, so the planted slope_bit fault is caught. The Miller capacitor fault is caught by pm_ptat (-14.7 degrees at fast_hot and 2.3 V), and the dummy-emitter fault of core_npn by LVS. `make trim-map` evaluates the fitted model at all 32 by 16 codes, and its steps, monotonicity, reach and trimmed TC over the untrimmed spread are in the datasheet. The slope target of the trim search, a rise of +0.19 mV from 27 to 85 C, came from the curvature of that model on the circuit of commit 9aa86a2. On the present circuit the model puts that rise at +0.34 to +0.37 mV; the target was not moved in this release, and the datasheet gives what a new target would change.
+`model/ladref.va` is a Verilog-A model of the macro for OpenVAF, whose parameters `model/fit.py` fits at each corner from transistor runs of the whole circuit in the model bench. On code and supply pairs that the fit does not use (at its temperatures and at 15 and 50 C, which no fitted run visits), with every trim bit both set and clear, it agrees with the extracted core within 0.076 to 0.103 mV at the three corners (model_err, limit 0.5 mV, release run on commit 471cbc3). Since commit 749cf25 the bench fits the temperature shape at 15 C steps (36 points in place of 57), and the clean-clone CI run of that commit gives 0.061 to 0.083 mV. With slope bit 2 wired to the bit 1 segment in core_trim's table, rebuilt into the netlist and the drawn cell, the same comparison gives 6.93 to 6.98 mV, so the planted slope_bit fault is caught. The Miller capacitor fault is caught by pm_ptat (-14.7 degrees at fast_hot and 2.3 V), and the dummy-emitter fault of core_npn by LVS. `make trim-map` evaluates the fitted model at all 32 by 16 codes, and its steps, monotonicity, reach and trimmed TC over the untrimmed spread are in the datasheet. The slope target of the trim search, a rise of +0.19 mV from 27 to 85 C, came from the curvature of that model on the circuit of commit 9aa86a2. On the present circuit the model puts that rise at +0.34 to +0.37 mV; the target was not moved in this release, and the datasheet gives what a new target would change.
 
-`signoff/pending`, which CI prints, is empty: no row, cell or fault of the specification or of the project's own rows is open or unbuilt. 100 mismatch samples at tt run outside CI as `make mismatch-100`, because they take about 114 CPU minutes, and CI runs the rows' 30 samples. All 100 ran through on commit 471cbc3 with a sigma of 4.02 mV, within the design target of 4.5 mV (`signoff sim signoff/ladref.toml mismatch --samples 100 -j 3 --out build/mismatch-100`, the command of that target with three cores, 40 minutes of wall time). `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 471cbc3, and again on commit 749cf25 for the five configurations whose decks or sessions the CI-time commits changed (ladref, selfheat and the three crossing cases); the four core leaf configurations were not run again, since nothing that they simulate changed.
+`signoff/pending`, which CI prints, holds one row: the start-up time to 1 %, a stretch row of the project's own, misses its aim of 50 us with 47.5 to 154.4 us. It gates nothing, so the row is listed under a key of the project's own, and no row, cell or fault of the specification or of the project's gating rows is open or unbuilt. 100 mismatch samples at tt run outside CI as `make mismatch-100`, because they take about 114 CPU minutes, and CI runs the rows' 30 samples. All 100 ran through on commit 471cbc3 with a sigma of 4.02 mV, within the design target of 4.5 mV (`signoff sim signoff/ladref.toml mismatch --samples 100 -j 3 --out build/mismatch-100`, the command of that target with three cores, 40 minutes of wall time). `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 471cbc3, and again on commit 749cf25 for the five configurations whose decks or sessions the CI-time commits changed (ladref, selfheat and the three crossing cases); the four core leaf configurations were not run again, since nothing that they simulate changed.
 
 ## Layout
 
@@ -111,7 +111,7 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 
     make test
 
-`.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, on this 8-core machine (2026-12-25, commit 749cf25), took 25 min 20 s of wall time, 1001 s of it in the rows of the whole circuit and 450 s in its two faults, and exited with status 0. Every configuration in `signoff/` ended SIGNOFF PASS, 158 tests passed, and the pending list printed empty. The same run on commit 9ccfd69 also passed but took 33 min 48 s, over the 30 minutes that CI may take: the whole circuit's model bench starts last in its row order, and its slope_bit fault runs the same bench again after it. Commit f94098a put the main, startup, line and mismatch decks on ngspice's KLU solver and ran the other configurations at a lower priority with the longest first (29 min 41 s), and commit 749cf25 the trim and model sessions on KLU with the model's temperature shape fitted at 15 C steps. The commits after 749cf25 change only the documents.
+`.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, on this 8-core machine (2026-12-25, commit 749cf25), took 25 min 20 s of wall time, 1001 s of it in the rows of the whole circuit and 450 s in its two faults, and exited with status 0. Every configuration in `signoff/` ended SIGNOFF PASS, 158 tests passed, and the pending list printed empty (the start-up time row was added to it after that run). The same run on commit 9ccfd69 also passed but took 33 min 48 s, over the 30 minutes that CI may take: the whole circuit's model bench starts last in its row order, and its slope_bit fault runs the same bench again after it. Commit f94098a put the main, startup, line and mismatch decks on ngspice's KLU solver and ran the other configurations at a lower priority with the longest first (29 min 41 s), and commit 749cf25 the trim and model sessions on KLU with the model's temperature shape fitted at 15 C steps. The commits after 749cf25 change only the documents.
 
 `make layout` draws the four core leaves into `build/gds/`, and `make extract` writes signoff's extraction of core_npn and core_curv with selft=0 added. `make trim` runs the trim search at the typical corner. `make model` compiles the Verilog-A model into `build/model/ladref.osdi`. `make trim-map` runs the model bench at every corner and then `model/trim_map.py` on its fitted cards, writing `build/trim-map/report.txt` and `doc/trim_transfer.png`; it takes about 5 minutes and needs matplotlib. `make crossings` runs every bench of the whole circuit and of the drawn leaves at the crossings of the specification's ranges and at the skewed MOS corners, outside CI (78 minutes on three cores for the whole circuit), and `doc/crossings.rst` records its figures. `make mismatch-groups` runs the VREF sigma of each device group (43 and 68 minutes on three cores in the two runs of the datasheet), and `make filter` the noise and start-up time with an RC filter at VREF (7 minutes); the datasheet records both. `python3 doc/plots.py build/signoff/ladref` draws the datasheet curves from a finished sign-off run, and needs matplotlib.
 
