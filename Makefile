@@ -1,15 +1,26 @@
-PYTHON ?= python3
-# the layout needs the klayout module, which the EDA tree's Python carries
+# every Python step runs in a virtual environment of its own, since a distribution's Python may refuse pip;
+# it comes first on the PATH, so the command benches that signoff starts as python3 run in it too
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := pytest numpy klayout
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+# the layout needs the klayout module, which the EDA tree's Python carries and the environment installs
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LEAVES := core_npn core_curv core_res core_trim
 CONFIGS := $(wildcard signoff/*.toml)
 GENERATED := circuits/core_npn.spice circuits/core_res.spice circuits/core_trim.spice
 
-.PHONY: all generate check-generated layout extract model rules pytest signoff test main trim trim-map mismatch-100 mismatch-groups crossings filter clean
+.PHONY: all venv generate check-generated layout extract model rules pytest signoff test main trim trim-map trim-mismatch mismatch-100 mismatch-groups crossings filter clean
 
 all: generate
 
-generate:
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PACKAGES)
+
+generate: $(PYTHON)
 	$(PYTHON) circuits/gen_core_npn.py
 	$(PYTHON) circuits/gen_core_res.py
 	$(PYTHON) circuits/gen_core_trim.py
@@ -18,7 +29,7 @@ generate:
 check-generated: generate
 	git diff --exit-code -- $(GENERATED)
 
-layout:
+layout: $(PYTHON)
 	$(LAYOUT_PYTHON) layout/core.py
 
 # signoff's extraction of the npn13G2 leaves, and the same with selft=0 for the whole circuit
@@ -38,7 +49,7 @@ build/model/ladref.osdi: model/ladref.va
 rules: layout
 	$(LAYOUT_PYTHON) layout/rules.py $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds)
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole, side by side; each report is printed whole once its run ends, and a FAIL or
@@ -75,8 +86,15 @@ trim: extract model
 
 # every code of the fitted model at each corner, outside CI: the model bench's transistor runs, then the map
 trim-map: extract model
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
 	signoff sim signoff/ladref.toml model --out build/trim-map/model
 	$(PYTHON) model/trim_map.py build/trim-map/model --out build/trim-map --plot doc/trim_transfer.png
+
+# the trim search on 30 mismatch samples at tt, outside CI; --seed 7 draws samples other than the rows' own
+trim-mismatch: extract model
+	signoff sim signoff/ladref.toml trim --corner tt --samples 30 --seed 7 -j 3 --out build/trim-mismatch
+	$(PYTHON) -m measure.trim_mismatch build/trim-mismatch > build/trim-mismatch/summary.txt
+	cat build/trim-mismatch/summary.txt
 
 # 100 mismatch samples at tt, 86 CPU minutes on the extracted core, outside CI
 mismatch-100: extract model

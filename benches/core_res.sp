@@ -10,14 +10,14 @@ iz 0 Z 1.15u
 vrt RT 0 0
 ivref 0 VREF 2.3u
 
-xdut 0 Y YQ Z ZT VREF RT core_res
+xdut 0 Y YQ Z ZT VREF RT RTAP core_res
 
 .control
 op
 let r1 = (v(Y) - v(YQ)) / 1u
 let r2 = (v(Z) - v(ZT)) / 1.15u
 let rout = (v(VREF) - v(RT)) / 2.3u
-let err_r2 = 100 * (r2 / r1 / (92 / 11) - 1)
+let err_r2 = 100 * (r2 / r1 / (93 / 11) - 1)
 let err_rout = 100 * (rout / r1 / (107 / 11) - 1)
 let err = err_r2
 if abs(err_rout) > abs(err_r2)

@@ -249,8 +249,25 @@ def curv_npn_array(leaf):
     return strips, top
 
 
+def curv_sink(leaf, strips):
+    """The hot-end sink below the first column: one unit with its collector and base on TAP, its emitter on the
+    column's spine, and a tie strip of its own below it."""
+    x, y = 0.0, -CURV_PITCH_Y
+    leaf.place(leaf.device("npn13G2", Nx=1), x, y)
+    for side in (-1, 1):
+        leaf.rect("metal1", x + side * 0.675, y - 1.26, x + side * 0.925, y + 1.25)
+    leaf.rect("metal1", x - 0.925, y + 0.98, x + 0.925, y + 1.28)
+    leaf.label("TAP", "metal1", x + 0.675, y - 1.26, x + 0.925, y + 1.25)
+
+    strip = y - 5.03
+    leaf.ptap(-4.0, strip, 10.0, 1.0)
+    leaf.rect("metal2", x - 0.3, strip + 0.2, x + 0.3, strips[0] + 0.8)
+    leaf.via("metal1", "metal2", x, strip + 0.5, 2, 1)
+
+
 def draw_core_curv(leaf):
     strips, top = curv_npn_array(leaf)
+    curv_sink(leaf, strips)
     bus_iq4 = top + 6.6
     bus_e3 = top + 7.8
 
@@ -361,6 +378,8 @@ RES_STRINGS = [
     ("R2", res_netlist.R2_UNITS, "Z", "ZT"),
     ("ROUT", res_netlist.ROUT_UNITS, "VREF", "RT"),
 ]
+# inner nodes brought out as ports: the junction after this many units from the string's start
+RES_TAPS = {"ROUT": (res_netlist.ROUT_TAP, "RTAP")}
 # two dummies a row, one at each end
 RES_ROWS = len(RES_STRINGS) * res_netlist.DUMMIES // 2
 RES_PITCH = 3.0
@@ -460,7 +479,7 @@ def draw_core_res(leaf):
     leaf.label("VSS", "metal1", -2.42, bottom + 1.0, -1.6, bottom + 3.0)
 
     # series strings, row by row in a snake
-    for index, (_, _, start_port, end_port) in enumerate(RES_STRINGS):
+    for index, (name, _, start_port, end_port) in enumerate(RES_STRINGS):
         path = []
         for row, units in enumerate(rows):
             columns = [i for i, unit_index in enumerate(units) if unit_index == index]
@@ -473,6 +492,9 @@ def draw_core_res(leaf):
             (row_a, x_a), (row_b, x_b) = path[k], path[k + 1]
             res_drop(leaf, x_a, row_a, side, index)
             res_drop(leaf, x_b, row_b, side, index)
+            if name in RES_TAPS and RES_TAPS[name][0] == k + 1:
+                y = res_track_y(row_a, side, index)
+                leaf.label(RES_TAPS[name][1], "metal2", x_a - 0.2, y - 0.18, x_a + 0.2, y + 0.18)
             if row_a == row_b:
                 res_track(leaf, x_a, x_b, row_a, side, index)
                 continue

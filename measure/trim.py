@@ -8,11 +8,10 @@ import numpy as np
 from measure import spice
 
 VREF_TARGET = 1.200
-# aim for V(85 C) - V(27 C), in volts. The fitted model's curve sags between its ends, and with a zero rise the
-# -20 C end sits 0.35 mV above 27 C at tt and sets the box alone. The rise that centres the curve of the centre
-# codes in its smallest box is +0.195 mV at tt, +0.128 mV at slow_cold and +0.232 mV at fast_hot (make trim-map on
-# commit 9aa86a2), and one target near their mean is within a sixth of a slope step (about 0.56 mV of rise) of each
-SLOPE_TARGET = 0.19e-3
+# aim for V(85 C) - V(27 C), in volts: the rise that centres the fitted model's curve of the centre codes in its
+# smallest box, +0.052 mV at tt, +0.074 mV at slow_cold and +0.034 mV at fast_hot (make trim-map on the circuit
+# with the hot-end sink and R2 at 93 units), and their mean is within 0.03 mV of each, a twentieth of a slope step
+SLOPE_TARGET = 0.05e-3
 ROOM, HOT = 27.0, 85.0
 SWEEP = (-20.0, 85.0, 5.0)
 LEVEL_CODES, SLOPE_CODES = 32, 16
@@ -45,6 +44,22 @@ def slope_ppm(v_room, v_hot):
 
 def box_ppm(vrefs, v_room):
     return (max(vrefs) - min(vrefs)) / (v_room * (SWEEP[1] - SWEEP[0])) * 1e6
+
+
+def bow_ppm(temps, vrefs, v_room):
+    """Box after the straight line that makes it least: the curvature that no slope code can remove.
+
+    The box of v - s T is convex and piecewise linear in s, so its least value sits at the slope of a pair."""
+    temps, vrefs = np.asarray(temps, float), np.asarray(vrefs, float)
+    if len(temps) < 3 or len(temps) != len(vrefs) or not (np.all(np.isfinite(temps)) and np.all(np.isfinite(vrefs))):
+        raise TrimError(f"a bow needs three or more finite points, not {len(temps)} temperatures and {len(vrefs)} outputs")
+    if len(set(temps.tolist())) != len(temps):
+        raise TrimError("a bow needs distinct temperatures")
+    first, second = np.triu_indices(len(temps), 1)
+    slopes = (vrefs[second] - vrefs[first]) / (temps[second] - temps[first])
+    residual = vrefs[None, :] - slopes[:, None] * temps[None, :]
+    box = (residual.max(axis=1) - residual.min(axis=1)).min()
+    return box / (v_room * (SWEEP[1] - SWEEP[0])) * 1e6
 
 
 def temperatures(start, stop, step):
@@ -148,6 +163,8 @@ def trim(bench):
     result.sweep = sorted(sweep + [room], key=lambda point: point.temp)
     result.figures["vref_trim_v"] = room.vref
     result.figures["tc_trim_ppm"] = box_ppm([point.vref for point in result.sweep], room.vref)
+    result.figures["tc_bow_ppm"] = bow_ppm([point.temp for point in result.sweep],
+                                           [point.vref for point in result.sweep], room.vref)
     result.figures["slope_code"] = slope
     result.figures["level_code"] = level
     return result

@@ -12,7 +12,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "circuits"))
-from gen_core_res import R1_UNITS, R2_UNITS, ROUT_UNITS  # noqa: E402
+from gen_core_npn import TILE, TILES  # noqa: E402
+from gen_core_res import R1_UNITS, R2_UNITS, ROUT_TAP, ROUT_UNITS  # noqa: E402
 
 # the values of OpenVAF's constants.vams (NIST 1998), so that the fit and the compiled model agree
 BOLTZMANN = 1.3806503e-23
@@ -24,6 +25,13 @@ LEVEL_CENTRE, SLOPE_CENTRE = 16, 8
 
 # npn13G2 card: emission coefficient and its temperature coefficient, about tnom 27 C
 NF, TNF = 1.018, 1.5e-4
+# npn13G2 card: temperature laws of the saturation current (the hot-end sink) and of the collector-substrate
+# saturation current (the leakage of the Q2 units that the Q1 side does not match), and their values for one unit
+XIS, EA, IS_UNIT = 2.3, 1.056, 4.81e-17 * 0.25
+XII, EAIS, IBCIP_UNIT = 3.3, 1.12, 2.0e-15 * 0.25 ** 0.7
+UNMATCHED = (TILES * TILE) ** 2 - 2 * TILES ** 2
+# main rppd unit against temperature, as the model's output resistance takes it
+UNIT_TC1, UNIT_TC2 = 170e-6, 0.4e-6
 
 # subthreshold slope factor of the sg13_hv_nmos pair at 20 to 60 nA (1.29 to 1.33 at tt, model/pair_slope.sp); held
 # fixed, because the temperature shape alone cannot tell the pair's exponent from eta, and with both free the fit
@@ -59,6 +67,9 @@ PARAMETERS = [
     Parameter("tc_switch", 3e-3, 1e-3, "temperature coefficient of r_switch against the main unit, 1/K"),
     Parameter("tc_trim", 0.0, 1e-5, "temperature coefficient of a trim unit against the main unit, 1/K"),
     Parameter("k_supply", 0.0, 1e-6, "relative change of VREF per volt of VDD"),
+    Parameter("v_leak", UNMATCHED * IBCIP_UNIT * 4990 / (NF * math.log(8)), 1e-10,
+              "PTAT current added at 27 C by the unmatched collector-substrate leakage, times one unit, V"),
+    Parameter("v_sink", IS_UNIT * 4990, 5e-15, "saturation current of the hot-end sink at 27 C times one unit, V"),
 ]
 NAMES = [parameter.name for parameter in PARAMETERS]
 
@@ -87,6 +98,11 @@ def strings(p, temp_c, level, slope):
     return r_out, r2
 
 
+def saturation(ratio, vt, exponent, energy, emission=1.0):
+    """A junction's saturation current against its value at 27 C, by the VBIC temperature law."""
+    return ratio ** (exponent / emission) * np.exp(-energy / (emission * vt) * (1 - ratio))
+
+
 def currents(p, temp_c, level, slope):
     """PTAT, CTAT and curvature currents, each times one main unit, in volts."""
     kelvin = np.asarray(temp_c, dtype=float) + CELSIUS
@@ -96,7 +112,9 @@ def currents(p, temp_c, level, slope):
     _, r2 = strings(p, temp_c, level, slope)
     _, r2_centre = strings(p, ROOM, LEVEL_CENTRE, SLOPE_CENTRE)
 
-    ptat = p["k_ptat"] * NF * (1 + TNF * (kelvin - room)) * vt * math.log(8) / R1_UNITS
+    # the Q2 units draw collector-substrate leakage past their emitters, which widens the V_BE difference
+    leak = p["v_leak"] * saturation(ratio, vt, XII, EAIS)
+    ptat = p["k_ptat"] * NF * (1 + TNF * (kelvin - room)) * vt * math.log(8) / R1_UNITS + leak
     vbe = p["vg0"] - (p["vg0"] - p["vbe0"]) * ratio - (p["eta"] - 1) * vt * np.log(ratio)
     ctat = vbe / r2
 
@@ -107,11 +125,29 @@ def currents(p, temp_c, level, slope):
     return ptat, ctat, curvature
 
 
+def sink(p, temp_c, v_tap):
+    """Current of the hot-end sink's diode at the tap voltage, times one main unit at that temperature, in volts."""
+    kelvin = np.asarray(temp_c, dtype=float) + CELSIUS
+    delta = kelvin - (ROOM + CELSIUS)
+    ratio = kelvin / (ROOM + CELSIUS)
+    vt = thermal_voltage(kelvin)
+    unit = 1 + UNIT_TC1 * delta + UNIT_TC2 * delta ** 2
+    return p["v_sink"] * saturation(ratio, vt, XIS, EA, NF) * np.exp(v_tap / (NF * (1 + TNF * delta) * vt)) * unit
+
+
 def vref(p, temp_c, vdd, level, slope, vdd_nominal):
     r_out, _ = strings(p, temp_c, level, slope)
     ptat, ctat, curvature = currents(p, temp_c, level, slope)
     supply = 1 + p["k_supply"] * (np.asarray(vdd, dtype=float) - vdd_nominal)
-    return r_out * (ptat + ctat + curvature) * supply
+    v_open = r_out * (ptat + ctat + curvature) * supply
+
+    # the sink hangs on the tap of R_out and draws its current through the part below it. Each pass shrinks the
+    # error by the drop over NF V_T times the tap's share, under 0.07 even with 6 mV of drop at the top level code
+    below = r_out - ROUT_TAP
+    output = v_open
+    for _ in range(10):
+        output = v_open - below * sink(p, temp_c, output * below / r_out)
+    return output
 
 
 def as_dict(vector):
@@ -182,12 +218,16 @@ def fit_supply(data, vdd_nominal):
     return {"idd0": float(idd0), "tc_idd": float(slope / idd0), "g_idd": float(conductance)}
 
 
+# parameters that the card carries as currents, with the fit's names in volts times one main unit
+CURRENTS = {"v_exp": "i_exp0", "v_leak": "i_leak0", "v_sink": "i_sink0"}
+
+
 def card_parameters(params, zout):
     """The model's parameters in its own units, with the main unit taken from the output resistance at 27 C."""
     r_out, _ = strings(params, ROOM, LEVEL_CENTRE, SLOPE_CENTRE)
     r_unit = zout / float(r_out)
-    card = {name: value for name, value in params.items() if name != "v_exp"}
-    card["i_exp0"] = params["v_exp"] / r_unit
+    card = {name: value for name, value in params.items() if name not in CURRENTS}
+    card.update({current: params[name] / r_unit for name, current in CURRENTS.items()})
     card["r_unit"] = r_unit
     return card
 

@@ -11,15 +11,21 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
     electrical VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0;
     electrical TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0;
 
-    // unit counts of core_res
+    // unit counts of core_res, and the units of R_out above the hot-end sink's tap
     parameter real n_r1 = 11;
-    parameter real n_r2 = 92;
+    parameter real n_r2 = 93;
     parameter real n_out = 107;
+    parameter real n_tap = 74;
 
     // npn13G2 emission coefficient and its temperature coefficient, slope factor of the weak-inversion pair
     parameter real nf = 1.018;
     parameter real tnf = 1.5e-4;
     parameter real n_pair = 1.31;
+    // npn13G2 temperature laws of the saturation current and of the collector-substrate saturation current
+    parameter real xis = 2.3;
+    parameter real ea = 1.056;
+    parameter real xii = 3.3;
+    parameter real eais = 1.12;
 
     // fitted at each corner by model/fit.py, defaults from its fit at tt (model bench on commit 90fcb8d)
     parameter real k_ptat = 0.977134;
@@ -34,6 +40,8 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
     parameter real tc_switch = 0.000172973;
     parameter real tc_trim = -4.03125e-05;
     parameter real k_supply = -1.52984e-05;
+    parameter real i_leak0 = 3.03e-13;
+    parameter real i_sink0 = 1.2e-17;
     parameter real vdd_nominal = 3;
 
     // main rppd unit at 27 C, from the output resistance; supply current
@@ -52,7 +60,7 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
     real trim, switch, r_out, r2, r2_centre;
     real ptat, ptat_centre, vbe, ctat, ctat_centre, pair, curvature;
     real level[0:4], slope[0:3];
-    real v_open, r_output;
+    real v_open, r_output, leak, below, v_tap, sink;
     integer bit;
 
     analog begin
@@ -88,7 +96,9 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
         end
 
         // core currents; the main unit's temperature coefficient cancels in VREF, so it only sets r_output
-        ptat = k_ptat * nf * (1 + tnf * delta) * vt * ln(8) / (n_r1 * r_unit);
+        // the Q2 units draw collector-substrate leakage that the Q1 side does not match, which adds to I_P
+        leak = i_leak0 * pow(ratio, xii) * exp(-eais / vt * (1 - ratio));
+        ptat = k_ptat * nf * (1 + tnf * delta) * vt * ln(8) / (n_r1 * r_unit) + leak;
         vbe = vg0 - (vg0 - vbe0) * ratio - (eta - 1) * vt * ln(ratio);
         ctat = vbe / (r2 * r_unit);
         ptat_centre = k_ptat * nf * vt_room * ln(8) / (n_r1 * r_unit);
@@ -101,7 +111,12 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
         // output through the core's output resistance
         v_open = r_out * r_unit * (ptat + ctat + curvature) * (1 + k_supply * (V(VDD, VSS) - vdd_nominal));
         r_output = r_out * r_unit * (1 + tc1_unit * delta + tc2_unit * delta * delta);
-        I(VREF, VSS) <+ (V(VREF, VSS) - v_open) / r_output;
+        // hot-end sink: a diode on the tap of R_out, whose current leaves through the part below the tap
+        below = r_out - n_tap;
+        v_tap = V(VREF, VSS) * below / r_out;
+        sink = i_sink0 * pow(ratio, xis / nf) * exp(-ea / (nf * vt) * (1 - ratio))
+            * exp(v_tap / (nf * (1 + tnf * delta) * vt));
+        I(VREF, VSS) <+ (V(VREF, VSS) - v_open) / r_output + sink * below / r_out;
 
         // supply current
         I(VDD, VSS) <+ idd0 * (1 + tc_idd * delta) + g_idd * (V(VDD, VSS) - vdd_nominal);

@@ -45,16 +45,16 @@ def read_card(path):
         if not match:
             raise MapError(f"{path}: '{word}' is not name=value")
         card[match[1]] = spice.number(match[2], match[1])
-    missing = [name for name in fit.NAMES if name != "v_exp" and name not in card] + \
-        [name for name in ("i_exp0", "r_unit", "vdd_nominal") if name not in card]
+    missing = [name for name in fit.NAMES if name not in fit.CURRENTS and name not in card] + \
+        [name for name in (*fit.CURRENTS.values(), "r_unit", "vdd_nominal") if name not in card]
     if missing:
         raise MapError(f"{path} lacks {', '.join(missing)}")
     return fit_parameters(card), card
 
 
 def fit_parameters(card):
-    params = {name: card[name] for name in fit.NAMES if name != "v_exp"}
-    params["v_exp"] = card["i_exp0"] * card["r_unit"]
+    params = {name: card[name] for name in fit.NAMES if name not in fit.CURRENTS}
+    params.update({name: card[current] * card["r_unit"] for name, current in fit.CURRENTS.items()})
     return params
 
 
@@ -144,7 +144,9 @@ def compiled_check(card, vdd, folder):
     (folder / ".spiceinit").write_text(f"osdi {osdi}\n")
     lines = ["* LADREF trim map, every code of the compiled model",
              ".model ladref_fit ladref " + " ".join(f"{name}={value:.9g}" for name, value in card.items()),
-             f"vsupply vdd 0 dc {vdd:g}", f"vone one 0 dc {vdd:g}"]
+             f"vsupply vdd 0 dc {vdd:g}", f"vone one 0 dc {vdd:g}",
+             "* the hot-end sink makes each output an implicit equation, so Newton is held far below a microvolt",
+             ".option reltol=1e-9 vntol=1e-12 abstol=1e-18"]
     names = []
     for level in range(LEVELS):
         for slope in range(SLOPES):

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # a parameter set near the typical corner's, with k_supply away from zero so that its sign shows
 KNOWN = {"k_ptat": 1.0099, "vg0": 0.9854, "vbe0": 0.5499, "eta": 4.03, "v_exp": 9.2e-5, "r_level": 0.1817,
          "r_companion": 0.2788, "r_slope": 0.4541, "r_switch": 0.0047, "tc_switch": 4.7e-4, "tc_trim": -3.9e-5,
-         "k_supply": 2e-4}
+         "k_supply": 2e-4, "v_leak": 1.5e-9, "v_sink": 7e-14}
 NOMINAL = 3.0
 
 
@@ -144,17 +144,19 @@ def test_verilog_a_model_matches_the_fit_equations(tmp_path):
     runs = bench.CHECK
     (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
     header = tmp_path / "header.spice"
-    header.write_text(".param vdd=3.0\n")
+    # the sink makes the output an implicit equation, so Newton is held tight enough to settle it far below 0.1 uV
+    header.write_text(".param vdd=3.0\n.option reltol=1e-9 vntol=1e-12 abstol=1e-18\n")
     modelled = bench.points(runs, bench.run_model(tmp_path, header, params, runs, NOMINAL), NOMINAL)
     expected = synthetic(runs, idd=(12.5e-6, 1.1e-3, 1.2e-7))
-    _, error = fit.worst(modelled["vref_v"], expected["vref_v"])
-    assert error < 1e-7
+    index, error = fit.worst(modelled["vref_v"], expected["vref_v"])
+    assert error < 1e-7, (index, modelled["temp_c"][index], modelled["level"][index], error)
     _, current = fit.worst(modelled["idd_a"], expected["idd_a"])
     assert current < 1e-10
 
 
 def test_output_equation_known_answer():
-    plain = dict(KNOWN, k_ptat=1.0, vbe0=0.55, v_exp=0.0, r_switch=0.0, tc_trim=0.0, k_supply=0.0)
+    plain = dict(KNOWN, k_ptat=1.0, vbe0=0.55, v_exp=0.0, r_switch=0.0, tc_trim=0.0, k_supply=0.0, v_leak=0.0,
+                 v_sink=0.0)
     vt = fit.BOLTZMANN * (27 + 273.15) / fit.CHARGE
     r_out = 107 + 16 * plain["r_level"] + 8 * plain["r_companion"]
     r2 = 92 + 8 * plain["r_slope"]
@@ -162,6 +164,50 @@ def test_output_equation_known_answer():
     assert fit.vref(plain, 27.0, 3.0, 16, 8, 3.0) == pytest.approx(expected, rel=1e-12)
     step = fit.vref(plain, 27.0, 3.0, 17, 8, 3.0) - fit.vref(plain, 27.0, 3.0, 16, 8, 3.0)
     assert step == pytest.approx(plain["r_level"] * expected / r_out, rel=1e-12)
+
+
+def test_leakage_adds_to_the_ptat_current_by_the_card_law():
+    plain = dict(KNOWN, v_sink=0.0)
+    without = dict(plain, v_leak=0.0)
+    r_out, _ = fit.strings(plain, 27.0, 16, 8)
+    room = fit.vref(plain, 27.0, 3.0, 16, 8, 3.0) - fit.vref(without, 27.0, 3.0, 16, 8, 3.0)
+    assert room > 0
+    # the PTAT part is r_out times the current, and the curvature moves by the pair's own share of it
+    assert room == pytest.approx(r_out * plain["v_leak"], rel=0.05)
+    hot = fit.vref(plain, 85.0, 3.0, 16, 8, 3.0) - fit.vref(without, 85.0, 3.0, 16, 8, 3.0)
+    ratio = (85 + 273.15) / (27 + 273.15)
+    vt = fit.BOLTZMANN * (85 + 273.15) / fit.CHARGE
+    law = ratio ** 3.3 * np.exp(-1.12 / vt * (1 - ratio))
+    assert 1900 < law < 2100
+    assert hot / room == pytest.approx(law, rel=0.02)
+
+
+def test_sink_lowers_the_output_through_the_part_below_its_tap():
+    plain = dict(KNOWN, v_leak=0.0)
+    without = dict(plain, v_sink=0.0)
+    for temp in (27.0, 85.0):
+        r_out, _ = fit.strings(plain, temp, 16, 8)
+        below = r_out - 74
+        v_open = fit.vref(without, temp, 3.0, 16, 8, 3.0)
+        kelvin = temp + 273.15
+        ratio, vt = kelvin / 300.15, fit.BOLTZMANN * kelvin / fit.CHARGE
+        unit = 1 + 170e-6 * (temp - 27) + 0.4e-6 * (temp - 27) ** 2
+
+        # the output where the drop through the lower part equals the diode's current there, by bisection
+        def excess(v):
+            current = (plain["v_sink"] * ratio ** (2.3 / 1.018) * np.exp(-1.056 / (1.018 * vt) * (1 - ratio))
+                       * np.exp(v * below / r_out / (1.018 * (1 + 1.5e-4 * (temp - 27)) * vt)) * unit)
+            return v - (v_open - below * current)
+
+        low, high = v_open - 0.01, v_open
+        for _ in range(100):
+            middle = (low + high) / 2
+            low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+        assert fit.vref(plain, temp, 3.0, 16, 8, 3.0) == pytest.approx(low, abs=1e-10)
+        assert fit.vref(plain, temp, 3.0, 16, 8, 3.0) < v_open
+    drop_room = fit.vref(without, 27.0, 3.0, 16, 8, 3.0) - fit.vref(plain, 27.0, 3.0, 16, 8, 3.0)
+    drop_hot = fit.vref(without, 85.0, 3.0, 16, 8, 3.0) - fit.vref(plain, 85.0, 3.0, 16, 8, 3.0)
+    assert drop_room < 20e-6 < 100e-6 < drop_hot
 
 
 def test_base_emitter_voltage_falls_with_temperature():
@@ -178,5 +224,6 @@ def test_base_emitter_voltage_falls_with_temperature():
 
 def test_model_unit_counts_are_the_generator_table():
     text = (ROOT / "model" / "ladref.va").read_text()
-    counts = {name: float(re.search(rf"parameter real {name} = (\S+);", text)[1]) for name in ("n_r1", "n_r2", "n_out")}
-    assert counts == {"n_r1": fit.R1_UNITS, "n_r2": fit.R2_UNITS, "n_out": fit.ROUT_UNITS}
+    names = ("n_r1", "n_r2", "n_out", "n_tap")
+    counts = {name: float(re.search(rf"parameter real {name} = (\S+);", text)[1]) for name in names}
+    assert counts == {"n_r1": fit.R1_UNITS, "n_r2": fit.R2_UNITS, "n_out": fit.ROUT_UNITS, "n_tap": fit.ROUT_TAP}

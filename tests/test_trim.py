@@ -190,3 +190,45 @@ def test_command_without_circuits_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert trim.main() == 1
     assert "core.spice is missing" in capsys.readouterr().err
+
+
+def test_bow_of_a_parabola_is_known():
+    # c (T - 32.5)^2 over -20 to 85 C: no line tilts a symmetric parabola, so the box is its whole rise c 52.5^2
+    temps = trim.temperatures(-20, 85, 0.5)
+    for curvature in (1e-7, -1e-7):
+        vrefs = [1.2 + curvature * (temp - 32.5) ** 2 + 3e-5 * temp for temp in temps]
+        expected = abs(curvature) * 52.5 ** 2 / (1.2 * 105) * 1e6
+        assert trim.bow_ppm(temps, vrefs, 1.2) == pytest.approx(expected, rel=1e-9)
+
+
+def test_bow_ignores_slope_and_sees_a_hook():
+    temps = trim.temperatures(-20, 85, 5)
+    straight = [1.2 + 8e-6 * temp for temp in temps]
+    assert trim.bow_ppm(temps, straight, 1.2) == pytest.approx(0.0, abs=1e-9)
+
+    # one point 0.3 mV up at 85 C: the best line tilts until the -20 C end and the hook stand equally above
+    # the 80 C point, which leaves 100/105 of the hook
+    hooked = straight[:-1] + [straight[-1] + 0.3e-3]
+    expected = 0.3e-3 * 100 / 105 / (1.2 * 105) * 1e6
+    assert trim.bow_ppm(temps, hooked, 1.2) == pytest.approx(expected, rel=1e-9)
+    assert trim.bow_ppm(temps[::-1], hooked[::-1], 1.2) == pytest.approx(expected, rel=1e-9)
+
+
+def test_trimmed_bow_is_reported():
+    bench = Synthetic(2e-3, 8e-6, level_best=9.3, slope_best=10.7)
+    result = trim.trim(bench)
+    temps = [point.temp for point in result.sweep]
+    vrefs = [point.vref for point in result.sweep]
+    assert result.figures["tc_bow_ppm"] == pytest.approx(trim.bow_ppm(temps, vrefs, bench.vref(27, 9, 11)))
+    # the synthetic curvature of -1.2e-7 V/C^2 over -20 to 85 C, a little less on the 5 C grid that misses the
+    # vertex of the residual
+    assert result.figures["tc_bow_ppm"] == pytest.approx(1.2e-7 * 52.5 ** 2 / (bench.vref(27, 9, 11) * 105) * 1e6,
+                                                         rel=5e-3)
+
+
+@pytest.mark.parametrize("temps, vrefs", [([27.0, 85.0], [1.2, 1.2]), ([0.0, 27.0, 85.0], [1.2, 1.2]),
+                                          ([0.0, 27.0, 85.0], [1.2, float("nan"), 1.2]),
+                                          ([27.0, 27.0, 85.0], [1.2, 1.2, 1.2])])
+def test_bow_refuses_short_or_garbled_input(temps, vrefs):
+    with pytest.raises(trim.TrimError):
+        trim.bow_ppm(temps, vrefs, 1.2)
