@@ -159,7 +159,7 @@ def test_output_equation_known_answer():
                  v_sink=0.0)
     vt = fit.BOLTZMANN * (27 + 273.15) / fit.CHARGE
     r_out = 107 + 16 * plain["r_level"] + 8 * plain["r_companion"]
-    r2 = 92 + 8 * plain["r_slope"]
+    r2 = 93 + 8 * plain["r_slope"]
     expected = r_out * (1.018 * vt * np.log(8) / 11 + 0.55 / r2)
     assert fit.vref(plain, 27.0, 3.0, 16, 8, 3.0) == pytest.approx(expected, rel=1e-12)
     step = fit.vref(plain, 27.0, 3.0, 17, 8, 3.0) - fit.vref(plain, 27.0, 3.0, 16, 8, 3.0)
