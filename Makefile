@@ -61,8 +61,8 @@ SIGNOFF_CORES ?= 2
 SIGNOFF_CORES_ladref ?= 8
 SIGNOFF_PARALLEL ?= 4
 SIGNOFF_NICE ?= nice -n 10
-# the longest runs start first: the whole circuit, then the self-heating start-up and the skewed trim
-SIGNOFF_FIRST := ladref selfheat crossing_sf_wcs_hot
+# the longest runs start first: the whole circuit, then the self-heating start-up and the two crossing trims
+SIGNOFF_FIRST := ladref selfheat crossing_sf_wcs_hot crossing_passives_hot
 
 signoff: extract model
 	@mkdir -p build/ci

@@ -151,3 +151,22 @@ Output level and slope after the larger npn13G2 array
 The npn13G2 array carried 4.51 mV of the VREF sigma alone (make mismatch-groups on commit 5c3c8db), so Q1 and Q2 went from 64 and 512 units to 121 and 968. With R2 and R_out unchanged, VREF at centre codes fell from 1.2033 to 1.1841 V at tt, below the 1.190 V of its row, and the untrimmed slope from +15.8 to -36.0 ppm/C (trim bench at tt). At the same current Q1's V_BE is V_T ln(121/64) = 16.5 mV lower and falls 55 uV/K faster, and R_out / R2 is 1.16, which gives both shifts. R2 went from 90 to 92 units and R_out from 104 to 107, from the same two equations, which put VREF at centre codes on 1.2033 V and the slope on +2.2 ppm/C.
 
 The lower I_C also raised the curvature current by a tenth, since I_EXP grows as the ratio of the Q3 and Q4 currents to the power 1.94, and the trimmed output bowed up at the hot end: the trimmed TC at tt was 6.72 ppm/C. The Q3 copy went from 1.4 to 1.33 um, which brings its current to the 70 nA that core_curv's own bench feeds and the curvature current at 27 C back to its former value, and the trimmed TC at tt to 5.47 ppm/C. The bow that is left comes from the faster fall of I_C at the hot end, which grows the curvature current by 3 % more from 27 to 85 C than before. The former 2.2 ppm/C at tt is not recovered: a slope step of about 0.6 mV of rise is coarse against this curve, and the smallest box of that curve at tt with a free slope is 4.0 ppm/C.
+
+Trimmed curve hooked up at the hot end after the larger array
+--------------------------------------------------------------
+
+With Q1 and Q2 at 121 and 968 units the trimmed curve at tt fell by about 0.7 mV from -20 to 60 C and rose 0.44 mV from 60 to 85 C, and its box after the best straight line (the bow) was 3.95 ppm/C (trim bench at tt on commit acd92d3, and a temperature sweep at centre codes of the same netlist outside the project). That sweep also read the current of each output copy. The curvature current grew smoothly, about 2.5 times from -20 to 85 C, but the PTAT copy's second difference turned from -17 to +87 ppm a 5 C step between 60 and 85 C. The npn13G2 card gives every unit a collector-substrate saturation current (ibcip, 0.76 fA at 27 C) that grows about 2000 times to 85 C. The 968 Q2 units draw it from YQ past their emitters and the 121 Q1 units draw an eighth of that from X, so the 847 unmatched units widen the V_BE difference and lift I_P by about 0.6 nA at 85 C. A behavioural current of the card's law for 847 units, placed on X in a copy outside the project, removed the hook and left a bow of 1.73 ppm/C, which fell to 0.51 ppm/C with the curvature current scaled by 0.8.
+
+The retune tried four things, each at tt at centre codes unless stated (temperature sweeps of copies of the netlist outside the project):
+
+1. The curvature level alone, with the Q3 copy at 0.8, 0.9, 1.0 and 1.1 um in place of 1.33 um, gave 1.83, 1.79, 2.15 and 2.59 ppm/C.
+2. A flatter correction, with a PTAT copy of 1 to 4 um added to the Q4 current and the Q3 copy at 1.33 or 1.6 um, gave 1.71 ppm/C at best.
+3. A leakage replica, the 136 ring dummies of core_npn on a node whose PMOS diode was copied 6.25 times into YQ, left ngspice with no operating point (gmin stepping, source stepping and the transient fallback all failed), since the mirror node carries femtoamps at 27 C. A behavioural replica on the same mirror failed the same way.
+4. A hot-end sink: one diode-connected npn13G2 on a tap of R_out. Its current is the unit's saturation current times exp(V_tap/V_T), a few pA at 27 C and about 2 to 4 nA at 85 C, taken from the part of R_out below the tap. With the tap 74 units below VREF (near 0.38 V) the bow was 0.29 ppm/C at tt, 0.66 at slow_cold and 0.28 at fast_hot; with the tap at 73 and 75 units it was 1.47 and 1.23 ppm/C at tt, since one unit moves the sink's current 1.4 times.
+
+The sink is now in core_curv and the tap in core_res. It tilted the untrimmed slope by about -11 ppm/C (from -5.6 to -17.3 ppm/C at tt), and R2 went from 92 to 93 units, which brought it back to +2.0 ppm/C at tt. The sink follows the npn13G2 saturation current, which the HBT corners move by 0.74 and 1.26 times while the card's collector-substrate current stays, and the level code moves the tap, so the bow is largest at slow_cold (1.34 ppm/C, an under-corrected hook) and at fast_hot (1.25 ppm/C, an over-corrected one), against 0.19 ppm/C at tt (trim bench at each corner on commit 41fdf97).
+
+Model error with the hot-end sink
+---------------------------------
+
+The first model bench on the circuit with the sink gave a model error of 1.03 to 1.21 mV against the limit of 0.5 mV (commit 41fdf97 before the model change), with a fit residual of 0.11 mV rms. The model had neither the leakage of the unmatched Q2 units nor the sink, and the sink's current depends on the level code through the tap, which the comparison codes 0 and 31 reach. The model and the fit now carry both, with the card's temperature laws: the leakage as a PTAT current that grows as the collector-substrate saturation current, and the sink as a diode on the tap whose current leaves through the part of R_out below it. The model error is then 0.041 to 0.066 mV and the fit residual 0.004 to 0.005 mV. The sink makes the output an implicit equation. The fit solved it by fixed-point passes, and four passes left 0.11 uV between the compiled model and the fit at level 31 and 85 C, where each pass removes only 94 % of the error, so the fit now makes ten. ngspice's default tolerances left 0.58 uV in the compiled model's own solution, so the decks that compare the two hold Newton tighter.
