@@ -1,4 +1,4 @@
-.subckt core_amp VREG VSS INP INN OUT GP wtail=2.5u wpair=250u fingers=25
+.subckt core_amp VREG VSS INP INN OUT GP STB wtail=2.5u wpair=250u fingers=25 wmiller=70u lnull=500u wstage=2u
 * tail and second-stage load, copies of the ptat master
 xtail ts GP VREG VREG sg13_hv_pmos w={wtail} l=10u ; 0.25 uA at 2.5u, a quarter of the master's w/l
 xload OUT GP VREG VREG sg13_hv_pmos w=2.5u l=10u ; 0.25 uA into the second stage
@@ -12,7 +12,13 @@ xin2 n2 INN ts well sg13_hv_pmos w={wpair} l=10u ng={fingers}
 * with the wells straight on VREG, the drain junctions of the pair coupled supply ripple into n1 above the
 * mirror's pole, and the PTAT loop passed it to VREF (the rejection dip near 50 kHz)
 xrwell VREG well VSS rhigh w=0.5u l=1100u ; about 3.3 MOhm, only junction leakage flows
-xcwell well VSS cap_cmim w=36u l=36u ; 2 pF, pole near 25 kHz
+xcwell well VSS cap_cmim w=36u l=36u ; 2 pF, and the pair's own gate-to-well capacitance adds several pF
+
+* well precharge while core_start kicks
+* the filter alone left A1's wells 1 V below VREG at the end of the ramp, and as they rose over about 100 us
+* the pair's gate-to-well capacitance fed tens of nA into X and Y, which held I_P 5 to 8 % low at slow_cold.
+* STB is low only while the kick is on, so the switch is off with no voltage across it once the core runs
+xwsw well STB VREG VREG sg13_hv_pmos w=1u l=1u
 
 * mirror load, two 8/10 um in series a side on 1.8 MOhm of rhigh
 * the 0.25 V drop divides the stack's gm by three, so the load adds about 0.06 mV of offset referred to the
@@ -35,13 +41,15 @@ xdeg1_4 deg1__3 VSS VSS rhigh w=1u l=330u
 
 * second stage, small gate area to keep its output pole high
 * its offset, and its gate sitting 0.18 V below the load's, are divided by the first stage's gain
-xcs_1 OUT n1 cs_1 VSS sg13_hv_nmos w=2u l=10u
-xcs_2 cs_1 n1 cs_2 VSS sg13_hv_nmos w=2u l=10u
-xcs_3 cs_2 n1 VSS VSS sg13_hv_nmos w=2u l=10u
+* n1 sits one V_GS of this stack below OUT's final value minus the Miller capacitor's final voltage, and at
+* start-up the capacitor holds nearly nothing, so a narrower stack leaves less charge for the tail to slew
+xcs_1 OUT n1 cs_1 VSS sg13_hv_nmos w={wstage} l=10u
+xcs_2 cs_1 n1 cs_2 VSS sg13_hv_nmos w={wstage} l=10u
+xcs_3 cs_2 n1 VSS VSS sg13_hv_nmos w={wstage} l=10u
 
 * miller compensation, nulling resistor well above 1/gm of the second stage
 * its left-half-plane zero sits near the ptat crossing and offsets the pole of the master on GP, which the
 * larger copies of core_mirror moved down
-xcc OUT nz cap_cmim w=70u l=70u ; 7.5 pF, crossing well below the pole of the load stack
-xrz nz n1 VSS rhigh w=0.5u l=500u ; about 1.5 MOhm
+xcc OUT nz cap_cmim w={wmiller} l={wmiller} ; 7.5 pF at 70u
+xrz nz n1 VSS rhigh w=0.5u l={lnull} ; about 1.5 MOhm at 500u
 .ends core_amp

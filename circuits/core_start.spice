@@ -1,4 +1,4 @@
-.subckt core_start VREG VSS GP
+.subckt core_start VREG VSS GP STB
 * pull-up, about 70 nA from a long stack
 xup1 u1 VSS VREG VREG sg13_hv_pmos w=0.3u l=10u
 xup2 u2 VSS u1 VREG sg13_hv_pmos w=0.3u l=10u
@@ -18,4 +18,9 @@ xrelease st sense VSS VSS sg13_hv_nmos w=3u l=10u ; three times the detector, so
 * about 1 uA: a stronger kick made every copy surge and dipped VREG by 40 mV at slow_cold
 xkick1 GP st kick VSS sg13_hv_nmos w=0.3u l=10u
 xkick2 kick st VSS VSS sg13_hv_nmos w=0.3u l=10u
+
+* well precharge of the amplifiers, low while st is high
+* with st released near 50 mV the nmos is off and the pmos holds STB on VREG, so no current flows
+xinvp STB st VREG VREG sg13_hv_pmos w=0.3u l=10u
+xinvn STB st VSS VSS sg13_hv_nmos w=0.3u l=10u
 .ends core_start

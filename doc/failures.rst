@@ -151,3 +151,18 @@ Output level and slope after the larger npn13G2 array
 The npn13G2 array carried 4.51 mV of the VREF sigma alone (make mismatch-groups on commit 5c3c8db), so Q1 and Q2 went from 64 and 512 units to 121 and 968. With R2 and R_out unchanged, VREF at centre codes fell from 1.2033 to 1.1841 V at tt, below the 1.190 V of its row, and the untrimmed slope from +15.8 to -36.0 ppm/C (trim bench at tt). At the same current Q1's V_BE is V_T ln(121/64) = 16.5 mV lower and falls 55 uV/K faster, and R_out / R2 is 1.16, which gives both shifts. R2 went from 90 to 92 units and R_out from 104 to 107, from the same two equations, which put VREF at centre codes on 1.2033 V and the slope on +2.2 ppm/C.
 
 The lower I_C also raised the curvature current by a tenth, since I_EXP grows as the ratio of the Q3 and Q4 currents to the power 1.94, and the trimmed output bowed up at the hot end: the trimmed TC at tt was 6.72 ppm/C. The Q3 copy went from 1.4 to 1.33 um, which brings its current to the 70 nA that core_curv's own bench feeds and the curvature current at 27 C back to its former value, and the trimmed TC at tt to 5.47 ppm/C. The bow that is left comes from the faster fall of I_C at the hot end, which grows the curvature current by 3 % more from 27 to 85 C than before. The former 2.2 ppm/C at tt is not recovered: a slope step of about 0.6 mV of rise is coarse against this curve, and the smallest box of that curve at tt with a free slope is 4.0 ppm/C.
+
+Start-up held by the CTAT loop's slew
+-------------------------------------
+
+At slow_cold and 2.3 V the output took 154.4 us from the start of the 10 us ramp to stay within 1 % (startup bench on commit acd92d3), against the project's 80 us. The intermediate figures of this entry and the next two come from the generated startup deck at slow_cold and 2.3 V, copied with the sizes changed and run with ngspice, and from the loops bench on copies of the circuit. A2 runs on a quarter of A1's tail, about 60 nA, and had the same 7.5 pF Miller capacitor, so gate_ctat rose 0.5 V at 5 to 8 mV/us. The capacitor holds almost no charge when the second stage first turns on, and it must reach OUT minus n1, 0.47 V at slow_cold, before Z reaches X. A2's capacitor alone was first cut to 1.9 pF with the former 1.5 MOhm nulling resistor, which gave a CTAT phase margin of 42 degrees at fast_hot, and to 1.9 pF with 3 MOhm, which gave 55 degrees. With 2.6 pF and 3 MOhm the margin was 65 degrees at fast_hot but 50 degrees at slow_cold, where rhigh is 40 % higher and the mid-band gain of the nulling resistor pushed the crossing to 215 kHz. A2 now has 2.6 pF on about 2.1 MOhm and a second stage of half the width, which raises n1 by about 0.1 V and leaves less charge to slew. A quarter width left A2's input pair in triode at fast_hot, with Z 28 mV above X and the output at 1.231 V. The loop bench gives a CTAT margin of 64.1 degrees at fast_hot and 81.5 to 83.6 degrees at tt and slow_cold.
+
+Slow hand-over of the PTAT loop
+-------------------------------
+
+With A2 alone resized the start-up still took 141 us at slow_cold, because the PTAT side was not settled at 25 us as it appeared. X and Y were within 15 mV, but X - Y is the V_T ln 8 of the pair less the drop on R1, so 15 mV left I_P at about 67 % of its final value at 40 us. After core_start releases its kick, A1 must move gate_ptat by 0.2 to 0.3 V through its Miller capacitor on a linear error of a few mV, and the kick re-engaged from 25 to 45 us while it did. A1 now has 1.8 pF on about 3.3 MOhm, and the longer nulling resistor keeps its zero below the crossing, which moved from 15 to 69 kHz at fast_hot with a PTAT margin of 71.0 degrees (68.0 before). The faster loop costs supply rejection at 100 kHz, 50.1 dB at fast_hot and 2.3 V against 57.1 dB before, still above the 45 dB of the project's row. A weaker release device in core_start (2/10 um in place of 3/10 um), which should have held the kick until I_P was nearer its final value, held it at slow_cold for the whole run (st still 1.17 V at 150 us) and gave 287 us, so the release is unchanged.
+
+A1's wells late after the ramp
+------------------------------
+
+With both amplifiers resized the start-up still took 104 to 108 us at slow_cold, with gate_ptat creeping up by 45 mV from 40 to 150 us. A1's wells sit on a 3.3 MOhm low-pass from VREG, and the gate-to-well capacitance of the 2500 um2 input devices adds several pF to its 2 pF, so the wells were still 1 V below VREG at 20 us and rose with a time constant near 45 us. That capacitance fed tens of nA into X and Y while they rose, and since Y sees R1 in series, the loop held I_P 5 to 8 % low until the wells arrived. A quarter of the resistor gave 75.5 us but would move the filter's pole, and with it the rejection near 50 kHz that the filter was added for. A PMOS switch now ties the wells to VREG while core_start's st is high, through an inverter in core_start, and the switch has no voltage across it once the core runs, so the filter is unchanged in operation. The startup bench gives 63.5 us at slow_cold and 2.3 V, 59.2 us at 3.6 V, and 29.0 to 42.0 us at tt and fast_hot.

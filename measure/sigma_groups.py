@@ -82,7 +82,7 @@ PARTS = {
         group("a1_load", "A1 mirror load with degeneration", Select("core_amp", r"xmir[12]_\d+|xdeg[12]_\d+", "xa1")),
         group("a1_stage2", "A1 second stage and compensation", Select("core_amp", r"xcs_\d+|xcc|xrz", "xa1")),
         group("a1_copies", "A1 tail and load copies", Select("core_amp", r"xtail|xload", "xa1")),
-        group("a1_well", "A1 well filter", Select("core_amp", r"xrwell|xcwell", "xa1")),
+        group("a1_well", "A1 well filter and its precharge switch", Select("core_amp", r"xrwell|xcwell|xwsw", "xa1")),
     ],
 }
 
