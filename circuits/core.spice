@@ -12,7 +12,7 @@ xa1 VREG VSS X Y gate_ptat GP stb core_amp wmiller=35u lnull=1100u
 * pair in triode at fast_hot, where gate_ctat is lowest
 xa2 VREG VSS X Z gate_ctat GP stb core_amp wtail=0.6u wpair=20u fingers=2 wmiller=42u lnull=700u wstage=1u
 xmirror VREG VSS gate_ptat gate_ctat GP GC VCP X Y Z VREF IQ3 IQ4 core_mirror
-xcurv VREG VSS IQ3 IQ4 VREF RTAP core_curv
+xcurv VREG VSS IQ3 IQ4 VREF RTAP RT core_curv
 xstart VREG VSS GP stb core_start
 
 * wire loads

@@ -13,9 +13,10 @@ R1_UNITS = 11
 R2_UNITS = 93
 ROUT_UNITS = 107
 DUMMIES = 2
-# the hot-end sink of core_curv hangs on this node of R_out, counted in units from VREF: near 0.38 V, where one
-# diode-connected npn13G2 draws about 1 nA at 85 C and a few pA at 27 C. A unit up or down moves it 1.4 times.
-ROUT_TAP = 74
+# the hot-end sink of core_curv sits across the units of R_out between this node, counted in units from VREF, and
+# RT: near 0.42 V, where one diode-connected npn13G2 draws a few nA at 85 C and a few pA at 27 C. A unit up or
+# down moves its current about 1.4 times.
+ROUT_TAP = 68
 
 OUTPUT = Path(__file__).with_name("core_res.spice")
 

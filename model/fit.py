@@ -126,7 +126,7 @@ def currents(p, temp_c, level, slope):
 
 
 def sink(p, temp_c, v_tap):
-    """Current of the hot-end sink's diode at the tap voltage, times one main unit at that temperature, in volts."""
+    """Current of the hot-end sink's diode at its voltage, times one main unit at that temperature, in volts."""
     kelvin = np.asarray(temp_c, dtype=float) + CELSIUS
     delta = kelvin - (ROOM + CELSIUS)
     ratio = kelvin / (ROOM + CELSIUS)
@@ -141,9 +141,9 @@ def vref(p, temp_c, vdd, level, slope, vdd_nominal):
     supply = 1 + p["k_supply"] * (np.asarray(vdd, dtype=float) - vdd_nominal)
     v_open = r_out * (ptat + ctat + curvature) * supply
 
-    # the sink hangs on the tap of R_out and draws its current through the part below it. Each pass shrinks the
-    # error by the drop over NF V_T times the tap's share, under 0.07 even with 6 mV of drop at the top level code
-    below = r_out - ROUT_TAP
+    # the sink sits across the fixed units of R_out between its tap and RT and takes its current past them. Each
+    # pass shrinks the error by the drop over NF V_T times those units' share, under 0.07 at every code
+    below = ROUT_UNITS - ROUT_TAP
     output = v_open
     for _ in range(10):
         output = v_open - below * sink(p, temp_c, output * below / r_out)

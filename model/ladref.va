@@ -11,11 +11,11 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
     electrical VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0;
     electrical TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0;
 
-    // unit counts of core_res, and the units of R_out above the hot-end sink's tap
+    // unit counts of core_res, and the units of R_out above the hot-end sink's tap, which spans the rest down to RT
     parameter real n_r1 = 11;
     parameter real n_r2 = 93;
     parameter real n_out = 107;
-    parameter real n_tap = 74;
+    parameter real n_tap = 68;
 
     // npn13G2 emission coefficient and its temperature coefficient, slope factor of the weak-inversion pair
     parameter real nf = 1.018;
@@ -111,8 +111,8 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
         // output through the core's output resistance
         v_open = r_out * r_unit * (ptat + ctat + curvature) * (1 + k_supply * (V(VDD, VSS) - vdd_nominal));
         r_output = r_out * r_unit * (1 + tc1_unit * delta + tc2_unit * delta * delta);
-        // hot-end sink: a diode on the tap of R_out, whose current leaves through the part below the tap
-        below = r_out - n_tap;
+        // hot-end sink: a diode across the fixed units of R_out from its tap down to RT, which takes its current
+        below = n_out - n_tap;
         v_tap = V(VREF, VSS) * below / r_out;
         sink = i_sink0 * pow(ratio, xis / nf) * exp(-ea / (nf * vt) * (1 - ratio))
             * exp(v_tap / (nf * (1 + tnf * delta) * vt));

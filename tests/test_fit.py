@@ -182,18 +182,18 @@ def test_leakage_adds_to_the_ptat_current_by_the_card_law():
     assert hot / room == pytest.approx(law, rel=0.02)
 
 
-def test_sink_lowers_the_output_through_the_part_below_its_tap():
+def test_sink_lowers_the_output_past_the_units_below_its_tap():
     plain = dict(KNOWN, v_leak=0.0)
     without = dict(plain, v_sink=0.0)
     for temp in (27.0, 85.0):
         r_out, _ = fit.strings(plain, temp, 16, 8)
-        below = r_out - 74
+        below = 107 - 68
         v_open = fit.vref(without, temp, 3.0, 16, 8, 3.0)
         kelvin = temp + 273.15
         ratio, vt = kelvin / 300.15, fit.BOLTZMANN * kelvin / fit.CHARGE
         unit = 1 + 170e-6 * (temp - 27) + 0.4e-6 * (temp - 27) ** 2
 
-        # the output where the drop through the lower part equals the diode's current there, by bisection
+        # the output where the drop across the 39 units equals the diode's current there, by bisection
         def excess(v):
             current = (plain["v_sink"] * ratio ** (2.3 / 1.018) * np.exp(-1.056 / (1.018 * vt) * (1 - ratio))
                        * np.exp(v * below / r_out / (1.018 * (1 + 1.5e-4 * (temp - 27)) * vt)) * unit)
@@ -207,7 +207,9 @@ def test_sink_lowers_the_output_through_the_part_below_its_tap():
         assert fit.vref(plain, temp, 3.0, 16, 8, 3.0) < v_open
     drop_room = fit.vref(without, 27.0, 3.0, 16, 8, 3.0) - fit.vref(plain, 27.0, 3.0, 16, 8, 3.0)
     drop_hot = fit.vref(without, 85.0, 3.0, 16, 8, 3.0) - fit.vref(plain, 85.0, 3.0, 16, 8, 3.0)
-    assert drop_room < 20e-6 < 100e-6 < drop_hot
+    # tens of microvolts at 27 C, which the level trim takes up, and tens of times that at 85 C
+    assert 0 < drop_room < 50e-6
+    assert drop_hot > 30 * drop_room
 
 
 def test_base_emitter_voltage_falls_with_temperature():
