@@ -179,7 +179,9 @@ The retune tried four things, each at tt at centre codes unless stated (temperat
 3. A leakage replica, the 136 ring dummies of core_npn on a node whose PMOS diode was copied 6.25 times into YQ, left ngspice with no operating point (gmin stepping, source stepping and the transient fallback all failed), since the mirror node carries femtoamps at 27 C. A behavioural replica on the same mirror failed the same way.
 4. A hot-end sink: one diode-connected npn13G2 on a tap of R_out. Its current is the unit's saturation current times exp(V_tap/V_T), a few pA at 27 C and about 2 to 4 nA at 85 C, taken from the part of R_out below the tap. With the tap 74 units below VREF (near 0.38 V) the bow was 0.29 ppm/C at tt, 0.66 at slow_cold and 0.28 at fast_hot; with the tap at 73 and 75 units it was 1.47 and 1.23 ppm/C at tt, since one unit moves the sink's current 1.4 times.
 
-The sink is now in core_curv and the tap in core_res. It tilted the untrimmed slope by about -11 ppm/C (from -5.6 to -17.3 ppm/C at tt), and R2 went from 92 to 93 units, which brought it back to +2.0 ppm/C at tt. The sink follows the npn13G2 saturation current, which the HBT corners move by 0.74 and 1.26 times while the card's collector-substrate current stays, and the level code moves the tap, so the bow is largest at slow_cold (1.34 ppm/C, an under-corrected hook) and at fast_hot (1.25 ppm/C, an over-corrected one), against 0.19 ppm/C at tt (trim bench at each corner on commit 41fdf97).
+The sink is now in core_curv and the tap in core_res. It tilted the untrimmed slope by about -11 ppm/C (from -5.6 to -17.3 ppm/C at tt), and R2 went from 92 to 93 units, which brought it back to +2.0 ppm/C at tt. The sink follows the npn13G2 saturation current, which the HBT corners move by 0.74 and 1.26 times while the card's collector-substrate current stays, and with its emitter on VSS the level code moved it too: the tap sits above the level segments, so a higher code raised the diode's voltage. The corners that trim to the lower code (slow_cold, 15) also have the lower saturation current, so both effects weakened the sink there and both strengthened it at fast_hot (code 20). The bow was 1.34 ppm/C at slow_cold (an under-corrected hook), 1.25 at fast_hot (an over-corrected one) and 0.19 at tt (trim bench at each corner on commit 41fdf97), and after the start-up retune, whose amplifiers moved the codes' outputs slightly, 1.39 at slow_cold against the 1.35 of its row (commit 09f8fc8).
+
+The sink's emitter now goes to RT, the foot of R_out's fixed units above the level segments, and the tap moved up to 68 units below VREF so that the diode sees about the same voltage (the 39 units between the tap and RT). The diode's voltage is then VREF times those units over the whole string, which a higher level code lowers, so the code now offsets the HBT corners' spread. The bow is 0.70 ppm/C at tt, 0.66 at slow_cold and 0.91 at fast_hot, and the trimmed TC 0.96, 0.82 and 1.41 ppm/C (trim bench at each corner on the schematic of that change, with the extracted netlists of the leaves edited to match).
 
 Model error with the hot-end sink
 ---------------------------------

@@ -9,9 +9,9 @@ from measure import spice
 
 VREF_TARGET = 1.200
 # aim for V(85 C) - V(27 C), in volts: the rise that centres the fitted model's curve of the centre codes in its
-# smallest box, +0.052 mV at tt, +0.074 mV at slow_cold and +0.034 mV at fast_hot (make trim-map on the circuit
-# with the hot-end sink and R2 at 93 units), and their mean is within 0.03 mV of each, a twentieth of a slope step
-SLOPE_TARGET = 0.05e-3
+# smallest box, -0.059 mV at tt, -0.011 mV at slow_cold and -0.085 mV at fast_hot (make trim-map on commit
+# b97c568), and their mean is within 0.04 mV of each, under a tenth of a slope step
+SLOPE_TARGET = -0.05e-3
 ROOM, HOT = 27.0, 85.0
 SWEEP = (-20.0, 85.0, 5.0)
 LEVEL_CODES, SLOPE_CODES = 32, 16
