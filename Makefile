@@ -14,13 +14,17 @@ GENERATED := circuits/core_npn.spice circuits/core_res.spice circuits/core_trim.
 
 all: generate
 
-venv: $(PYTHON)
+# the stamp is written last, so an install that failed half way is made again
+VENV_READY := $(VENV)/installed
 
-$(PYTHON):
+venv: $(VENV_READY)
+
+$(VENV_READY):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check $(PACKAGES)
+	touch $@
 
-generate: $(PYTHON)
+generate: $(VENV_READY)
 	$(PYTHON) circuits/gen_core_npn.py
 	$(PYTHON) circuits/gen_core_res.py
 	$(PYTHON) circuits/gen_core_trim.py
@@ -29,7 +33,7 @@ generate: $(PYTHON)
 check-generated: generate
 	git diff --exit-code -- $(GENERATED)
 
-layout: $(PYTHON)
+layout: $(VENV_READY)
 	$(LAYOUT_PYTHON) layout/core.py
 
 # signoff's extraction of the npn13G2 leaves, and the same with selft=0 for the whole circuit
@@ -49,7 +53,7 @@ build/model/ladref.osdi: model/ladref.va
 rules: layout
 	$(LAYOUT_PYTHON) layout/rules.py $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds)
 
-pytest: $(PYTHON)
+pytest: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole, side by side; each report is printed whole once its run ends, and a FAIL or

@@ -145,3 +145,37 @@ The plan beyond the specification was reviewed by reading and arithmetic against
      - minor
      - Every make target that runs signoff on a configuration that loads the model builds the model first.
      - make main in a fresh clone of commit 9ccfd69 with an empty HOME: it drew and extracted the core leaves, built the model and printed VREF 1.2024 V at tt in 1 min 50 s
+
+Review of the retune
+--------------------
+
+The plan's section on the retune of the temperature curve and start-up was reviewed by reading and arithmetic against the built circuit, the trim map and the sign-off manual. The table keeps each case with the run that covers it. The simulated decomposition of the output showed that the hot-end hook of the first case came from the collector-substrate leakage of the unmatched Q2 units rather than from the curvature current, and the fix follows that cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Trimmed TC at every corner after the margins: 5.35 to 6.20 ppm/C, with the trimmed curve hooking up about 0.45 mV from 60 to 85 C at tt and a bow of 4.0 ppm/C. The slope target of +0.19 mV came from the model of an earlier circuit.
+     - serious
+     - The hook is the collector-substrate saturation current of the 847 Q2 units that the Q1 side does not match, which lifts I_P by about 0.6 nA at 85 C. A diode-connected npn13G2 across the 39 fixed units of R_out above RT draws a current that grows in the same way and takes it back out of VREF; R2 went to 93 units to re-centre the slope. The model carries the leakage and the sink, and the slope target (-0.05 mV) comes from the model of this circuit.
+     - tc_bow_typ, tc_bow_design and tc_trim_design at every corner, in the release run of ladref on commit 1d7baa7 (the README gives the figures); make trim-map on commit b97c568; make trim-mismatch on commit 1d7baa7
+   * - Start-up at slow_cold and 2.3 V took 154 us to 1 %, because A2 slewed gate_ctat at 5 to 8 mV/us into the same 7.5 pF as A1 on a quarter of its tail current.
+     - serious
+     - A2 has 2.6 pF on about 2.1 MOhm and a half-width second stage. The simulation also showed that the PTAT side was not settled at 25 us: A1 now has 1.8 pF on about 3.3 MOhm, and its wells, whose filter and gate-to-well capacitance lagged VREG by about 45 us, are held to VREG by a switch while core_start's kick is on. Both loops keep at least 55 degrees.
+     - startup_time_design at every corner and supply, startup_ramp_1ms, startup_dip, pm_ptat_design and pm_ctat_design in the release run of ladref on commit 1d7baa7
+   * - ``.ci/run`` installed with pip into whatever Python came first on the PATH, and a distribution's Python refuses that.
+     - minor
+     - The Makefile makes a virtual environment under ``build/`` and runs every Python step in it, with the environment first on the PATH for the command benches that signoff starts.
+     - ``.ci/run`` in a fresh clone with only /usr/local/bin, /usr/bin and /bin on the PATH and an empty HOME (README)
+   * - The README and the datasheet read as a history of the design, with figures of superseded circuits beside the present ones.
+     - minor
+     - One column of results from the release run, each figure with its run; the history is in the design failures.
+     - reading the README and the datasheet
+   * - With a slope step near 8.5 ppm/C the trim can leave up to half a step of slope, and a bow of 2.0 ppm/C then gives a box near 4.84 ppm/C, over the 4.5 ppm/C that the trimmed TC is held to. A 3 % change of the curvature current moves the untrimmed slope by about 4 ppm/C, so the retune moves every corner by up to half a step.
+     - serious
+     - The bow carries the target: at most 1.35 ppm/C at every corner and 1.0 ppm/C at tt, from the same trimmed sweep.
+     - tc_bow_design, tc_bow_typ and tc_trim_design at every corner in the release run of ladref on commit 1d7baa7
