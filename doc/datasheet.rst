@@ -1,9 +1,15 @@
 LADREF datasheet
 ================
 
-LADREF is a 1.200 V curvature-corrected bandgap reference hard macro for IHP SG13G2. It runs straight from a single cell at 2.3 to 3.6 V over -20 to 85 C, draws 10.5 to 14.8 uA and is trimmed by static pins to 1.200 V within about 1 mV at 27 C, with a box-method temperature coefficient of 5.4 to 6.2 ppm/C after trim at the three corners.
+LADREF is a 1.200 V curvature-corrected bandgap reference hard macro for IHP SG13G2. It runs straight from a single cell at 2.3 to 3.6 V over -20 to 85 C and draws 10.5 to 14.8 uA. Static pins trim it to 1.200 V within 0.2 mV at 27 C at the three corners, with a box-method temperature coefficient of 0.82 to 1.41 ppm/C after trim.
 
-A pre-regulator makes a 2.0 V rail (VREG) from the cell with a PMOS pass device, a five-transistor OTA and a cascode self-biased current source with a diode-and-switch start-up. The core runs on VREG and sums three currents into an output resistor R_out. The PTAT current is NF V_T ln(8) / R1 from a pair of 121 and 968 npn13G2 units, held by a two-stage Miller amplifier (A1). The CTAT current is V_BE / R2, held by a second amplifier (A2). The curvature current comes from two groups of npn13G2 units, Q3 on a copy of the PTAT current and Q4 on a copy of the CTAT current, whose V_BE difference drives a matched sg13_hv NMOS pair in weak inversion. The pair's current grows exponentially with that difference and cancels most of the T ln(T/T0) term of V_BE. The level trim shorts binary segments of R_out, and the slope trim shorts binary segments of R2, each slope bit with a companion segment of R_out that holds the output at 27 C.
+A pre-regulator makes a 2.0 V rail (VREG) from the cell with a PMOS pass device, a five-transistor OTA and a cascode self-biased current source with a diode-and-switch start-up. The core runs on VREG and sums three currents into an output resistor R_out. The PTAT current is NF V_T ln(8) / R1 from a pair of 121 and 968 npn13G2 units, held by a two-stage Miller amplifier (A1). The CTAT current is V_BE / R2, held by a second amplifier (A2). The curvature current comes from two groups of npn13G2 units, Q3 on a copy of the PTAT current and Q4 on a copy of the CTAT current, whose V_BE difference drives a matched sg13_hv NMOS pair in weak inversion. The pair's current grows exponentially with that difference and cancels most of the T ln(T/T0) term of V_BE. R1 and the fixed parts of R2 and R_out are strings of one rppd unit of about 5 kOhm (11, 93 and 107 units), so the output depends on their ratios.
+
+The npn13G2 card gives every unit a collector-substrate saturation current (0.76 fA at 27 C, about 2000 times that at 85 C). The 968 Q2 units draw it past their emitters and the 121 Q1 units draw an eighth of that, so the unmatched units lift the PTAT current by about 0.6 nA at 85 C. A diode-connected npn13G2 in core_curv, the hot-end sink, is placed across the 39 fixed units of R_out between a tap 68 units below VREF (RTAP) and the foot of the fixed part (RT), which sits above the level segments. It draws its saturation current times exp(V/V_T), a few pA at 27 C and a few nA at 85 C, past those units and takes the leakage back out of VREF. Its voltage is VREF times those 39 units over the whole string, so a higher level code lowers it, and the level code then offsets the spread of the saturation current over the HBT corners.
+
+The level trim shorts binary segments of R_out below RT. The slope trim shorts binary segments of R2, and each slope bit has a companion segment of R_out that holds the output at 27 C. A switch conducts while its bit is 0.
+
+At power-up core_start pulls the PTAT master gate (GP) down while its node st is high, and releases it once a copy of the master current overpowers its pull-up. While the kick is on, core_start drives STB low, and a PMOS switch in each amplifier ties the wells of its input pair to VREG. Without it the 3.3 MOhm well filter would hold the wells below VREG for tens of microseconds after the ramp, and their charging current would hold the PTAT current low. Once the core runs, the switch is off with no voltage across it. A1 is compensated with 1.8 pF on a nulling resistor of about 3.3 MOhm, and A2 with 2.6 pF on about 2.1 MOhm and a second stage of half A1's width.
 
 .. code-block:: text
 
@@ -15,47 +21,42 @@ A pre-regulator makes a 2.0 V rail (VREG) from the cell with a PMOS pass device,
           │  core_npn Q1 121 / Q2 968 ── X, Y > A1 ──> core_mirror ── I_P ──┐
           │  R2 at Z ──────────────────────────> A2 ──> core_mirror ── I_C ──┤
           │  core_curv Q3, Q4, weak-inversion pair ──────────────── I_EXP ───┤
-          │  core_start                                                      v
+          │  core_curv hot-end sink, RTAP to RT across 39 units of R_out     │
+          │  core_start kick on GP, STB to the amplifiers' well switches     v
           │  core_res + core_trim: R1, R2 (slope trim), R_out (level trim) ──> VREF
     VSS ──┴──────────────────────────────────────────────────────────────────────
+
+How the circuit reached this form is recorded in "Design failures".
 
 Sources of the figures
 ----------------------
 
-Every figure names the run that made it and whether it comes from the extracted core, the schematic or the model. "Extracted core" means that core_npn, core_curv, core_res and core_trim are simulated from their drawn layout (capacitance extracted, and wire resistance in core_res as well), while the pre-regulator, the amplifiers, the mirror and the start-up circuit are transistor schematics with estimated wire loads. The runs are:
+Every figure names the run that made it and whether it comes from the extracted core, the schematic or the model. "Extracted core" means that the four drawn leaves (core_npn, core_curv, core_res and core_trim) are simulated from their layout, with wiring capacitance extracted and, in core_res, wire resistance as well. The pre-regulator, the amplifiers, the mirror and the start-up circuit are transistor schematics with estimated wire loads. The sign-off report therefore marks the rows of the whole circuit "met on the schematic". The whole circuit takes core_npn and core_curv from signoff's extraction with selft=0 added to every npn13G2, and core_res and core_trim from signoff's own extraction.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 58 30
+   :widths: 8 62 30
 
    * - Run
      - Command
      - Netlist
    * - R1
-     - ``signoff run --release -j 2 signoff/ladref.toml`` on commit 471cbc3, 2026-12-25, ngspice 45. Verdict SIGNOFF PASS.
-     - extracted core
+     - ``signoff run --release`` on commit 1d7baa7, 2026-12-25, started 22:46 UTC, ngspice 45, for every configuration in ``signoff/``: the whole circuit (ladref), the supply ramps with self-heating (selfheat), the four crossing configurations and the four drawn leaves. Every configuration ended SIGNOFF PASS.
+     - extracted core, and each leaf extracted against its schematic
    * - R2
-     - ``signoff run --release signoff/CELL.toml`` for each drawn leaf on commit 471cbc3, 2026-12-25. Each ended SIGNOFF PASS.
-     - each leaf extracted, against its schematic
+     - ``make trim-mismatch`` on commit 1d7baa7, 2026-12-25, which runs ``signoff sim signoff/ladref.toml trim --corner tt --samples 30 --seed 7 -j 3 --out build/trim-mismatch`` and summarises it with ``measure.trim_mismatch``
+     - extracted core, 30 mismatch samples at tt
    * - R3
-     - the commands of ``make trim-map`` on commit 90fcb8d, 2026-12-25, with three cores for the model bench (``signoff sim signoff/ladref.toml model -j 3 --out build/trim-map/model``), then ``model/trim_map.py`` on its fitted cards with the 100-sample sigma of R4 (``SIGMA_V`` in ``model/trim_map.py``, 4.02 mV)
+     - the commands of ``make trim-map`` on commit b97c568: the model bench ``signoff sim signoff/ladref.toml model -j 3 --out build/trim-map/model``, then ``model/trim_map.py`` on its fitted cards with ``--target-mv -0.05``
      - model, fitted on the extracted core
    * - R4
-     - ``signoff sim signoff/ladref.toml mismatch --samples 100 -j 3 --out build/mismatch-100``, the command of ``make mismatch-100`` with three cores, on commit 471cbc3
-     - extracted core
+     - ``signoff sim signoff/ladref.toml mismatch --samples 100 -j 3 --out build/mismatch-100`` (``make mismatch-100``) on commit 471cbc3
+     - extracted core of an earlier circuit
    * - R5
-     - ``make mismatch-groups`` on commits 5c3c8db (before the resizing) and 90fcb8d (the circuit of R1)
-     - extracted core, operating point
-   * - R6
-     - ``make filter`` on commit 90fcb8d, whose circuit is that of R1
-     - extracted core, external capacitor on VREF
-   * - R7
-     - ``.ci/run`` in a fresh clone of commit 749cf25, 2026-12-25 (``signoff run`` of every configuration, without ``--release``). Every verdict SIGNOFF PASS.
-     - extracted core
+     - ``make filter`` on commit 90fcb8d
+     - extracted core of an earlier circuit, external capacitor on VREF
 
-Commit 471cbc3 differs from 90fcb8d only in the model's default parameters, which no bench uses.
-
-Commits f94098a and 749cf25 change no circuit, for CI time: the main, startup, line and mismatch decks and the trim and model sessions use ngspice's KLU solver in place of its default Sparse solver, and the model bench fits the temperature shape at 15 C steps in place of 7.5 C. R7 ran after both. Its figures of the table below agree with R1 to the printed digits, except the line change (within 0.05 uV, 0.00027 to 0.0051 mV), the trimmed TC at tt (5.48 against 5.47 ppm/C) and the model error, which the new fit gives as 0.061 to 0.083 mV against 0.076 to 0.103 mV in R1.
+Commit 1d7baa7 differs from b97c568 only in the slope target of the trim search and in the documents, so R3's circuit is that of R1. R4 and R5 ran before the hot-end sink and the start-up retune and were not repeated on the present circuit. Their figures are given only where this datasheet has no other, each marked as such.
 
 Ports
 -----
@@ -78,7 +79,7 @@ Ports
    * - VREF
      - output
      - 1.200 V
-     - unbuffered reference, 0.49 to 0.60 MOhm source resistance
+     - unbuffered reference, 504 to 615 kOhm source resistance
    * - TRIM_LEVEL[4:0]
      - static input
      - VSS or VDD
@@ -88,7 +89,9 @@ Ports
      - VSS or VDD
      - slope code, binary, code 8 at the centre
 
-A trim input must be tied or driven from the VDD domain, below 0.4 V for a 0 and above 1.6 V for a 1. Inside, each input enters the core through an sg13_hv NMOS whose gate is on VREG, with a PMOS keeper on VREG behind it, and its first inverter trips near 0.85 V. The core's gates therefore never see more than VREG. A pin connects only to the drain of its clamp NMOS, so it draws no more than that device's leakage. VREF must see a high-impedance load of at most 5 pF, such as an ADC reference buffer or the input of a bias generator's amplifier. A resistive load takes its current from R_out and moves VREF by about 0.55 mV per nA.
+A trim input must be tied or driven from the VDD domain, below 0.4 V for a 0 and above 1.6 V for a 1. Inside, each input enters the core through an sg13_hv NMOS whose gate is on VREG, with a PMOS keeper on VREG behind it, and its first inverter trips near 0.85 V. The core's gates therefore never see more than VREG. A pin connects only to the drain of its clamp NMOS and draws no more than that device's leakage.
+
+VREF must see a high-impedance load of at most 5 pF, such as an ADC reference buffer or the input of a bias generator's amplifier. A resistive load takes its current from R_out and moves VREF by about 0.56 mV per nA at tt. The source resistance is \|Z\| at 1 Hz at 27 C and centre codes (R1, model bench, 559 kOhm at tt).
 
 Limits
 ------
@@ -121,16 +124,18 @@ Limits
      -
      - us
 
-Only the devices of the pre-regulator on VDD see the cell voltage. Every other device runs on VREG (at most 2.05 V in R1) or below, within the 3.3 V rating of the sg13_hv devices. No stress or reliability analysis beyond the simulated operating range was run, so no absolute rating above 3.6 V is given.
+Only the devices of the pre-regulator on VDD see the cell voltage. Every other device runs on VREG or below, within the 3.3 V rating of the sg13_hv devices. VREG settles at 1.976 to 2.042 V and reaches at most 2.055 V during the 10 us ramp (R1, slow_cold at 3.6 V). The start-up was simulated with supply ramps of 10 us and 1 ms from 0 V. No stress or reliability analysis beyond the simulated operating range was run, so no absolute rating above 3.6 V is given.
 
 Electrical characteristics
 --------------------------
 
-The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and HBT, 2.3 V, -20 C) and fast_hot (ff, best-case passives and HBT, 3.6 V, 85 C). A row with supply or temperature conditions runs them at each corner. Min and max are over the corners and conditions, typ is tt. Every figure in this table comes from R1 on the extracted core unless its source says otherwise.
+The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and npn13G2, 2.3 V, -20 C) and fast_hot (ff, best-case passives and npn13G2, 3.6 V, 85 C). The trim bench sweeps -20 to 85 C at the corner's supply. A row with supply or temperature conditions runs them at each corner. Min and max are over the corners and conditions. Typ is tt, and where a row runs two conditions it is the worse of the two at tt. Every figure in the tables of this section comes from R1 on the extracted core. The trim codes are at their centres (level 16, slope 8) except in the rows after trim.
+
+The rows of the specification:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 8 8 8 14 24
+   :widths: 34 8 8 8 8 18 16
 
    * - Parameter
      - Min
@@ -138,327 +143,359 @@ The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and HBT, 2.
      - Max
      - Unit
      - Limit
-     - Source
-   * - VREF at centre codes (level 16, slope 8), settled 1 ms after a 10 us ramp
-     - 1.1978
-     - 1.2024
-     - 1.2085
+     - Row (bench)
+   * - VREF at centre codes, 1 ms after a 10 us ramp
+     - 1.1916
+     - 1.1960
+     - 1.2010
      - V
-     - 1.180 to 1.220, 1.190 to 1.210 at tt
-     - R1, main bench
+     - 1.190 to 1.210 at tt, 1.180 to 1.220 every corner
+     - vref_typ, vref_centre (main)
    * - VREF at 27 C after trim
-     - 1.2004
-     - 1.2004
-     - 1.2007
+     - 1.1998
+     - 1.1998
+     - 1.2001
      - V
      - 1.198 to 1.202
-     - R1, trim bench
-   * - Box-method TC, -20 to 85 C, after trim
-     - 5.35
-     - 5.47
-     - 6.20
+     - vref_trim (trim)
+   * - Box-method TC after trim, -20 to 85 C
+     - 0.82
+     - 0.96
+     - 1.41
      - ppm/C
-     - 20, and 8 at tt
-     - R1, trim bench
-   * - VREF sigma before trim, mismatch, 27 C
+     - 20, and 8 at tt (stretch)
+     - tc_trim, tc_trim_typ (trim)
+   * - VREF sigma before trim, mismatch, 27 C, 30 samples at tt
      -
-     - 3.70
+     - 3.67
      -
      - mV
-     - 6, and 5.1 as a design target
-     - R1, 30 samples at tt; 4.02 in R4, 100 samples
+     - 6
+     - vref_sigma (mismatch)
    * - Line regulation, 2.3 to 3.6 V, at -20 and 85 C
-     - 0.00025
-     - 0.00067
-     - 0.0051
+     - 0.00018
+     - 0.00037
+     - 0.00099
      - mV
      - 0.5
-     - R1, line bench
+     - line_reg (line)
    * - PSRR at 1 kHz, 2.3 and 3.6 V
-     - 90.7
-     - 93.2
-     - 96.1
+     - 90.4
+     - 92.6
+     - 95.7
      - dB
      - 55 min
-     - R1, psrr bench
+     - psrr_1k (psrr)
    * - PSRR at 100 kHz, 2.3 and 3.6 V
-     - 57.1
-     - 58.5
-     - 58.7
+     - 50.2
+     - 55.1
+     - 56.4
      - dB
-     - 30 min, and 45 as a design target
-     - R1, psrr bench
-   * - Supply current at the corner's supply and temperature
-     - 10.54
-     - 12.35
-     - 14.84
+     - 30 min
+     - psrr_100k (psrr)
+   * - Supply current at 3.0 V and 27 C
+     -
+     - 12.31
+     -
      - uA
-     - 30, and 16 as a design target, at 3.0 V and 27 C
-     - R1, main bench
+     - 30
+     - idd (main)
+   * - VREF error 200 us after a 10 us ramp to 2.3 and 3.6 V
+     - 0.00003
+     - 0.00076
+     - 0.0020
+     - %
+     - 1
+     - startup (startup)
+   * - VREG error 50 us after the same ramp
+     - 0.00003
+     - 0.0010
+     - 0.0037
+     - %
+     - 1
+     - startup_vreg (startup)
+   * - Phase margin, pre-regulator loop, 2.3 and 3.6 V
+     - 93.2
+     - 98.9
+     - 103.8
+     - deg
+     - 45 min
+     - pm_prereg (loops)
+   * - Phase margin, PTAT loop (A1)
+     - 71.0
+     - 91.6
+     - 91.6
+     - deg
+     - 45 min
+     - pm_ptat (loops)
+   * - Phase margin, CTAT loop (A2)
+     - 63.7
+     - 80.9
+     - 82.9
+     - deg
+     - 45 min
+     - pm_ctat (loops)
+   * - Model error against the transistors, -20 to 85 C
+     - 0.0143
+     - 0.0158
+     - 0.0164
+     - mV
+     - 0.5
+     - model_err (model)
+
+The rows of the project's own, which hold the design's margins:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 8 18 16
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Target
+     - Row (bench)
+   * - VREF at the end of the start-up run
+     - 1.1916
+     - 1.1960
+     - 1.2010
+     - V
+     - 1.10 to 1.30
+     - startup_final (startup)
+   * - Start-up time, from the start of the 10 us ramp until VREF stays within 1 %
+     - 28.9
+     - 41.9
+     - 63.3
+     - us
+     - 80, and 50 (stretch)
+     - startup_time_design, startup_time (startup)
+   * - VREF error 200 us after the end of a 1 ms ramp from 0 V
+     - 0.00002
+     - 0.00004
+     - 0.00035
+     - %
+     - 1
+     - startup_ramp_1ms (ramp_dip)
+   * - VREF error 200 us after the supply returns from 100 us at 1.5 V, 1 us edges
+     - 0.00013
+     - 0.0039
+     - 0.022
+     - %
+     - 1
+     - startup_dip (ramp_dip)
+   * - Core trim gate above VREG during the ramp
+     - 0.0013
+     - 0.0025
+     - 0.0040
+     - V
+     - 0.1
+     - trim_gate (startup)
+   * - Phase margin, PTAT loop (A1)
+     - 71.0
+     - 91.6
+     - 91.6
+     - deg
+     - 55 min
+     - pm_ptat_design (loops)
+   * - Phase margin, CTAT loop (A2)
+     - 63.7
+     - 80.9
+     - 82.9
+     - deg
+     - 55 min
+     - pm_ctat_design (loops)
+   * - PSRR at 100 kHz
+     - 50.2
+     - 55.1
+     - 56.4
+     - dB
+     - 45 min
+     - psrr_100k_design (psrr)
+   * - Supply current at 3.0 V and 27 C
+     -
+     - 12.31
+     -
+     - uA
+     - 16
+     - idd_design (main)
+   * - Bow of the trimmed curve, -20 to 85 C
+     - 0.66
+     - 0.70
+     - 0.91
+     - ppm/C
+     - 1.0 at tt, 1.35 every corner
+     - tc_bow_typ, tc_bow_design (trim)
+   * - Box-method TC after trim, -20 to 85 C
+     - 0.82
+     - 0.96
+     - 1.41
+     - ppm/C
+     - 4.5
+     - tc_trim_design (trim)
+   * - VREF sigma before trim, 30 samples at tt
+     -
+     - 3.67
+     -
+     - mV
+     - 5.1
+     - vref_sigma_design (mismatch)
+   * - Output noise, 0.1 to 10 Hz
+     -
+     - 27.7
+     -
+     - uV rms
+     - 30
+     - noise_01_10 (noise)
+
+Every row of both tables is met at every corner and condition, except the stretch row startup_time. Its aim of 50 us is missed at slow_cold (63.3 us at 2.3 V and 59.0 us at 3.6 V), and like every stretch row it gates nothing. The bow is the box of the trimmed sweep after the straight line that makes it least, which is the part of the curve that no slope code can remove.
+
+The configurations beside the whole circuit hold the crossings where a row was weakest, and the start-up with self-heating:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 12 18
+
+   * - Row and condition
+     - Configuration
+     - Result
+     - Limit
+   * - Box-method TC after trim at passives_hot (ff MOS, wcs resistors and capacitors, bcs npn13G2, 3.6 V)
+     - crossing_passives_hot, tc_trim_passives
+     - 3.42 ppm/C
+     - 8 ppm/C
+   * - Box-method TC after trim at sf MOS, wcs passives and npn13G2, 2.3 V
+     - crossing_sf_wcs_hot, tc_trim_skew
+     - 0.81 ppm/C
+     - 8 ppm/C
+   * - VREF at centre codes after a 10 us ramp to 3.6 V at ss, wcs passives and npn13G2, -20 C
+     - crossing_cold_high, vref_centre
+     - 1.2010 V
+     - 1.180 to 1.220 V
+   * - Line regulation at ff, wcs passives and npn13G2, -20 C
+     - crossing_fast_wcs_cold, line_reg
+     - 0.0010 mV
+     - 0.5 mV
+   * - VREF error 200 us after a 10 us ramp, self-heating on, every corner, 2.3 and 3.6 V
+     - selfheat, startup
+     - 0.0020 % at most
+     - 1 %
+   * - VREF at the end of that run
+     - selfheat, startup_final
+     - 1.1916 to 1.2010 V
+     - 1.10 to 1.30 V
+
+The document "Crossings" records every bench of the whole circuit and of the drawn leaves at every crossing and skewed MOS corner, but on commit 90fcb8d, before the hot-end sink and the start-up retune. Those runs were not repeated on the present circuit.
+
+Other figures of R1, with no row of their own (typ is tt, at 2.3 V where a figure runs at both supplies):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 10 10 10 10 16
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench
+   * - Supply current at the corner's supply and temperature
+     - 10.50
+     - 12.31
+     - 14.80
+     - uA
+     - main
    * - VREG
      - 1.976
      - 2.010
      - 2.042
      - V
-     -
-     - R1, main bench
-   * - VREF error 200 us after a 10 us ramp to 2.3 and 3.6 V
-     -
-     - 0.028
-     - 0.232
-     - %
-     - 1
-     - R1, startup bench
-   * - VREG error 50 us after the same ramp
-     -
-     - 0.0042
-     - 0.0042
-     - %
-     - 1
-     - R1, startup bench
-   * - Start-up time, from the start of the ramp until VREF stays within 1 %
-     - 47.5
-     - 103.1
-     - 154.4
-     - us
-     - aim of 50 (stretch)
-     - R1, startup bench
-   * - Phase margin, pre-regulator loop, 2.3 and 3.6 V
-     - 93.3
-     - 99.0
-     - 103.9
-     - deg
-     - 45 min
-     - R1, loops bench
-   * - Phase margin, PTAT loop (A1)
-     - 68.0
-     - 86.0
-     - 96.3
-     - deg
-     - 45 min, and 55 as a design target
-     - R1, loops bench
-   * - Phase margin, CTAT loop (A2)
+     - main
+   * - Unity-gain frequency, pre-regulator loop
+     - 1295
+     - 1479
+     - 1727
+     - kHz
+     - loops
+   * - Unity-gain frequency, PTAT loop
+     - 69.2
+     - 71.0
+     - 91.1
+     - kHz
+     - loops
+   * - Unity-gain frequency, CTAT loop
+     - 73.3
      - 92.9
-     - 115.2
-     - 115.5
-     - deg
-     - 45 min
-     - R1, loops bench
-   * - Core trim gate above VREG during the ramp
-     -
-     - 0.0025
-     - 0.0029
-     - V
-     - 0.1
-     - R1, startup bench
-   * - Output resistance at 27 C, centre codes
+     - 116
+     - kHz
+     - loops
+   * - Output resistance, \|Z\| at 1 Hz, 27 C
      - 504
-     - 560
+     - 559
      - 615
      - kOhm
-     -
-     - R1, model bench (\|Z\| at 1 Hz)
-   * - Model error against the transistors, -20 to 85 C
-     - 0.076
-     - 0.085
-     - 0.103
-     - mV
-     - 0.5
-     - R1, model bench
+     - model
 
-The PTAT and CTAT loops run on VREG, so their margins do not depend on VDD. The PTAT loop holds 68.0 degrees at fast_hot and 2.3 V, its least, against the limit of 45 and the design target of 55. The start-up time is a stretch figure that gates nothing: the output is within 1 % after 47 to 154 us (fast_hot to slow_cold), inside the 200 us of the specification, and longer than the 50 us that the design aimed for.
+The PTAT and CTAT loops run on VREG, so their margins do not depend on VDD. Both margins are least at fast_hot. The supply current is least at slow_cold and greatest at fast_hot.
+
+The mismatch bench varies every device of the whole circuit on 30 fixed seeds at tt and 27 C. Over 100 samples the sigma was 4.02 mV on commit 471cbc3 (R4), an earlier circuit, and 100 samples have not been run on the present one.
 
 Supply rejection
 ^^^^^^^^^^^^^^^^
 
-Between 1 kHz and 1 MHz the rejection is least at fast_hot near 35 kHz (52.0 dB at 2.3 V, 52.7 dB at 3.6 V), at slow_cold near 350 kHz (50.2 dB at 2.3 V), and at 1 MHz it is 50.5 to 51.6 dB at every corner (see the curve below). Before this design had its margins, the rejection at fast_hot and 2.3 V had a dip to 34.7 dB at 50 kHz and was 39.7 dB at 100 kHz (psrr bench on commit ca2247f). A1's input pair had its wells on VREG, so ripple on VREG reached the pair of 2500 um2 devices a side through their body and junctions, and above the PTAT loop's crossing near 15 kHz the loop no longer held it off VREF. The pair's wells now sit on a low-pass from VREG, 3.3 MOhm of rhigh and 2 pF with a pole near 25 kHz. That change alone lifted the dip to 46.9 dB at 45 kHz and the figure at 100 kHz to 53.9 dB, and the longer nulling resistor of A1 and the larger copies of core_mirror brought it to 57.1 dB (psrr bench at fast_hot and 2.3 V, each on the circuit of its step; the design failures give the commits).
+The rejection from VDD to VREF is above 90 dB at 1 kHz. Between 1 kHz and 1 MHz it is least at slow_cold near 320 kHz (43.1 dB at 2.3 V, 43.3 dB at 3.6 V), at tt near 280 kHz (46.7 dB) and at fast_hot near 50 kHz (48.6 dB at 2.3 V). At 1 MHz it is 50.9 to 52.0 dB at every corner (R1, psrr bench, see the curve below). A1's wells sit on a low-pass from VREG (3.3 MOhm of rhigh and 2 pF, a pole near 25 kHz), which keeps VREG ripple off its input pair above the PTAT loop's crossing.
 
 Line regulation
 ^^^^^^^^^^^^^^^
 
-The line bench starts the circuit at 2.3 V and holds plateaus at 2.3, 2.95 and 3.6 V, and reads the output on each plateau as the average over its last 50 us, in microvolts from 1.2 V, because a measure keeps only seven digits. The figure is the spread of the three plateaus. Its resolution was checked by running R1's line deck at tt and 85 C once more with reltol 1e-6 and vntol 1 nV in place of the sign-off options (reltol 1e-4). The plateaus moved by less than 0.005 uV and the figure from 0.393 to 0.394 uV, so the bench resolves line regulation to about 0.01 uV, and the figures above are well resolved against the limit of 0.5 mV.
+The line bench starts the circuit at 2.3 V and holds plateaus at 2.3, 2.95 and 3.6 V. It reads the output on each plateau as the average over its last 50 us, in microvolts from 1.2 V, because a measure keeps only seven digits. The figure is the spread of the three plateaus, 0.18 to 0.99 uV in R1, which is at least 500 times below the limit.
 
-VREF sigma by device group
-^^^^^^^^^^^^^^^^^^^^^^^^^^
+Start-up
+--------
 
-``make mismatch-groups`` runs ``python3 -m measure.sigma_groups --samples 30 --jobs 3 --transient``. For each group of devices it writes a copy of the whole circuit in which every kit device outside the group, and the bench's own load, carries ``mm_ok=0``, and runs ``benches/mismatch_op.sp``, an operating-point copy of the mismatch bench, at tt and 27 C with seeds 1 to 30. A1 and A2 are two instances of core_amp, so the copy gives each device of core_amp its own switch, which each instance sets. With every group varied, the operating points were checked against the transient mismatch bench on the same 30 seeds: they agreed within 0.48 uV before and 0.52 uV after. With no device varied the output moved by 0.0000 uV over 3 seeds. Every group had 30 samples, so each sigma2 carries a standard error of about 26 %, shown as +- on the sums.
-
-"Before" is the run on commit 5c3c8db, whose circuit is that of commit 9def794 with A1's new mirror load (see the design failures). "After" is the run on commit 90fcb8d, the circuit of this datasheet, with Q1 and Q2 at 121 and 968 units, R2 and R_out at 92 and 107 units, the masters and copies of core_mirror as three stacks of three and A1's well filter. The share is each group's sigma2 against the whole circuit's, so the shares do not add to 100 %.
+The startup bench ramps VDD from 0 to 2.3 or 3.6 V in 10 us with the trim pins tied through 10 kOhm, and runs 1 ms. The pre-regulator's bias starts in a few microseconds. core_start then kicks the core until the PTAT loop takes over. The start-up time runs from the start of the ramp until VREF stays within 1 % of its final value.
 
 .. list-table::
    :header-rows: 1
 
-   * - Group
-     - Devices
-     - Before: sigma, mV (share of the whole)
-     - After: sigma, mV (share of the whole)
-   * - npn
-     - core_npn, npn13G2 units of Q1, Q2 and dummies
-     - 4.511 (75.4 %)
-     - 3.242 (76.8 %)
-   * - a1
-     - A1, core_amp xa1
-     - 1.891 (13.2 %)
-     - 2.622 (50.3 %)
-   * - mirror
-     - core_mirror, masters, copies and cascodes
-     - 2.299 (19.6 %)
-     - 1.312 (12.6 %)
-   * - curv
-     - core_curv
-     - 0.832 (2.6 %)
-     - 0.816 (4.9 %)
-   * - a2
-     - A2, core_amp xa2
-     - 0.591 (1.3 %)
-     - 0.739 (4.0 %)
-   * - res
-     - core_res
-     - 0.430 (0.7 %)
-     - 0.446 (1.5 %)
-   * - trim
-     - core_trim
-     - 0.067 (0.0 %)
-     - 0.065 (0.0 %)
-   * - prereg
-     - prereg_bias, prereg_ota, prereg_pass
-     - 0.008 (0.0 %)
-     - 0.008 (0.0 %)
-   * - start
-     - core_start
-     - 0.000 (0.0 %)
-     - 0.000 (0.0 %)
-   * - sum of squares
-     - 
-     - 30.439 mV2 (5.517 mV)
-     - 20.520 mV2 (4.530 mV)
-   * - whole circuit
-     - the group itself varied
-     - 26.993 mV2 +- 7.09 (5.195 mV)
-     - 13.674 mV2 +- 3.59 (3.698 mV)
-   * - residue
-     - whole minus the sum of squares
-     - -3.446 mV2 +- 9.04
-     - -6.846 mV2 +- 4.90
+   * - Corner
+     - Start-up time at 2.3 V (us)
+     - Start-up time at 3.6 V (us)
+     - Overshoot at 2.3 V (mV)
+     - Overshoot at 3.6 V (mV)
+   * - tt
+     - 41.9
+     - 38.1
+     - 0.000
+     - 0.000
+   * - slow_cold
+     - 63.3
+     - 59.0
+     - 0.015
+     - 0.115
+   * - fast_hot
+     - 31.4
+     - 28.9
+     - 63.5
+     - 64.5
 
-Before the change the npn13G2 array alone held 20.3 mV2 of the 27.0 mV2 of the whole, where the plan's budget had put the array and A1 together at 4.2 mV: that is where the excess that sat on no block was. The array went from 64 and 512 to 121 and 968 units, which cut its term to 3.24 mV (3.28 mV from the root of 121/64), and the copies of core_mirror went to 2.25 times their gate area, which cut the mirror's term from 2.30 to 1.31 mV (1.53 mV expected). The sums of squares and the wholes agree within two standard errors in both runs. The output of the group runs is not kept; the command writes its report to ``build/mismatch-groups/report.txt``.
+The overshoot is the largest VREF above its final value, read from the bench's curves. At fast_hot VREF peaks at 1.256 V about 25 us after the start of the ramp and is back within 1 % by 29 to 31 us, so a load that samples VREF during start-up must wait for the start-up time. The figures are from R1 on the extracted core.
 
-The parts of core_mirror and of A1, each varied alone:
+The ramp_dip bench ramps VDD from 0 in 1 ms, then drops it to 1.5 V for 100 us with 1 us edges and restores it. The output error 200 us after each event is given in the tables above. After the supply returns, VREF is back within 1 % in 31.4 us at tt, 7.9 us at slow_cold and 24.4 us at fast_hot (R1, ramp_dip bench, dip_time_us).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Group
-     - Devices
-     - Before: sigma, mV (share of the whole)
-     - After: sigma, mV (share of the whole)
-   * - copy_y
-     - PTAT copy into Y (R1, Q2)
-     - 1.592 (48.0 %)
-     - 1.064 (65.8 %)
-   * - ctat_out
-     - CTAT copy into VREF
-     - 1.095 (22.7 %)
-     - 0.711 (29.4 %)
-   * - copy_z
-     - CTAT copy into Z (R2)
-     - 1.080 (22.0 %)
-     - 0.701 (28.6 %)
-   * - ptat_out
-     - PTAT copy into VREF
-     - 0.988 (18.5 %)
-     - 0.662 (25.5 %)
-   * - copy_x
-     - PTAT copy into X (Q1)
-     - 0.572 (6.2 %)
-     - 0.382 (8.5 %)
-   * - copy_q3
-     - PTAT copy into Q3
-     - 0.122 (0.3 %)
-     - 0.122 (0.9 %)
-   * - copy_q4
-     - CTAT copy into Q4
-     - 0.028 (0.0 %)
-     - 0.028 (0.0 %)
-   * - cascodes
-     - cascodes and their bias
-     - 0.010 (0.0 %)
-     - 0.006 (0.0 %)
-   * - ctat_master
-     - CTAT master and its driver
-     - 0.000 (0.0 %)
-     - 0.000 (0.0 %)
-   * - ptat_master
-     - PTAT master and its driver
-     - 0.000 (0.0 %)
-     - 0.000 (0.0 %)
-   * - sum of squares
-     - 
-     - 6.218 mV2 (2.494 mV)
-     - 2.730 mV2 (1.652 mV)
-   * - core_mirror
-     - the group itself varied
-     - 5.288 mV2 +- 1.39 (2.299 mV)
-     - 1.721 mV2 +- 0.45 (1.312 mV)
-   * - residue
-     - whole minus the sum of squares
-     - -0.931 mV2 +- 1.62
-     - -1.009 mV2 +- 0.58
-
-.. list-table::
-   :header-rows: 1
-
-   * - Group
-     - Devices
-     - Before: sigma, mV (share of the whole)
-     - After: sigma, mV (share of the whole)
-   * - a1_pair
-     - A1 input pair
-     - 1.314 (48.3 %)
-     - 1.346 (26.4 %)
-   * - a1_load
-     - A1 mirror load with degeneration
-     - 1.105 (34.2 %)
-     - 1.133 (18.7 %)
-   * - a1_copies
-     - A1 tail and load copies
-     - 0.006 (0.0 %)
-     - 0.006 (0.0 %)
-   * - a1_stage2
-     - A1 second stage and compensation
-     - 0.002 (0.0 %)
-     - 0.002 (0.0 %)
-   * - a1_well
-     - A1 well filter
-     - not in the circuit
-     - 0.000 (0.0 %)
-   * - sum of squares
-     - 
-     - 2.948 mV2 (1.717 mV)
-     - 3.095 mV2 (1.759 mV)
-   * - A1
-     - the group itself varied
-     - 3.575 mV2 +- 0.94 (1.891 mV)
-     - 6.876 mV2 +- 1.81 (2.622 mV)
-   * - residue
-     - whole minus the sum of squares
-     - 0.627 mV2 +- 1.09
-     - 3.780 mV2 +- 1.90
-
-
-The masters carry no sigma of their own, because A1 and A2 set the gate voltages and only the copies' ratios reach VREF. A1's group is 2.0 standard errors above the sum of its parts after the change, which 30 samples a group can't resolve; its input pair and its mirror load each gave the same figure before and after within their errors.
+With the kit's self-heating on in every extracted npn13G2 (configuration selfheat), the 10 us ramps reach the same final values and settle within 0.0020 % at 200 us (R1). The temperature rise that self-heating gives in these units is below 1 mK, so the whole circuit simulates the npn13G2 leaves with selft=0.
 
 Trim
 ----
 
-The output at 27 C moves about 1.94 mV a level code, and the slope about 8.6 ppm/C a slope code, which is about 0.6 mV of rise from 27 to 85 C. The companion segments hold the output at 27 C within -0.18 to +0.18 mV of a slope step (R3). The procedure has two temperature insertions:
+The output at 27 C moves about 1.93 mV a level code, and the slope about 8.8 ppm/C a slope code, which is about 0.6 mV of rise from 27 to 85 C. The companion segments hold the output at 27 C within -0.13 to +0.23 mV of a slope step (R3). The procedure has two temperature insertions:
 
 1. At level 16 and slope 8, measure VREF at 27 C and at 85 C.
-2. Choose the slope code whose rise from 27 to 85 C is nearest +0.19 mV. A higher slope code gives a larger rise.
+2. Measure the rise from 27 to 85 C at other slope codes, and choose the code whose rise is nearest -0.05 mV. A higher slope code gives a larger rise, about 0.6 mV a code.
 3. With that slope code, choose the level code that puts VREF at 27 C nearest 1.200 V.
 4. Tie or drive both codes.
 
-The rise of +0.19 mV was derived from the fitted model of the circuit of commit 9aa86a2, where the rise that centres the curve of the centre codes in its least box was +0.195 mV at tt, +0.128 mV at slow_cold and +0.232 mV at fast_hot. On the present circuit that rise is +0.361, +0.342 and +0.372 mV (R3), since the curve now bows up at the hot end; the target was not moved in this release, and at the three corners of R1 the trim picks the slope code nearest to either. The trim bench follows this procedure with a search (a probe code, a straight-line guess and its neighbours), then holds both codes and sweeps -20 to 85 C in 5 C steps.
+The target of -0.05 mV is the rise that centres the trimmed curve in its box. In the fitted model of each corner the rise that puts the curve of the centre codes in its least box is -0.059 mV at tt, -0.011 mV at slow_cold and -0.085 mV at fast_hot (R3). The target is near their mean and within 0.04 mV of each, which is under a tenth of a slope step. The trim bench follows the procedure with a search (a probe code, a straight-line guess and its neighbours), then holds both codes and sweeps -20 to 85 C in 5 C steps, with 27 C added.
 
 .. list-table::
    :header-rows: 1
@@ -466,40 +503,64 @@ The rise of +0.19 mV was derived from the fitted model of the circuit of commit 
    * - Corner
      - Untrimmed VREF at 27 C (V)
      - Untrimmed slope, 27 to 85 C (ppm/C)
+     - Untrimmed box TC (ppm/C)
      - Slope code
      - Level code
      - Trimmed VREF at 27 C (V)
      - Trimmed TC (ppm/C)
+     - Bow (ppm/C)
    * - tt
-     - 1.20240
-     - -5.62
-     - 9
-     - 15
-     - 1.20036
-     - 5.47
+     - 1.19599
+     - -1.33
+     - 1.10
+     - 8
+     - 18
+     - 1.19981
+     - 0.96
+     - 0.70
    * - slow_cold
-     - 1.20854
-     - +10.77
-     - 7
-     - 12
-     - 1.20063
-     - 5.35
+     - 1.20205
+     - +16.60
+     - 17.72
+     - 6
+     - 15
+     - 1.19985
+     - 0.82
+     - 0.66
    * - fast_hot
-     - 1.19875
-     - -14.02
-     - 10
-     - 17
-     - 1.20074
-     - 6.20
+     - 1.19238
+     - -10.85
+     - 9.59
+     - 9
+     - 20
+     - 1.20012
+     - 1.41
+     - 0.91
+   * - passives_hot
+     - 1.18593
+     - -32.45
+     - 30.37
+     - 12
+     - 23
+     - 1.19960
+     - 3.42
+     - 0.75
+   * - sf_wcs_hot_low
+     - 1.20210
+     - +16.49
+     - 17.66
+     - 6
+     - 15
+     - 1.19991
+     - 0.81
+     - 0.68
 
-The table is R1's trim bench on the extracted core. The target of +0.19 mV replaced a target of zero rise, on the circuit of commit 9aa86a2; there the two targets picked the same codes at all three corners, and over the untrimmed spread the new target lowered the worst trimmed TC in the model from 7.00 to 5.66 ppm/C at tt, from 6.24 to 5.28 at slow_cold and from 7.85 to 6.36 at fast_hot (``make trim-map`` on commit 9aa86a2, and ``model/trim_map.py`` on its cards with ``--target-mv 0``).
-
-The trimmed TC was 1.61 to 2.53 ppm/C at the three corners before the margins were bought (the release run on commit 092bd67), and is 5.35 to 6.20 ppm/C now. Two changes moved it, both recorded in the design failures: A1's new mirror load moved the untrimmed slope between two slope codes, and the larger npn13G2 array makes I_C fall faster with temperature, so the curvature current grows faster towards 85 C and the trimmed curve bows up at the hot end. At tt the curve's least box with a free slope is 4.0 ppm/C, and a slope step moves the rise from 27 to 85 C by about 0.6 mV, which is coarse against that bow.
+The table is R1's trim bench on the extracted core, in the configurations ladref, crossing_passives_hot and crossing_sf_wcs_hot. The trimmed curves at the three corners span 0.10 to 0.18 mV from -20 to 85 C. At passives_hot the bow is as small as at the corners, and the larger trimmed TC is residual slope that the nearest slope code leaves.
 
 Trim map
 ^^^^^^^^
 
-``make trim-map`` evaluates the fitted model of each corner at every one of the 32 by 16 codes from -20 to 85 C (R3). It also runs the compiled model at every code at 27 and 85 C, which agrees with the fit's equations within 0.001 uV.
+``make trim-map`` evaluates the fitted model of each corner at every one of the 32 by 16 codes from -20 to 85 C (R3). It also runs the compiled model at every code at 27 and 85 C, which agrees with the fit's equations to the printed 0.001 uV.
 
 .. list-table::
    :header-rows: 1
@@ -509,17 +570,17 @@ Trim map
      - slow_cold
      - fast_hot
    * - Level step at 27 C, mean (least to greatest), mV
-     - 1.940 (1.876 to 2.088)
-     - 1.947 (1.885 to 2.090)
-     - 1.937 (1.872 to 2.091)
+     - 1.929 (1.858 to 2.111)
+     - 1.936 (1.865 to 2.116)
+     - 1.927 (1.854 to 2.112)
    * - Slope step, 27 to 85 C, mean (least to greatest), ppm/C
-     - 8.59 (8.30 to 8.82)
-     - 8.50 (8.23 to 8.71)
-     - 8.65 (8.35 to 8.90)
+     - 8.80 (8.32 to 9.25)
+     - 8.66 (8.20 to 9.09)
+     - 8.89 (8.40 to 9.35)
    * - Level shift of one slope step at 27 C, mV
-     - -0.160 to +0.172
-     - -0.175 to +0.157
-     - -0.150 to +0.182
+     - -0.114 to +0.221
+     - -0.129 to +0.207
+     - -0.104 to +0.230
    * - VREF rises with the level code at every slope code
      - yes
      - yes
@@ -529,32 +590,32 @@ Trim map
      - yes
      - yes
    * - Least box of the centre codes' curve with a free slope, ppm/C
-     - 3.76
-     - 3.66
-     - 3.80
+     - 0.683
+     - 0.327
+     - 1.072
    * - Trimmed TC by the two-point rule over the untrimmed spread, ppm/C
-     - 3.77 to 10.92
-     - 3.59 to 7.03
-     - 4.76 to 8.47
+     - 0.34 to 6.88
+     - 0.65 to 7.06
+     - 0.67 to 6.97
    * - Trimmed VREF at 27 C over the same spread, V
-     - 1.19990 to 1.20061
-     - 1.20025 to 1.20082
-     - 1.20010 to 1.20086
+     - 1.19934 to 1.20000
+     - 1.19954 to 1.20013
+     - 1.19955 to 1.20030
    * - Level codes used (margin to the ends)
+     - 12 to 24 (12 and 7)
      - 9 to 21 (9 and 10)
-     - 6 to 18 (6 and 13)
-     - 11 to 23 (11 and 8)
+     - 14 to 26 (14 and 5)
    * - Slope codes used (margin to the ends)
-     - 5 to 13 (5 and 2)
-     - 3 to 11 (3 and 4)
-     - 6 to 14 (6 and 1)
+     - 4 to 12 (4 and 3)
+     - 2 to 10 (2 and 5)
+     - 6 to 13 (6 and 2)
 
-The largest level steps (near 2.1 mV) are those from code 15 to 16, where the largest segment enters the string and the switches across the four smaller segments close, each adding its on-resistance of about 22 Ohm. No failure was found in the map. The worst trimmed TC over the spread, 10.92 ppm/C at tt, is the case with 3 sigma less CTAT current; it is within the limit of 20 ppm/C. With a target rise of +0.36 mV the same map gives 3.77 to 7.38 ppm/C at tt, 3.59 to 7.03 ppm/C at slow_cold and 4.61 to 7.18 ppm/C at fast_hot (``model/trim_map.py --target-mv 0.36`` on R3's cards), but the case of 3 sigma less PTAT current at fast_hot then takes slope code 15, the end of the range. The target was not moved in this release, since that would change the trim search that the sign-off runs; it is left for the next release.
+The largest level steps (near 2.1 mV) are those from code 15 to 16, where the largest segment enters the string and the switches across the four smaller segments close, each adding its on-resistance of up to 22 Ohm (core_trim's own row). The worst trimmed TC over the spread is the case with 3 sigma more CTAT current at tt and slow_cold, and 3 sigma more PTAT current at fast_hot. It is within the limit of 20 ppm/C at every corner.
 
 Trim ranges
 ^^^^^^^^^^^
 
-The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma of mismatch. In the map (R3) the mismatch moves each corner's model by up to 3 sigma of VREF (3 times 4.02 mV from R4), carried by the PTAT current, by the CTAT current or by a mixture of the two. Thirteen cases a corner are trimmed.
+The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma of mismatch. In the map (R3) the mismatch moves each corner's model by up to 3 times 4.02 mV of VREF, carried by the PTAT current, by the CTAT current or by a mixture of the two, in 13 cases a corner. That sigma is R4's, from the circuit before the hot-end sink, and R1 gives 3.67 mV on 30 samples of the present one.
 
 .. list-table::
    :header-rows: 1
@@ -564,20 +625,62 @@ The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma
      - Reach from the centre code
      - Margin left
    * - Level, 5 bits, centre code 16
-     - VREF at 27 C from 1.18668 (fast_hot) to 1.22058 V (slow_cold), so corrections of -20.6 to +13.3 mV
-     - -31.0 to -31.2 mV at code 0, +29.0 to +29.1 mV at code 31
-     - 6 codes below and 8 codes above at the worst corner, about 12 mV and 16 mV
+     - VREF at 27 C from 1.18032 (fast_hot) to 1.21411 V (slow_cold), so corrections of -14.1 to +19.7 mV
+     - -30.9 to -31.0 mV at code 0, +28.8 to +28.9 mV at code 31
+     - 9 codes below at slow_cold and 5 codes above at fast_hot, about 17 mV and 10 mV
    * - Slope, 4 bits, centre code 8
-     - slope from -50.2 (fast_hot) to +45.6 ppm/C (slow_cold)
-     - -68.9 to -70.3 ppm/C at code 0, +58.5 to +59.5 ppm/C at code 15
-     - 3 codes below at slow_cold, 1 code above at fast_hot
+     - slope from -44.3 (fast_hot) to +49.8 ppm/C (slow_cold)
+     - -70.8 to -72.8 ppm/C at code 0, +59.0 to +60.6 ppm/C at code 15
+     - 2 codes below at slow_cold and 2 codes above at fast_hot
 
-The mismatch of the slope is modelled, not simulated, because the mismatch bench runs at 27 C only.
+In the map the mismatch of the slope is modelled, because the mismatch bench runs at 27 C only. R2 gives it on the transistors at tt, where the model's spread of -33.8 to +32.2 ppm/C covers the -23.0 to +18.8 ppm/C of its 30 samples.
+
+Trim under mismatch
+^^^^^^^^^^^^^^^^^^^
+
+The trim search of the trim bench was run on 30 mismatch samples of the whole circuit at tt (R2). Seed 7 draws samples other than the 30 of the mismatch row. The run also repeats the trim at tt without mismatch, which gives R1's figures. Over the samples the untrimmed output at 27 C has a sigma of 3.11 mV, and the untrimmed slope from 27 to 85 C a sigma of 10.3 ppm/C (-23.0 to +18.8 ppm/C). The search used slope codes 6 to 11 and level codes 15 to 21.
+
+======  ====================  ==========  ==========  ========================  ==================  ===========
+Sample  Untrimmed TC (ppm/C)  Slope code  Level code  Trimmed VREF at 27 C (V)  Trimmed TC (ppm/C)  Bow (ppm/C)
+======  ====================  ==========  ==========  ========================  ==================  ===========
+70001   8.32                  9           18          1.19920                   0.81                0.76
+70002   4.40                  9           16          1.20033                   4.33                1.10
+70003   18.90                 6           17          1.19916                   1.78                0.74
+70004   1.54                  8           17          1.19980                   1.60                1.16
+70005   5.05                  8           20          1.20073                   4.81                0.58
+70006   15.21                 7           15          1.19973                   6.52                1.92
+70007   19.59                 6           17          1.20044                   2.05                0.38
+70008   7.26                  7           19          1.20091                   1.59                0.40
+70009   4.88                  8           20          1.20038                   4.65                0.88
+70010   10.18                 9           19          1.20077                   2.16                0.32
+70011   9.12                  7           19          1.20029                   1.44                1.41
+70012   6.40                  7           16          1.20036                   2.52                1.14
+70013   7.18                  9           18          1.19909                   0.97                0.29
+70014   1.65                  8           18          1.19949                   1.81                0.73
+70015   8.34                  7           18          1.19991                   1.21                0.40
+70016   0.45                  8           20          1.19961                   0.59                0.35
+70017   1.87                  8           19          1.20030                   1.59                0.65
+70018   7.47                  9           20          1.19928                   1.39                0.89
+70019   3.50                  9           19          1.19912                   4.48                0.39
+70020   6.00                  8           17          1.20049                   5.85                1.22
+70021   7.40                  7           17          1.19938                   1.89                0.75
+70022   10.11                 7           16          1.20038                   1.80                0.89
+70023   5.49                  9           19          1.19922                   3.42                1.56
+70024   1.78                  8           18          1.20003                   1.59                0.32
+70025   9.48                  9           20          1.20071                   1.36                0.74
+70026   11.10                 10          19          1.19932                   5.29                1.05
+70027   1.19                  8           17          1.20026                   1.24                1.07
+70028   18.74                 6           16          1.20082                   2.00                1.12
+70029   13.80                 6           18          1.20090                   3.58                0.46
+70030   20.76                 11          21          1.19925                   4.00                0.31
+======  ====================  ==========  ==========  ========================  ==================  ===========
+
+After trim the median TC is 1.85 ppm/C and the worst 6.52 ppm/C (sample 70006), within the limit of 20 ppm/C in every sample and inside the 0.34 to 6.88 ppm/C that the trim map gives at tt. Five samples are above 4.5 ppm/C, the target that tc_trim_design sets at the corners: 70005 (4.81), 70006 (6.52), 70009 (4.65), 70020 (5.85) and 70026 (5.29 ppm/C). Sample 70006 also has the largest bow, 1.92 ppm/C, and two more samples have a bow above 1.35 ppm/C (70011 at 1.41 and 70023 at 1.56 ppm/C). The other four samples above 4.5 ppm/C have a bow of 0.58 to 1.22 ppm/C, so most of their trimmed TC is the residual slope that the nearest slope code leaves. The trimmed output at 27 C is within 0.561 mV of 1.200 V in half of the samples and within 0.911 mV in all of them (sample 70013), against the limit of 2 mV.
 
 Noise
 -----
 
-The noise bench runs ``.noise`` from VDD to VREF on the working operating point at tt and centre codes, with the 5 pF load and the sparse solver (R1). The noise from 0.1 to 10 Hz is a row of the project's own, at most 30 uV rms at tt; the other figures are stretch rows, which gate nothing.
+The noise bench runs ``.noise`` from VDD to VREF on the working operating point at tt and centre codes, with the 5 pF load and the sparse solver (R1, extracted core). The noise from 0.1 to 10 Hz is a row of the project's own, at most 30 uV rms at tt. The other figures are stretch rows, which gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -586,24 +689,24 @@ The noise bench runs ``.noise`` from VDD to VREF on the working operating point 
      - Value
      - Unit
    * - Output noise density at 10 Hz
-     - 3.64
+     - 3.63
      - uV/sqrt(Hz)
    * - Output noise density at 1 kHz
      - 1.25
      - uV/sqrt(Hz)
    * - Integrated output noise, 0.1 to 10 Hz
-     - 27.8
+     - 27.7
      - uV rms
    * - Integrated output noise, 0.05 to 150 Hz (the ECG band)
-     - 37.6
+     - 37.5
      - uV rms
 
-The bench integrates the density over one spectrum at 20 points a decade. In a comparison run once outside the project, 100 points a decade changed the integrals by less than 0.02 %. The kit's rppd and rhigh resistors make noise in ``.noise``: one unbiased bar of each gives 1.000 times 4kTR (R1, noise_resistors bench). A listing of the device contributions from ngspice's noise summary, run once outside the project on the netlist of commit 092bd67, put three quarters of the power at 10 Hz in the flicker noise of the PMOS copies in core_mirror and a fifth in A1's input pair, and two thirds of the power at 1 kHz in A1's input pair. The masters and copies of core_mirror have since gone to 2.25 times their gate area, which lowered the noise from 0.1 to 10 Hz from 36.4 to 27.8 uV rms; the listing was not run again. The noise is high for a reference of an ECG front end, and it must be filtered where the application needs less, for example by an RC low-pass filter at VREF ahead of a buffered load.
+The bench integrates the density over one spectrum at 20 points a decade. The kit's rppd and rhigh resistors make noise in ``.noise``, and one unbiased bar of each gives 1.000 times 4kTR (R1, noise_resistors bench). The noise is high for a reference of an ECG front end, and it must be filtered where the application needs less, for example by an RC low-pass filter at VREF ahead of a buffered load.
 
 RC filter at VREF
 ^^^^^^^^^^^^^^^^^
 
-VREF is driven through R_out, about 0.56 MOhm at tt and centre codes (\|Z\| at 1 Hz in the model bench of R1), so a capacitor from VREF to ground forms a low-pass filter with no part in series. ``make filter`` (``signoff sim doc/filter.toml filter_noise filter_startup --corner tt --at cfilt=10n,100n,1u``) runs ``.noise`` with an ideal external capacitor in place of the 5 pF load, and a 10 us supply ramp to 3.0 V with the same capacitor, on commit 90fcb8d, whose circuit is that of R1. The start-up time runs from the start of the ramp until VREF stays within 1 % of its final value. These are datasheet figures, not rows.
+VREF is driven through R_out, about 0.56 MOhm at tt and centre codes, so a capacitor from VREF to ground forms a low-pass filter with no part in series. ``make filter`` (``signoff sim doc/filter.toml filter_noise filter_startup --corner tt --at cfilt=10n,100n,1u``) runs ``.noise`` with an ideal external capacitor in place of the 5 pF load, and a 10 us supply ramp to 3.0 V with the same capacitor. The table is R5, on commit 90fcb8d, before the hot-end sink and the start-up retune, and it was not repeated on the present circuit. With the 5 pF load, R1's noise figures and output resistance agree within 1 % with those of R5's circuit, so the table is given as a guide.
 
 .. list-table::
    :header-rows: 1
@@ -612,10 +715,6 @@ VREF is driven through R_out, about 0.56 MOhm at tt and centre codes (\|Z\| at 1
      - Noise, 0.1 to 10 Hz (uV rms)
      - Noise, 0.05 to 150 Hz (uV rms)
      - Start-up time to 1 %
-   * - 5 pF (the specification's load, noise bench of R1)
-     - 27.8
-     - 37.6
-     - 100 to 103 us at 3.6 and 2.3 V (startup bench of R1)
    * - 10 nF
      - 27.6
      - 33.0
@@ -629,7 +728,7 @@ VREF is driven through R_out, about 0.56 MOhm at tt and centre codes (\|Z\| at 1
      - 19.3
      - 2.58 s
 
-The capacitor removes the noise above its corner (28 Hz with 10 nF, 2.8 Hz with 100 nF and 0.28 Hz with 1 uF), and the flicker noise below it stays. The start-up time is about 4.6 R_out C, the time constant times ln 100. The filtered VREF is as high-impedance as before, so its load must draw no DC current: a load of 1 nA moves it by about 0.56 mV. A buffer after the filter drives the ADC.
+The capacitor removes the noise above its corner (28 Hz with 10 nF, 2.8 Hz with 100 nF and 0.28 Hz with 1 uF), and the flicker noise below it stays. The start-up time is about 4.6 R_out C, the time constant times ln 100. The filtered VREF is as high-impedance as before, so its load must draw no DC current, since 1 nA moves it by about 0.56 mV. A buffer after the filter drives the ADC.
 
 Model
 -----
@@ -642,56 +741,119 @@ Model
     nref vdd 0 vref trim_level4 trim_level3 trim_level2 trim_level1 trim_level0
     + trim_slope3 trim_slope2 trim_slope1 trim_slope0 ladref_fit
 
-The model bench writes the card of each corner, fitted by ``model/fit.py`` from its own transistor runs, as ``spec/model/CORNER/ladref_fit.model`` in its run folder. The model's defaults are the fit at tt of R3. The model gives VREF against temperature, supply and both codes as
+The model bench writes the card of each corner, fitted by ``model/fit.py`` from its own transistor runs, as ``spec/model/CORNER/ladref_fit.model`` in its run folder. Most defaults in ``model/ladref.va`` come from a fit at tt of commit 90fcb8d, before the hot-end sink, so an instance must take the card of its corner. The model gives the open-circuit output as
 
-VREF = R_out (I_P + I_C + I_EXP) (1 + k_supply (VDD - VDD_nominal))
+V_open = R_out (I_P + I_C + I_EXP) (1 + k_supply (VDD - VDD_nominal))
 
-with I_P = k_ptat NF(T) V_T ln 8 / R1, I_C = V_BE(T) / R2, V_BE(T) = V_G0 - (V_G0 - V_BE0) T/T0 - (eta - 1) V_T ln(T/T0), and I_EXP = I_EXP0 (I_P / I_P0) ((I_P / I_C) / (I_P0 / I_C0))^(NF / n), where the index 0 marks 27 C and centre codes. R_out and R2 are counted in main rppd units, with binary trim segments and a closed switch across every bit at 0. VREF is driven through R_out, so a 5 pF load sees the pole near 60 kHz, and the supply current is a linear function of temperature and VDD. A trim pin reads as 1 above 0.85 V through a smooth step 10 mV wide.
+with
 
-The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly, and n is held at 1.31, the pair's subthreshold slope factor at 20 to 60 nA (``model/pair_slope.sp``). The fitted curvature current at 27 C is 31.0 nA at tt, 30.5 nA at slow_cold and 32.0 nA at fast_hot (R7). At each corner the bench fits 36 points at six code and supply pairs (level 16 at slope 0, 8 and 15 at 15 C steps, levels 0 and 31 at slope 8 and the far supply at 35 C steps), and compares the model with the transistors on 24 points at level 21 with slope 5, level 10 with slope 10, level 31 with slope 15 and level 0 with slope 0, at 2.3 and 3.6 V from -20 to 85 C. The largest VREF difference is 0.061 to 0.083 mV at the three corners and the largest supply current difference 0.21 uA (R7; R1, with the shape fitted at 7.5 C steps on 57 points, gave 0.076 to 0.103 mV). With slope bit 2 wired to the bit 1 segment (the planted fault of the project), the same comparison gives 6.92 to 6.98 mV (R7).
+- I_P = k_ptat NF(T) V_T ln 8 / R1 + I_leak, where NF(T) = NF (1 + TNF (T - T0)),
+- I_leak = I_leak0 (T/T0)^XII exp(-(EA_IS / V_T) (1 - T/T0)), the collector-substrate leakage of the unmatched Q2 units,
+- I_C = V_BE(T) / R2, with V_BE(T) = V_G0 - (V_G0 - V_BE0) T/T0 - (eta - 1) V_T ln(T/T0),
+- I_EXP = I_EXP0 (I_P / I_P0) ((I_P / I_C) / (I_P0 / I_C0))^(NF / n).
+
+The index 0 marks 27 C and centre codes. R1, R2 and R_out are unit counts times R_unit, the main rppd unit at 27 C, with binary trim segments and a closed switch across every bit at 0. The hot-end sink takes
+
+I_sink = I_sink0 (T/T0)^(XIS/NF) exp(-(EA / (NF V_T)) (1 - T/T0)) exp(V_tap / (NF(T) V_T)),  with V_tap = VREF N_sink / N_out,
+
+past the N_sink = 39 units between the tap and RT, where N_out is the unit count of R_out at the present codes, so that
+
+VREF = V_open - I_sink N_sink R_unit(T),
+
+which the model solves as an implicit equation at VREF. The unit's temperature coefficient cancels in V_open, and R_unit(T) = R_unit (1 + TC1 (T - T0) + TC2 (T - T0)^2) carries it in the output resistance and the sink's drop. XIS, EA, XII and EA_IS are the npn13G2 card's temperature laws (2.3, 1.056 eV, 3.3 and 1.12 eV), NF is 1.018 with TNF 1.5e-4, and n is held at 1.31, the pair's subthreshold slope factor at 20 to 60 nA (``model/pair_slope.sp``). VREF is driven through R_out, so a 5 pF load sees a pole near 60 kHz. The supply current is a linear function of temperature and VDD. A trim pin reads as 1 above 0.85 V through a smooth step 10 mV wide.
+
+At each corner the bench fits 36 points at six code and supply pairs (level 16 at slope 0, 8 and 15 at 15 C steps, levels 0 and 31 at slope 8 and the far supply at 35 C steps). It compares the model with the transistors on 24 points at level 21 with slope 5, level 10 with slope 10, level 31 with slope 15 and level 0 with slope 0, at 2.3 and 3.6 V from -20 to 85 C. These code and supply pairs are not used in the fit, and every level and slope bit is 1 in one of the first two codes and 0 in the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (R1, model bench)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Largest VREF error on the comparison points, mV
+     - 0.0158
+     - 0.0143
+     - 0.0164
+   * - Fit residual, mV rms
+     - 0.0040
+     - 0.0035
+     - 0.0044
+   * - Largest supply current error, uA
+     - 0.21
+     - 0.17
+     - 0.18
+   * - Fitted curvature current at 27 C (i_exp0), nA
+     - 11.6
+     - 10.5
+     - 13.0
+   * - Fitted leakage current at 27 C (i_leak0), pA
+     - 0.351
+     - 0.350
+     - 0.354
+   * - Fitted saturation current of the sink at 27 C (i_sink0), A
+     - 1.12e-17
+     - 0.84e-17
+     - 1.40e-17
+
+The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly. With slope bit 2 wired to the bit 1 segment (the planted slope_bit fault), the same comparison gives 6.78 to 6.85 mV, and the fault is caught by model_err (R1). R3 ran the same bench on the same circuit and gave the same model errors.
 
 Layout
 ------
 
-The four drawn core leaves come from ``layout/core.py`` and pass the kit's DRC with no error and LVS against their schematics (R2). The pre-regulator, the amplifiers, the mirror and the start-up circuit are not drawn yet, so the macro's area is not known.
+The four drawn core leaves come from ``layout/core.py``. Each passes the kit's DRC with no error and LVS against its schematic, and meets its own row on the extraction at tt, slow_cold and fast_hot (R1). The pre-regulator, the amplifiers, the mirror and the start-up circuit are not drawn yet, so the macro's area is not known.
 
 .. list-table::
    :header-rows: 1
 
    * - Leaf
-     - Size (um)
      - Area (um2)
+     - LVS
+     - Wiring extracted
+     - Own row, limit
+     - Result (least to greatest)
    * - core_npn
-     - 256.8 x 307.0
      - 78838
+     - 1225 devices, 3 ports
+     - 2879 fF
+     - V(X) - V(YQ) against NF V_T ln 8 at 1 uA each, -1 to +1 %
+     - +0.54 to +0.77 %
    * - core_curv
-     - 43.1 x 62.6
-     - 2698
+     - 3111
+     - 21 devices, 7 ports
+     - 81 fF
+     - curvature current into VREF at 1.2 V, 9.5 to 66 nA
+     - 10.2 to 27.5 nA
    * - core_res
-     - 235.5 x 152.1
      - 35810
+     - 217 devices, 8 ports
+     - 2642 fF and 363 resistors
+     - R2/R1 and R_out/R1 against 93/11 and 107/11, -0.1 to +0.1 %
+     - -0.013 to -0.015 %
    * - core_trim
-     - 237.5 x 59.9
      - 14232
+     - 152 devices, 13 ports
+     - 661 fF
+     - largest switch resistance, at most 50 Ohm
+     - 20.2 to 21.7 Ohm
    * - total drawn
+     - 131991
      -
-     - 131578
+     -
+     -
+     -
+
+The planted dummy_emitter fault of core_npn, which wires a dummy's emitter to YQ, is caught by LVS (R1). ``layout/rules.py`` measures the kit's LU.b and wide-line spacing rules on every drawn leaf in ``make test``. Its figures for the present cells are not recorded here.
 
 .. figure:: layout_core_npn.png
 
    core_npn, the npn13G2 array.
 
-.. figure:: layout_core_res.png
-
-   core_res, the resistor arrays.
-
 .. figure:: layout_core_trim.png
 
    core_trim, the trim segments, switches and input stages.
 
-.. figure:: layout_core_curv.png
-
-   core_curv, the curvature generator.
+The pictures of core_curv and core_res in this folder were drawn before the hot-end sink and its tap were added, and are not shown.
 
 Curves
 ------
