@@ -741,7 +741,7 @@ Model
     nref vdd 0 vref trim_level4 trim_level3 trim_level2 trim_level1 trim_level0
     + trim_slope3 trim_slope2 trim_slope1 trim_slope0 ladref_fit
 
-The model bench writes the card of each corner, fitted by ``model/fit.py`` from its own transistor runs, as ``spec/model/CORNER/ladref_fit.model`` in its run folder. Most defaults in ``model/ladref.va`` come from a fit at tt of commit 90fcb8d, before the hot-end sink, so an instance must take the card of its corner. The model gives the open-circuit output as
+The model bench writes the card of each corner, fitted by ``model/fit.py`` from its own transistor runs, as ``spec/model/CORNER/ladref_fit.model`` in its run folder. The defaults in ``model/ladref.va`` are the card of tt from R1, so an instance at another corner must take the card of its corner. The model gives the open-circuit output as
 
 V_open = R_out (I_P + I_C + I_EXP) (1 + k_supply (VDD - VDD_nominal))
 

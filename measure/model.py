@@ -37,9 +37,8 @@ class Run:
 FIT = [Run(16, 8, "corner", 15.0), Run(16, 0, "corner", 15.0), Run(16, 15, "corner", 15.0),
        Run(0, 8, "corner", 35.0), Run(31, 8, "corner", 35.0), Run(16, 8, "other", 35.0)]
 
-# comparison: code and supply pairs that the fit does not use, on the fit's temperatures and at 15 and 50 C, which no
-# fitted run visits; every level and slope bit is 1 in one of
-# the first two codes and 0 in the other, and the binary weights show only there (0, 8 and 15 are the same codes
+# comparison: code and supply pairs that the fit does not use, at temperatures that the fitted runs also visit; every
+# level and slope bit is 1 in one of the first two codes and 0 in the other, and the binary weights show only there (0, 8 and 15 are the same codes
 # whether or not a slope segment follows its own bit)
 CHECK = [Run(21, 5, "low", 15.0), Run(10, 10, "high", 15.0), Run(31, 15, "low", 35.0), Run(0, 0, "high", 35.0)]
 

@@ -27,30 +27,30 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
     parameter real xii = 3.3;
     parameter real eais = 1.12;
 
-    // fitted at each corner by model/fit.py, defaults from its fit at tt (model bench on commit 90fcb8d)
-    parameter real k_ptat = 0.977134;
-    parameter real vg0 = 0.962197;
-    parameter real vbe0 = 0.545796;
-    parameter real eta = 5.30288;
-    parameter real i_exp0 = 2.98553e-08;
-    parameter real r_level = 0.181094;
-    parameter real r_companion = 0.27297;
-    parameter real r_slope = 0.441002;
-    parameter real r_switch = 0.00326341;
-    parameter real tc_switch = 0.000172973;
-    parameter real tc_trim = -4.03125e-05;
-    parameter real k_supply = -1.52984e-05;
-    parameter real i_leak0 = 3.03e-13;
-    parameter real i_sink0 = 1.2e-17;
+    // fitted at each corner by model/fit.py, defaults from its fit at tt (release run on commit 1d7baa7)
+    parameter real k_ptat = 1.02898;
+    parameter real vg0 = 0.993839;
+    parameter real vbe0 = 0.530167;
+    parameter real eta = 3.61864;
+    parameter real i_exp0 = 1.15506e-08;
+    parameter real r_level = 0.181317;
+    parameter real r_companion = 0.277067;
+    parameter real r_slope = 0.455308;
+    parameter real r_switch = 0.00425364;
+    parameter real tc_switch = 0.00505423;
+    parameter real tc_trim = -1.65528e-05;
+    parameter real k_supply = 5.13175e-06;
+    parameter real i_leak0 = 3.51356e-13;
+    parameter real i_sink0 = 1.11819e-17;
     parameter real vdd_nominal = 3;
 
     // main rppd unit at 27 C, from the output resistance; supply current
-    parameter real r_unit = 4991.61 from (0:inf);
+    parameter real r_unit = 4988.69 from (0:inf);
     parameter real tc1_unit = 170e-6;
     parameter real tc2_unit = 0.4e-6;
-    parameter real idd0 = 1.23601e-05;
-    parameter real tc_idd = 0.00107957;
-    parameter real g_idd = 1.13386e-07;
+    parameter real idd0 = 1.2322e-05;
+    parameter real tc_idd = 0.00109493;
+    parameter real g_idd = 1.12305e-07;
 
     // pin threshold of the trim input stage, and the width of its smooth step
     parameter real vth_trim = 0.85;
