@@ -16,19 +16,21 @@ rs2 TRIM_SLOPE2 0 10k
 rs1 TRIM_SLOPE1 0 10k
 rs0 TRIM_SLOPE0 0 10k
 
-xdut vdd 0 vref TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0 ladref
+xdut vdd 0 vref vptat TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0 ladref
 xload vref 0 cap_cmim w=57.7u l=57.7u
+xloadptat vptat 0 cap_cmim w=57.7u l=57.7u
 
 * KLU in place of ngspice's default Sparse solver: 82 s became 66 s at tt, with the same figures to the
 * printed digits
 .option klu
 
 .control
-save v(vref) v(xdut.vreg) i(vsup)
+save v(vref) v(vptat) v(xdut.vreg) i(vsup)
 tran 1u 1m
 let isup = -1e6*i(vsup)
 meas tran vref_v avg v(vref) from=900u to=1m
 meas tran vreg_v avg v(xdut.vreg) from=900u to=1m
+meas tran vptat_v avg v(vptat) from=900u to=1m
 meas tran idd_ua avg isup from=900u to=1m
 
 * working state

@@ -1,4 +1,4 @@
-.subckt core_mirror VREG VSS GATE_PTAT GATE_CTAT GP GC VCP X Y Z VREF IQ3 IQ4
+.subckt core_mirror VREG VSS GATE_PTAT GATE_CTAT GP GC VCP X Y Z VREF VPTAT IQ3 IQ4
 * ptat driver, degenerated to hold the loop gain near 0.3 at the copies
 xnp GP GATE_PTAT sp VSS sg13_hv_nmos w=2u l=4u
 xrp sp VSS VSS rhigh w=0.5u l=70u ; about 190 kOhm
@@ -54,6 +54,18 @@ xpc1 pc1 GP VREG VREG sg13_hv_pmos w=10u l=10u
 xpc2 pc2 GP pc1 VREG sg13_hv_pmos w=10u l=10u
 xpc3 pc GP pc2 VREG sg13_hv_pmos w=10u l=10u
 xpc VREF VCP pc VREG sg13_hv_pmos w=10u l=1u
+
+* ptat copy into r_ptat, the same stacks as the copy into r1 so that vptat tracks delta v_be
+xta1 ta1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xta2 ta2 GP ta1 VREG sg13_hv_pmos w=10u l=10u
+xta3 tc GP ta2 VREG sg13_hv_pmos w=10u l=10u
+xtb1 tb1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xtb2 tb2 GP tb1 VREG sg13_hv_pmos w=10u l=10u
+xtb3 tc GP tb2 VREG sg13_hv_pmos w=10u l=10u
+xtc1 tc1 GP VREG VREG sg13_hv_pmos w=10u l=10u
+xtc2 tc2 GP tc1 VREG sg13_hv_pmos w=10u l=10u
+xtc3 tc GP tc2 VREG sg13_hv_pmos w=10u l=10u
+xtc VPTAT VCP tc VREG sg13_hv_pmos w=10u l=1u
 
 * ptat copy into the curvature pair, 70 nA at tt, the feed of core_curv's own bench
 * at one sixteenth the curvature current was 13 nA at tt, short of the 15 nA that the correction is sized for.

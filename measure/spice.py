@@ -196,8 +196,8 @@ def fixture(level, slope, high="{vdd}", temp=27.0, model=None):
 
     With a model card's name, the device is the Verilog-A model (ndut) and needs no guess."""
     pins = LEVEL_PINS + SLOPE_PINS
-    device = f"ndut vdd 0 vref {' '.join(pins)} {model}" if model else f"xdut vdd 0 vref {' '.join(pins)} ladref"
-    lines = ["vsupply supply 0 dc {vdd}", "rsupply supply vdd 1", device, "cload vref 0 5p"]
+    device = f"ndut vdd 0 vref vptat {' '.join(pins)} {model}" if model else f"xdut vdd 0 vref vptat {' '.join(pins)} ladref"
+    lines = ["vsupply supply 0 dc {vdd}", "rsupply supply vdd 1", device, "cload vref 0 5p", "cloadptat vptat 0 5p"]
     for pin, bit in zip(pins, bits(level, 5) + bits(slope, 4)):
         lines += [f"v{pin} {pin}_drive 0 dc {high if bit else 0}", f"r{pin} {pin}_drive {pin} 10k"]
     if model:
