@@ -23,7 +23,7 @@ let rout = (v(VREF) - v(RT)) / 2.3u
 let err_r2 = 100 * (r2 / r1 / (93 / 11) - 1)
 let rptat = v(VPTAT) / 1u
 let err_rout = 100 * (rout / r1 / (107 / 11) - 1)
-let err_rptat = 100 * (rptat / r1 / (117 / 11) - 1)
+let err_rptat = 100 * (rptat / r1 / (120 / 11) - 1)
 let err = err_r2
 if abs(err_rout) > abs(err)
   let err = err_rout

@@ -25,14 +25,22 @@ xloadptat vptat 0 cap_cmim w=57.7u l=57.7u
 .option klu
 
 .control
-save v(vref) v(xdut.vreg)
+save v(vref) v(vptat) v(xdut.vreg)
 tran 1u 500u
 meas tran vref_v avg v(vref) from=450u to=500u
 meas tran vreg_v avg v(xdut.vreg) from=450u to=500u
+meas tran vptat_v avg v(vptat) from=450u to=500u
 if (vref_v < 1.1) | (vref_v > 1.3) | (vreg_v < 1.85) | (vreg_v > 2.15)
   echo "Error: zero-current or runaway state, vref $&vref_v vreg $&vreg_v"
 end
 let vref_mv = 1000 * vref_v
 echo "vref_mv = $&vref_mv"
+
+* temperature output before calibration, read against VPTAT / VREF at 27 C, centre codes and tt without mismatch
+let ptat_ratio = 0.5023
+let vptat_mv = 1000 * vptat_v
+let ptat_1pt_c = 300.15 * (vptat_v / vref_v) / ptat_ratio - 273.15
+echo "vptat_mv = $&vptat_mv"
+echo "ptat_1pt_c = $&ptat_1pt_c"
 .endc
 .end

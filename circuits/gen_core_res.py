@@ -17,8 +17,8 @@ DUMMIES = 2
 # RT: near 0.42 V, where one diode-connected npn13G2 draws a few nA at 85 C and a few pA at 27 C. A unit up or
 # down moves its current about 1.4 times.
 ROUT_TAP = 68
-# VPTAT = (R_PTAT / R1) times the PTAT copy's share of delta V_BE, near 0.60 V at 27 C with I_P near 1.03 uA
-RPTAT_UNITS = 117
+# VPTAT = (R_PTAT / R1) times the PTAT copy's share of delta V_BE, near 0.60 V at 27 C with I_P near 1.00 uA
+RPTAT_UNITS = 120
 
 OUTPUT = Path(__file__).with_name("core_res.spice")
 

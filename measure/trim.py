@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import spice
+from model import ptat
 
 VREF_TARGET = 1.200
 # aim for V(85 C) - V(27 C), in volts: the rise that centres the fitted model's curve of the centre codes in its
@@ -18,6 +19,9 @@ LEVEL_CODES, SLOPE_CODES = 32, 16
 LEVEL_CENTRE, SLOPE_CENTRE = spice.LEVEL_CENTRE, spice.SLOPE_CENTRE
 LEVEL_PROBE, SLOPE_PROBE = 24, 12
 EVALUATIONS = 6
+# the temperature output's line figure: the reading over the supply range at the sweep's ends
+LINE_SUPPLIES = (2.3, 3.6)
+LINE_TEMPS = (-20.0, 85.0)
 
 
 class TrimError(RuntimeError):
@@ -29,6 +33,7 @@ class Point:
     temp: float
     vref: float
     vreg: float
+    vptat: float
 
 
 @dataclass
@@ -131,6 +136,7 @@ def trim(bench):
 
     # untrimmed
     room, hot = measure(LEVEL_CENTRE, SLOPE_CENTRE, ROOM, HOT, HOT - ROOM)
+    room_centre = room
     centre = measure(LEVEL_CENTRE, SLOPE_CENTRE, *SWEEP)
     result.figures["vref_centre_v"] = room.vref
     result.figures["slope_centre_ppm"] = slope_ppm(room.vref, hot.vref)
@@ -167,7 +173,43 @@ def trim(bench):
                                            [point.vref for point in result.sweep], room.vref)
     result.figures["slope_code"] = slope
     result.figures["level_code"] = level
+
+    # temperature output, read against VREF and converted as the datasheet gives it
+    result.figures["ptat_v"] = room_centre.vptat
+    try:
+        result.figures.update(ptat.sensor_errors([point.temp for point in result.sweep],
+                                                 [point.vref for point in result.sweep],
+                                                 [point.vptat for point in result.sweep]))
+        conversion = ptat.two_point([(point.temp, point.vptat / point.vref) for point in result.sweep
+                                     if min(abs(point.temp - ROOM), abs(point.temp - HOT)) < 1e-6])
+    except ptat.PtatError as error:
+        raise TrimError(f"the temperature output: {error}") from None
+    result.figures["ptat_line_c"] = line_error(bench, level, slope, conversion)
     return result
+
+
+def line_error(bench, level, slope, conversion):
+    """Largest change of the temperature reading over the supply range, at either end of the sweep."""
+    readings = {}
+    for volts in LINE_SUPPLIES:
+        points = bench.supply_sweep(level, slope, volts, LINE_TEMPS)
+        temps = [point.temp for point in points]
+        if len(temps) != len(LINE_TEMPS) or not np.allclose(temps, LINE_TEMPS, atol=1e-6):
+            raise TrimError(f"the sweep at {volts:g} V returned {temps}, not {list(LINE_TEMPS)}")
+        for point in points:
+            problems = spice.outside_windows(point.vref, point.vreg)
+            if problems:
+                raise TrimError(f"not the working operating point at {volts:g} V, {point.temp:g} C: "
+                                + " and ".join(problems))
+            try:
+                readings[volts, point.temp] = conversion.temperature(point.vptat / point.vref)
+            except ptat.PtatError as error:
+                raise TrimError(f"the temperature output at {volts:g} V, {point.temp:g} C: {error}") from None
+    low, high = LINE_SUPPLIES
+    return max(abs(readings[high, temp] - readings[low, temp]) for temp in LINE_TEMPS)
+
+
+VECTORS = ["v(vref)", "v(xdut.vreg)", "v(vptat)"]
 
 
 class SpiceBench:
@@ -180,13 +222,26 @@ class SpiceBench:
         table = self.folder / f"trim_run{self.count}.txt"
         table.unlink(missing_ok=True)
         lines = spice.code_lines(level, slope, self.high)
-        lines += [f"dc temp {start:g} {stop:g} {step:g}", f"wrdata {table.name} v(vref) v(xdut.vreg)"]
-        text = self.session.command(lines, f"the sweep at level {level}, slope {slope}")
+        lines += [f"dc temp {start:g} {stop:g} {step:g}", f"wrdata {table.name} {' '.join(VECTORS)}"]
+        return self.run(lines, table, f"the sweep at level {level}, slope {slope}")
+
+    def supply_sweep(self, level, slope, volts, temps):
+        """The sweep's end points at another supply, with the trim pins at that supply; the supply is set back."""
+        self.count += 1
+        table = self.folder / f"trim_run{self.count}.txt"
+        table.unlink(missing_ok=True)
+        first, last = temps[0], temps[-1]
+        lines = [f"alter vsupply dc = {volts:g}", *spice.code_lines(level, slope, f"{volts:g}"),
+                 f"dc temp {first:g} {last:g} {last - first:g}", f"wrdata {table.name} {' '.join(VECTORS)}",
+                 f"alter vsupply dc = {self.high}", *spice.code_lines(level, slope, self.high)]
+        return self.run(lines, table, f"the sweep at {volts:g} V, level {level}, slope {slope}")
+
+    def run(self, lines, table, where):
+        text = self.session.command(lines, where)
         if spice.transient_op(text):
-            print(f"trim: level {level}, slope {slope} needed the transient fallback for its operating point",
-                  file=sys.stderr)
-        temps, columns = spice.read_table(table, ["v(vref)", "v(xdut.vreg)"])
-        return [Point(*values) for values in zip(temps, columns["v(vref)"], columns["v(xdut.vreg)"])]
+            print(f"trim: {where} needed the transient fallback for its operating point", file=sys.stderr)
+        temps, columns = spice.read_table(table, VECTORS)
+        return [Point(*values) for values in zip(temps, *(columns[name] for name in VECTORS))]
 
 
 def deck(folder, header, netlist, root):
@@ -196,9 +251,9 @@ def deck(folder, header, netlist, root):
 def write_sweep(path, sweep):
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["temp_c", "vref_v", "vreg_v"])
+        writer.writerow(["temp_c", "vref_v", "vreg_v", "vptat_v"])
         for point in sweep:
-            writer.writerow([f"{point.temp:g}", f"{point.vref:.7f}", f"{point.vreg:.5f}"])
+            writer.writerow([f"{point.temp:g}", f"{point.vref:.7f}", f"{point.vreg:.5f}", f"{point.vptat:.7f}"])
 
 
 def main():

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from measure import spice, trim
+from model import ptat
 
 CASES = Path(__file__).parent / "cases"
 
@@ -11,11 +12,18 @@ CASES = Path(__file__).parent / "cases"
 class Synthetic:
     """VREF(T, level, slope) with a straight level trim, a straight slope trim and a parabola in temperature."""
 
-    def __init__(self, level_step, slope_step, level_best, slope_best, curvature=-1.2e-7, dead_below=None):
+    def __init__(self, level_step, slope_step, level_best, slope_best, curvature=-1.2e-7, dead_below=None,
+                 ptat_supply=0.0):
         self.level_step, self.slope_step, self.curvature = level_step, slope_step, curvature
         self.level_best, self.slope_best = level_best, slope_best
         self.dead_below = dead_below
+        self.ptat_supply = ptat_supply
         self.calls = []
+
+    def vptat(self, temp, volts=3.0):
+        # the card's emission coefficient law on 0.6 V at 27 C, and a relative change per volt of supply
+        return (0.6 * ptat.shape(temp + 273.15, ptat.TNF) / ptat.shape(300.15, ptat.TNF)
+                * (1 + self.ptat_supply * (volts - 3.0)))
 
     def vref(self, temp, level, slope):
         rise = 1.2 * self.slope_step * (slope - self.slope_best) * (temp - 27) + self.curvature * (temp - 27) ** 2
@@ -31,8 +39,12 @@ class Synthetic:
             vref = self.vref(temp, level, slope)
             if self.dead_below is not None and temp < self.dead_below:
                 vref = 0.02
-            points.append(trim.Point(temp, vref, 2.0))
+            points.append(trim.Point(temp, vref, 2.0, self.vptat(temp)))
         return points
+
+    def supply_sweep(self, level, slope, volts, temps):
+        self.calls.append((level, slope, volts, tuple(temps)))
+        return [trim.Point(temp, self.vref(temp, level, slope), 2.0, self.vptat(temp, volts)) for temp in temps]
 
 
 @pytest.mark.parametrize("level_step", [2e-3, -2e-3])
@@ -150,15 +162,17 @@ class Scripted:
     def command(self, lines, where):
         self.batches.append(lines)
         if self.case:
-            shutil.copy(CASES / self.case, self.folder / lines[-1].split()[1])
+            (table,) = [line.split()[1] for line in lines if line.startswith("wrdata ")]
+            shutil.copy(CASES / self.case, self.folder / table)
         return ""
 
 
 def test_bench_reads_its_sweep(tmp_path):
-    session = Scripted(tmp_path, "sweep.txt")
+    session = Scripted(tmp_path, "sweep_ptat.txt")
     points = trim.SpiceBench(session, "3.6", tmp_path).sweep(16, 1, 27, 85, 58)
     assert [point.temp for point in points] == [27.0, 85.0]
     assert points[1].vref == pytest.approx(1.201235)
+    assert points[1].vptat == pytest.approx(0.72291)
     lines = session.batches[0]
     assert "alter vtrim_level4 dc = 3.6" in lines and "alter vtrim_level0 dc = 0" in lines
     assert "alter vtrim_slope0 dc = 3.6" in lines and "alter vtrim_slope3 dc = 0" in lines
@@ -172,7 +186,58 @@ def test_bench_without_output_fails(tmp_path):
 
 def test_bench_with_garbled_output_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="garbled"):
-        trim.SpiceBench(Scripted(tmp_path, "sweep_garbled.txt"), "3.0", tmp_path).sweep(16, 8, 27, 85, 58)
+        trim.SpiceBench(Scripted(tmp_path, "sweep_ptat_garbled.txt"), "3.0", tmp_path).sweep(16, 8, 27, 85, 58)
+
+
+def test_bench_sets_the_supply_and_back(tmp_path):
+    session = Scripted(tmp_path, "sweep_ptat.txt")
+    trim.SpiceBench(session, "3.6", tmp_path).supply_sweep(16, 1, 2.3, (27.0, 85.0))
+    lines = session.batches[0]
+    assert lines[0] == "alter vsupply dc = 2.3" and "alter vtrim_level4 dc = 2.3" in lines
+    assert "dc temp 27 85 58" in lines
+    assert lines.index("alter vsupply dc = 3.6") > lines.index("dc temp 27 85 58")
+    assert lines[-1] == "alter vtrim_slope0 dc = 3.6"
+
+
+def test_sensor_figures_are_known():
+    # a flat VREF leaves the card's law alone in the ratio: the TNF conversion reads it exactly and the straight
+    # line is out by 0.70 C at -20 C
+    bench = Synthetic(2e-3, 8e-6, level_best=9.0, slope_best=11.0, curvature=0.0)
+    result = trim.trim(bench)
+    assert result.figures["ptat_v"] == pytest.approx(0.6, rel=1e-12)
+    assert result.figures["ptat_err_c"] < 0.005
+    assert result.figures["ptat_err_linear_c"] == pytest.approx(0.70, abs=0.02)
+    assert result.figures["ptat_line_c"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sensor_figures_come_from_the_trimmed_sweep():
+    bench = Synthetic(2e-3, 8e-6, level_best=9.3, slope_best=10.7)
+    result = trim.trim(bench)
+    temps = [*trim.temperatures(-20, 85, 5), 27.0]
+    expected = ptat.sensor_errors(temps, [bench.vref(temp, 9, 11) for temp in temps], [bench.vptat(temp) for temp in temps])
+    for name, value in expected.items():
+        assert result.figures[name] == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("per_volt", [1e-4, -1e-4])
+def test_line_figure_is_known(per_volt):
+    # 1e-4 of VPTAT per volt over 1.3 V moves the ratio by 1.3e-4 of g(T), which reads as 1.3e-4 g / g' and is
+    # largest at 85 C
+    bench = Synthetic(2e-3, 8e-6, level_best=9.3, slope_best=10.7, ptat_supply=per_volt)
+    result = trim.trim(bench)
+    hot = 358.15
+    reading = 1.3e-4 * ptat.shape(hot, ptat.TNF) / (1 + ptat.TNF * (2 * hot - 300.15))
+    assert result.figures["ptat_line_c"] == pytest.approx(reading, rel=2e-3)
+    assert (9, 11, 2.3, (-20.0, 85.0)) in bench.calls and (9, 11, 3.6, (-20.0, 85.0)) in bench.calls
+
+
+def test_dead_temperature_output_fails():
+    class Dead(Synthetic):
+        def vptat(self, temp, volts=3.0):
+            return 0.0 if temp > 80 else super().vptat(temp, volts)
+
+    with pytest.raises(trim.TrimError, match="temperature output"):
+        trim.trim(Dead(2e-3, 8e-6, 9.3, 10.7))
 
 
 def test_command_without_settings_fails(tmp_path, monkeypatch, capsys):
