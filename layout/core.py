@@ -380,22 +380,23 @@ RES_STRINGS = [
     ("R1", res_netlist.R1_UNITS, "Y", "YQ"),
     ("R2", res_netlist.R2_UNITS, "Z", "ZT"),
     ("ROUT", res_netlist.ROUT_UNITS, "VREF", "RT"),
+    ("RPTAT", res_netlist.RPTAT_UNITS, "VPTAT", "VSS"),
 ]
 # inner nodes brought out as ports: the junction after this many units from the string's start
 RES_TAPS = {"ROUT": (res_netlist.ROUT_TAP, "RTAP")}
 # two dummies a row, one at each end
 RES_ROWS = len(RES_STRINGS) * res_netlist.DUMMIES // 2
 RES_PITCH = 3.0
-RES_ROW_PITCH = 50.0
+RES_ROW_PITCH = 51.0
 RES_BOTTOM_END = -0.28
 RES_TOP_END = 38.52
 
 # r1 links span many columns, so its tracks and risers are wide to keep their resistance out of the ratios
-RES_TRACK_OFFSET = [1.6, 3.3, 4.2]
-RES_TRACK_WIDTH = [2.0, 0.36, 0.36]
-RES_RISER_WIDTH = [2.0, 0.5, 0.5]
-RES_RISER_VIAS = [3, 1, 1]
-RES_EDGE_OFFSET = [0.0, 2.4, 3.6]
+RES_TRACK_OFFSET = [1.6, 3.3, 4.2, 5.1]
+RES_TRACK_WIDTH = [2.0, 0.36, 0.36, 0.36]
+RES_RISER_WIDTH = [2.0, 0.5, 0.5, 0.5]
+RES_RISER_VIAS = [3, 1, 1, 1]
+RES_EDGE_OFFSET = [0.0, 2.4, 3.6, 4.8]
 
 
 def res_row_counts(count):
@@ -457,6 +458,7 @@ def draw_core_res(leaf):
     widest = max(len(units) for units in rows) + 2
     width = widest * RES_PITCH
     height = (RES_ROWS - 1) * RES_ROW_PITCH
+    ties = (-2.0, width + 2.0)
 
     # unit and dummy placement, rows centred on one axis
     centres = []
@@ -471,13 +473,13 @@ def draw_core_res(leaf):
             leaf.place(unit, x, y)
             for side in ("top", "bottom"):
                 end = res_end_y(row, side)
-                tie = -2.0 if x < width / 2 else width + 2.0
+                tie = ties[0] if x < width / 2 else ties[1]
                 leaf.rect("metal1", x + 1.0, end - 0.15, tie, end + 0.15)
 
     # substrate ties on both sides, joined over every row
     bottom = -6.0
-    for x in (-2.5, width + 1.5):
-        leaf.ptap(x, bottom, 1.0, height + 52.0)
+    for x in ties:
+        leaf.ptap(x - 0.5, bottom, 1.0, height + 52.0)
     leaf.rect("metal1", -2.42, bottom + 1.0, -1.6, bottom + 3.0)
     leaf.label("VSS", "metal1", -2.42, bottom + 1.0, -1.6, bottom + 3.0)
 
@@ -518,9 +520,17 @@ def draw_core_res(leaf):
         for (row, x), side, port in ends:
             res_drop(leaf, x, row, side, index)
             leftward = (row % 2 == 0) == (port == start_port)
+            y = res_track_y(row, side, index)
+
+            # an end on ground goes down onto the tie strip, which already carries the VSS pin
+            if port == "VSS":
+                tie = ties[0] if leftward else ties[1]
+                res_track(leaf, x, tie, row, side, index)
+                leaf.via("metal1", "metal2", tie, y, 2, 1)
+                continue
+
             edge = res_edge(not leftward, width, index)
             res_track(leaf, x, edge, row, side, index)
-            y = res_track_y(row, side, index)
             leaf.label(port, "metal2", edge - 0.2, y - 0.18, edge + 0.2, y + 0.18)
 
 
