@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write circuits/core_res.spice, the rppd unit arrays of R1, R2, R_out and R_PTAT."""
 
+from dataclasses import dataclass, field
 from pathlib import Path
 
 UNIT_W = "2u"
@@ -23,19 +24,42 @@ RPTAT_UNITS = 120
 OUTPUT = Path(__file__).with_name("core_res.spice")
 
 
-def unit(name, plus, minus):
-    return f"X{name} {plus} {minus} VSS rppd w={UNIT_W} l={UNIT_L} b=0"
+@dataclass(frozen=True)
+class String:
+    name: str
+    units: int
+    top: str
+    bottom: str
+    about: str
+    taps: dict = field(default_factory=dict)
+    device: str = "rppd"
 
 
-def string(prefix, node, top, bottom, count, taps=None):
-    nodes = [top] + [f"{node}_{i}" for i in range(1, count)] + [bottom]
-    for position, port in (taps or {}).items():
+# the layout script draws the same strings, interleaved row by row inside their dummies
+STRINGS = [
+    String("R1", R1_UNITS, "Y", "YQ", f"r1, {R1_UNITS} units"),
+    String("R2", R2_UNITS, "Z", "ZT", f"r2 fixed part, {R2_UNITS} units"),
+    String("ROUT", ROUT_UNITS, "VREF", "RT",
+           f"r_out fixed part, {ROUT_UNITS} units, tapped {ROUT_TAP} units below VREF for the hot-end sink",
+           {ROUT_TAP: "RTAP"}),
+    String("RPTAT", RPTAT_UNITS, "VPTAT", "VSS", f"r_ptat, {RPTAT_UNITS} units from VPTAT to ground"),
+]
+
+
+def unit(name, plus, minus, device):
+    return f"X{name} {plus} {minus} VSS {device} w={UNIT_W} l={UNIT_L} b=0"
+
+
+def string(item):
+    node = item.name.lower()
+    nodes = [item.top] + [f"{node}_{i}" for i in range(1, item.units)] + [item.bottom]
+    for position, port in item.taps.items():
         nodes[position] = port
-    return [unit(f"{prefix}_{i + 1}", nodes[i], nodes[i + 1]) for i in range(count)]
+    return [unit(f"{item.name}_{i + 1}", nodes[i], nodes[i + 1], item.device) for i in range(item.units)]
 
 
-def dummies(prefix):
-    return ["* end dummies"] + [unit(f"{prefix}_DUMMY{i + 1}", "VSS", "VSS") for i in range(DUMMIES)]
+def dummies(item):
+    return ["* end dummies"] + [unit(f"{item.name}_DUMMY{i + 1}", "VSS", "VSS", item.device) for i in range(DUMMIES)]
 
 
 def netlist():
@@ -47,23 +71,9 @@ def netlist():
         "* every unit is the same rppd bar, 2 um wide for about 0.17 % sigma a unit and near 4.98 kOhm",
         "* the ratios R2/R1 and R_out/R1 set the output and R_PTAT/R1 the temperature output, so the four arrays",
         "* share this unit",
-        "",
-        f"* r1, {R1_UNITS} units",
     ]
-    lines += string("R1", "r1", "Y", "YQ", R1_UNITS)
-    lines += dummies("R1")
-
-    lines += ["", f"* r2 fixed part, {R2_UNITS} units"]
-    lines += string("R2", "r2", "Z", "ZT", R2_UNITS)
-    lines += dummies("R2")
-
-    lines += ["", f"* r_out fixed part, {ROUT_UNITS} units, tapped {ROUT_TAP} units below VREF for the hot-end sink"]
-    lines += string("ROUT", "rout", "VREF", "RT", ROUT_UNITS, {ROUT_TAP: "RTAP"})
-    lines += dummies("ROUT")
-
-    lines += ["", f"* r_ptat, {RPTAT_UNITS} units from VPTAT to ground"]
-    lines += string("RPTAT", "rptat", "VPTAT", "VSS", RPTAT_UNITS)
-    lines += dummies("RPTAT")
+    for item in STRINGS:
+        lines += ["", f"* {item.about}", *string(item), *dummies(item)]
 
     lines += ["", ".ends core_res"]
     return "\n".join(lines) + "\n"

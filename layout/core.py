@@ -376,14 +376,7 @@ def draw_core_curv(leaf):
 
 # core puts circuits/ on the path
 
-RES_STRINGS = [
-    ("R1", res_netlist.R1_UNITS, "Y", "YQ"),
-    ("R2", res_netlist.R2_UNITS, "Z", "ZT"),
-    ("ROUT", res_netlist.ROUT_UNITS, "VREF", "RT"),
-    ("RPTAT", res_netlist.RPTAT_UNITS, "VPTAT", "VSS"),
-]
-# inner nodes brought out as ports: the junction after this many units from the string's start
-RES_TAPS = {"ROUT": (res_netlist.ROUT_TAP, "RTAP")}
+RES_STRINGS = res_netlist.STRINGS
 # two dummies a row, one at each end
 RES_ROWS = len(RES_STRINGS) * res_netlist.DUMMIES // 2
 RES_PITCH = 3.0
@@ -411,7 +404,7 @@ def res_row_counts(count):
 
 def res_rows():
     """The string index of every active unit, row by row, left to right."""
-    per_row = [res_row_counts(count) for _, count, _, _ in RES_STRINGS]
+    per_row = [res_row_counts(item.units) for item in RES_STRINGS]
     rows = []
     for row in range(RES_ROWS):
         units = []
@@ -453,7 +446,8 @@ def res_edge(right, width, index):
 
 
 def draw_core_res(leaf):
-    unit = leaf.device("rppd", w=res_netlist.UNIT_W, l=res_netlist.UNIT_L, b=0)
+    devices = {item.device: leaf.device(item.device, w=res_netlist.UNIT_W, l=res_netlist.UNIT_L, b=0)
+               for item in RES_STRINGS}
     rows = res_rows()
     widest = max(len(units) for units in rows) + 2
     width = widest * RES_PITCH
@@ -467,10 +461,12 @@ def draw_core_res(leaf):
         first = (widest - len(units) - 2) / 2 * RES_PITCH
         xs = [first + (i + 1) * RES_PITCH for i in range(len(units))]
         centres.append([x + 1.0 for x in xs])
-        for x in xs:
-            leaf.place(unit, x, y)
+        for x, index in zip(xs, units):
+            leaf.place(devices[RES_STRINGS[index].device], x, y)
+
+        # a row's end dummies stand for one string's dummies in the netlist
         for x in (first, first + (len(units) + 1) * RES_PITCH):
-            leaf.place(unit, x, y)
+            leaf.place(devices[RES_STRINGS[row].device], x, y)
             for side in ("top", "bottom"):
                 end = res_end_y(row, side)
                 tie = ties[0] if x < width / 2 else ties[1]
@@ -484,7 +480,8 @@ def draw_core_res(leaf):
     leaf.label("VSS", "metal1", -2.42, bottom + 1.0, -1.6, bottom + 3.0)
 
     # series strings, row by row in a snake
-    for index, (name, _, start_port, end_port) in enumerate(RES_STRINGS):
+    for index, item in enumerate(RES_STRINGS):
+        start_port, end_port = item.top, item.bottom
         path = []
         for row, units in enumerate(rows):
             columns = [i for i, unit_index in enumerate(units) if unit_index == index]
@@ -497,9 +494,9 @@ def draw_core_res(leaf):
             (row_a, x_a), (row_b, x_b) = path[k], path[k + 1]
             res_drop(leaf, x_a, row_a, side, index)
             res_drop(leaf, x_b, row_b, side, index)
-            if name in RES_TAPS and RES_TAPS[name][0] == k + 1:
+            if k + 1 in item.taps:
                 y = res_track_y(row_a, side, index)
-                leaf.label(RES_TAPS[name][1], "metal2", x_a - 0.2, y - 0.18, x_a + 0.2, y + 0.18)
+                leaf.label(item.taps[k + 1], "metal2", x_a - 0.2, y - 0.18, x_a + 0.2, y + 0.18)
             if row_a == row_b:
                 res_track(leaf, x_a, x_b, row_a, side, index)
                 continue
