@@ -738,7 +738,7 @@ Model
 .. code-block:: text
 
     .model ladref_fit ladref k_ptat=... vg0=... (one card a corner)
-    nref vdd 0 vref trim_level4 trim_level3 trim_level2 trim_level1 trim_level0
+    nref vdd 0 vref vptat trim_level4 trim_level3 trim_level2 trim_level1 trim_level0
     + trim_slope3 trim_slope2 trim_slope1 trim_slope0 ladref_fit
 
 The model bench writes the card of each corner, fitted by ``model/fit.py`` from its own transistor runs, as ``spec/model/CORNER/ladref_fit.model`` in its run folder. The defaults in ``model/ladref.va`` are the card of tt from R1, so an instance at another corner must take the card of its corner. The model gives the open-circuit output as
@@ -761,6 +761,12 @@ past the N_sink = 39 units between the tap and RT, where N_out is the unit count
 VREF = V_open - I_sink N_sink R_unit(T),
 
 which the model solves as an implicit equation at VREF. The unit's temperature coefficient cancels in V_open, and R_unit(T) = R_unit (1 + TC1 (T - T0) + TC2 (T - T0)^2) carries it in the output resistance and the sink's drop. XIS, EA, XII and EA_IS are the npn13G2 card's temperature laws (2.3, 1.056 eV, 3.3 and 1.12 eV), NF is 1.018 with TNF 1.5e-4, and n is held at 1.31, the pair's subthreshold slope factor at 20 to 60 nA (``model/pair_slope.sp``). VREF is driven through R_out, so a 5 pF load sees a pole near 60 kHz. The supply current is a linear function of temperature and VDD. A trim pin reads as 1 above 0.85 V through a smooth step 10 mV wide.
+
+VPTAT is the PTAT copy into R_PTAT, which carries I_P and its leakage:
+
+V_PTAT = (N_PTAT / N_R1) k_vptat (1 + tc_vptat (T - T0)) NF(T) V_T ln 8 + N_PTAT R_unit I_leak,
+
+with N_PTAT = 120 and N_R1 = 11. It is driven through R_PTAT = N_PTAT R_unit(T), so the 5 pF load sees a pole near 53 kHz. The bench fits k_vptat and tc_vptat by linear least squares on the same points as VREF, with I_leak held at the VREF fit's value. The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8, while the copy into R_PTAT follows the current in R1 within 1e-5 (schematic at tt, centre codes, 3.0 V). VPTAT does not depend on the trim codes or the supply in the model. In the transistor runs it moves by less than 4 uV with them.
 
 At each corner the bench fits 36 points at six code and supply pairs (level 16 at slope 0, 8 and 15 at 15 C steps, levels 0 and 31 at slope 8 and the far supply at 35 C steps). It compares the model with the transistors on 24 points at level 21 with slope 5, level 10 with slope 10, level 31 with slope 15 and level 0 with slope 0, at 2.3 and 3.6 V from -20 to 85 C. These code and supply pairs are not used in the fit, and every level and slope bit is 1 in one of the first two codes and 0 in the other.
 

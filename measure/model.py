@@ -11,6 +11,7 @@ SUPPLIES = (2.3, 3.6)
 COLD, HOT = -20.0, 85.0
 MODEL = "ladref_fit"
 CARD = "ladref_fit.model"
+MODEL_VECTORS = ["v(vref)", "v(vptat)", "i(vsupply)"]
 
 
 @dataclass(frozen=True)
@@ -49,13 +50,14 @@ class ModelError(RuntimeError):
 
 def points(runs, tables, nominal):
     data = {name: [] for name in fitting.COLUMNS}
-    for run, (temps, vref, idd) in zip(runs, tables):
-        for temp, value, current in zip(temps, vref, idd):
+    for run, (temps, vref, vptat, idd) in zip(runs, tables):
+        for temp, value, ptat, current in zip(temps, vref, vptat, idd):
             data["temp_c"].append(temp)
             data["vdd_v"].append(run.volts(nominal))
             data["level"].append(run.level)
             data["slope"].append(run.slope)
             data["vref_v"].append(value)
+            data["vptat_v"].append(ptat)
             data["idd_a"].append(current)
     return {name: np.array(column) for name, column in data.items()}
 
@@ -83,7 +85,7 @@ class Transistors:
         self.count += 1
         table = self.folder / f"transistors_run{self.count}.txt"
         table.unlink(missing_ok=True)
-        vectors = ["v(vref)", "v(xdut.vreg)", "i(vsupply)"]
+        vectors = ["v(vref)", "v(xdut.vreg)", "v(vptat)", "i(vsupply)"]
         lines = conditions(run, self.nominal)
         lines += [f"dc temp {COLD:g} {HOT:g} {run.step:g}", f"wrdata {table.name} {' '.join(vectors)}"]
         where = f"the sweep at level {run.level}, slope {run.slope}, {run.volts(self.nominal):g} V"
@@ -96,7 +98,7 @@ class Transistors:
             problems = spice.outside_windows(vref, vreg)
             if problems:
                 raise ModelError(f"not the working operating point in {where} at {temp:g} C: " + " and ".join(problems))
-        return temps, columns["v(vref)"], -columns["i(vsupply)"]
+        return temps, columns["v(vref)"], columns["v(vptat)"], -columns["i(vsupply)"]
 
     def output_resistance(self):
         """|Z| at VREF at 1 Hz, centre codes, the corner's supply and 27 C, with the 5 pF load in parallel."""
@@ -121,7 +123,7 @@ def model_deck(folder, header, params, runs, nominal):
              "set wr_vecnames", "set wr_singlescale"]
     for index, run in enumerate(runs, 1):
         lines += conditions(run, nominal)
-        lines += [f"dc temp {COLD:g} {HOT:g} {run.step:g}", f"wrdata model_run{index}.txt v(vref) i(vsupply)"]
+        lines += [f"dc temp {COLD:g} {HOT:g} {run.step:g}", f"wrdata model_run{index}.txt {' '.join(MODEL_VECTORS)}"]
     lines += [".endc", ".end"]
     path = Path(folder) / "model.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -135,18 +137,19 @@ def run_model(folder, header, params, runs, nominal):
     spice.run(model_deck(folder, header, params, runs, nominal), folder / "model.log")
     tables = []
     for index, run in enumerate(runs, 1):
-        temps, columns = spice.read_table(folder / f"model_run{index}.txt", ["v(vref)", "i(vsupply)"])
+        temps, columns = spice.read_table(folder / f"model_run{index}.txt", MODEL_VECTORS)
         expect_temperatures(run, temps, "the model sweep")
-        tables.append((temps, columns["v(vref)"], -columns["i(vsupply)"]))
+        tables.append((temps, columns["v(vref)"], columns["v(vptat)"], -columns["i(vsupply)"]))
     return tables
 
 
 def compare(modelled, measured):
-    """Largest VREF and supply current differences, with the point of the first."""
-    index, vref_error = fitting.worst(modelled["vref_v"], measured["vref_v"])
-    _, idd_error = fitting.worst(modelled["idd_a"], measured["idd_a"])
-    where = {name: measured[name][index] for name in ("temp_c", "vdd_v", "level", "slope")}
-    return vref_error, idd_error, where
+    """Largest VREF, VPTAT and supply current differences, with the point of each voltage's."""
+    errors, where = {}, {}
+    for name in ("vref_v", "vptat_v", "idd_a"):
+        index, errors[name] = fitting.worst(modelled[name], measured[name])
+        where[name] = {key: measured[key][index] for key in ("temp_c", "vdd_v", "level", "slope")}
+    return errors, where
 
 
 def main():
@@ -166,25 +169,31 @@ def main():
         fitting.write_points(folder / "check_points.csv", check_data)
 
         fitted, residual = fitting.fit(fit_data, nominal)
+        ptat_params, ptat_residual = fitting.fit_vptat(fit_data, fitted)
+        fitted.update(ptat_params)
         params = fitting.card_parameters(fitted, zout)
         params.update(fitting.fit_supply(fit_data, nominal))
         params["vdd_nominal"] = nominal
         (folder / CARD).write_text(card(params) + "\n")
 
         modelled = points(CHECK, run_model(folder, header, params, CHECK, nominal), nominal)
-        vref_error, idd_error, where = compare(modelled, check_data)
+        errors, where = compare(modelled, check_data)
     except (spice.SpiceError, fitting.FitError, ModelError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 
-    print(f"model: {len(fit_data['vref_v'])} points fitted, {len(check_data['vref_v'])} compared; largest error at "
-          f"level {where['level']}, slope {where['slope']}, {where['vdd_v']:g} V, {where['temp_c']:g} C",
-          file=sys.stderr)
+    print(f"model: {len(fit_data['vref_v'])} points fitted, {len(check_data['vref_v'])} compared", file=sys.stderr)
+    for name, output in (("vref_v", "VREF"), ("vptat_v", "VPTAT")):
+        point = where[name]
+        print(f"model: largest {output} error at level {point['level']}, slope {point['slope']}, "
+              f"{point['vdd_v']:g} V, {point['temp_c']:g} C", file=sys.stderr)
     for name, value in params.items():
         print(f"model: {name} = {value:.6g}", file=sys.stderr)
     print(f"fit_rms_mv = {np.sqrt(np.mean(residual ** 2)) * 1e3:.4f}")
-    print(f"err_mv = {vref_error * 1e3:.4f}")
-    print(f"idd_err_ua = {idd_error * 1e6:.4f}")
+    print(f"err_mv = {errors['vref_v'] * 1e3:.4f}")
+    print(f"ptat_fit_rms_mv = {np.sqrt(np.mean(ptat_residual ** 2)) * 1e3:.4f}")
+    print(f"ptat_err_mv = {errors['vptat_v'] * 1e3:.4f}")
+    print(f"idd_err_ua = {errors['idd_a'] * 1e6:.4f}")
     print(f"zout_kohm = {zout * 1e-3:.2f}")
     return 0
 

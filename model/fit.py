@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "circuits"))
 from gen_core_npn import TILE, TILES  # noqa: E402
-from gen_core_res import R1_UNITS, R2_UNITS, ROUT_TAP, ROUT_UNITS  # noqa: E402
+from gen_core_res import R1_UNITS, R2_UNITS, ROUT_TAP, ROUT_UNITS, RPTAT_UNITS  # noqa: E402
 
 # the values of OpenVAF's constants.vams (NIST 1998), so that the fit and the compiled model agree
 BOLTZMANN = 1.3806503e-23
@@ -38,7 +38,7 @@ UNIT_TC1, UNIT_TC2 = 170e-6, 0.4e-6
 # moved the curvature into eta and left a curvature current near 1 nA
 N_PAIR = 1.31
 
-COLUMNS = ("temp_c", "vdd_v", "level", "slope", "vref_v", "idd_a")
+COLUMNS = ("temp_c", "vdd_v", "level", "slope", "vref_v", "vptat_v", "idd_a")
 
 
 class FitError(RuntimeError):
@@ -148,6 +148,35 @@ def vref(p, temp_c, vdd, level, slope, vdd_nominal):
     for _ in range(10):
         output = v_open - below * sink(p, temp_c, output * below / r_out)
     return output
+
+
+def vptat(p, temp_c):
+    """The PTAT copy into R_PTAT, which carries I_P and so the same leakage as the output's copy."""
+    kelvin = np.asarray(temp_c, dtype=float) + CELSIUS
+    room = ROOM + CELSIUS
+    ratio = kelvin / room
+    vt = thermal_voltage(kelvin)
+    gain = p["k_vptat"] * (1 + p["tc_vptat"] * (kelvin - room))
+    leak = p["v_leak"] * saturation(ratio, vt, XII, EAIS)
+    return RPTAT_UNITS * (gain * NF * (1 + TNF * (kelvin - room)) * vt * math.log(8) / R1_UNITS + leak)
+
+
+def fit_vptat(data, params):
+    """k_vptat and tc_vptat by linear least squares, with the leakage of the VREF fit held.
+
+    The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8 at tt, while
+    the copy into R_PTAT follows R1's current within 1e-5 over the whole range."""
+    measured = np.asarray(data["vptat_v"], dtype=float)
+    delta = np.asarray(data["temp_c"], dtype=float) - ROOM
+    leak = vptat(dict(params, k_vptat=0.0, tc_vptat=0.0), data["temp_c"])
+    unit = vptat(dict(params, k_vptat=1.0, tc_vptat=0.0), data["temp_c"]) - leak
+    terms = np.column_stack([unit, unit * delta])
+    if np.linalg.matrix_rank(terms) < 2:
+        raise FitError("VPTAT needs points at two temperatures or more")
+    (gain, drift), *_ = np.linalg.lstsq(terms, measured - leak, rcond=None)
+    if not gain > 0:
+        raise FitError(f"the fitted k_vptat is {gain:g}")
+    return {"k_vptat": float(gain), "tc_vptat": float(drift / gain)}, terms @ (gain, drift) + leak - measured
 
 
 def as_dict(vector):
@@ -281,17 +310,20 @@ def write_points(path, data):
         writer.writerow(COLUMNS)
         for row in zip(*(data[name] for name in COLUMNS)):
             writer.writerow([f"{row[0]:g}", f"{row[1]:g}", int(row[2]), int(row[3]), f"{row[4]:.8f}",
-                             f"{row[5]:.6e}"])
+                             f"{row[5]:.8f}", f"{row[6]:.6e}"])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("points", help="csv of temp_c, vdd_v, level, slope, vref_v, idd_a from transistor runs")
+    parser.add_argument("points", help="csv of temp_c, vdd_v, level, slope, vref_v, vptat_v, idd_a from transistor "
+                        "runs")
     parser.add_argument("--vdd", type=float, required=True, help="the corner's supply, where k_supply is zero")
     args = parser.parse_args()
     try:
         data = read_points(args.points)
         params, residual = fit(data, args.vdd)
+        ptat_params, ptat_residual = fit_vptat(data, params)
+        params.update(ptat_params)
         params.update(fit_supply(data, args.vdd))
     except FitError as error:
         print(f"error: fit: {error}", file=sys.stderr)
@@ -299,6 +331,7 @@ def main():
     for name, value in params.items():
         print(f"{name} = {value:.9g}")
     print(f"fit_rms_mv = {np.sqrt(np.mean(residual ** 2)) * 1e3:.4f}")
+    print(f"ptat_fit_rms_mv = {np.sqrt(np.mean(ptat_residual ** 2)) * 1e3:.4f}")
     return 0
 
 

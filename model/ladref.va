@@ -1,14 +1,14 @@
-// LADREF behavioural model: VREF against temperature, supply and both trim codes
+// LADREF behavioural model: VREF and VPTAT against temperature, supply and both trim codes
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0,
+module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0,
               TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0);
-    inout VDD, VSS, VREF;
+    inout VDD, VSS, VREF, VPTAT;
     input TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0;
     input TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0;
-    electrical VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0;
+    electrical VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0;
     electrical TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0;
 
     // unit counts of core_res, and the units of R_out above the hot-end sink's tap, which spans the rest down to RT
@@ -16,6 +16,7 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
     parameter real n_r2 = 93;
     parameter real n_out = 107;
     parameter real n_tap = 68;
+    parameter real n_ptat = 120;
 
     // npn13G2 emission coefficient and its temperature coefficient, slope factor of the weak-inversion pair
     parameter real nf = 1.018;
@@ -44,6 +45,10 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
     parameter real i_sink0 = 1.11819e-17;
     parameter real vdd_nominal = 3;
 
+    // gain of VPTAT over NF(T) V_T ln 8 and its drift, fitted with the rest; the VREF fit's leakage is held
+    parameter real k_vptat = 1;
+    parameter real tc_vptat = 0;
+
     // main rppd unit at 27 C, from the output resistance; supply current
     parameter real r_unit = 4988.69 from (0:inf);
     parameter real tc1_unit = 170e-6;
@@ -61,6 +66,7 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
     real ptat, ptat_centre, vbe, ctat, ctat_centre, pair, curvature;
     real level[0:4], slope[0:3];
     real v_open, r_output, leak, below, v_tap, sink;
+    real v_ptat, r_ptat;
     integer bit;
 
     analog begin
@@ -117,6 +123,13 @@ module ladref(VDD, VSS, VREF, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1
         sink = i_sink0 * pow(ratio, xis / nf) * exp(-ea / (nf * vt) * (1 - ratio))
             * exp(v_tap / (nf * (1 + tnf * delta) * vt));
         I(VREF, VSS) <+ (V(VREF, VSS) - v_open) / r_output + sink * below / r_out;
+
+        // temperature output: the PTAT copy into R_PTAT carries I_P, leakage included. Its gain drifts because
+        // the drop across R1 grows faster than NF(T) V_T ln 8 (about 1.5e-5 /K at tt), not because the copy does
+        v_ptat = n_ptat * r_unit * (k_vptat * (1 + tc_vptat * delta) * nf * (1 + tnf * delta) * vt * ln(8)
+            / (n_r1 * r_unit) + leak);
+        r_ptat = n_ptat * r_unit * (1 + tc1_unit * delta + tc2_unit * delta * delta);
+        I(VPTAT, VSS) <+ (V(VPTAT, VSS) - v_ptat) / r_ptat;
 
         // supply current
         I(VDD, VSS) <+ idd0 * (1 + tc_idd * delta) + g_idd * (V(VDD, VSS) - vdd_nominal);

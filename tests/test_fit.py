@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # a parameter set near the typical corner's, with k_supply away from zero so that its sign shows
 KNOWN = {"k_ptat": 1.0099, "vg0": 0.9854, "vbe0": 0.5499, "eta": 4.03, "v_exp": 9.2e-5, "r_level": 0.1817,
          "r_companion": 0.2788, "r_slope": 0.4541, "r_switch": 0.0047, "tc_switch": 4.7e-4, "tc_trim": -3.9e-5,
-         "k_supply": 2e-4, "v_leak": 1.5e-9, "v_sink": 7e-14}
+         "k_supply": 2e-4, "v_leak": 1.5e-9, "v_sink": 7e-14, "k_vptat": 1.0123,
+         "tc_vptat": 1.5e-5}
 NOMINAL = 3.0
 
 
@@ -25,8 +26,9 @@ def synthetic(runs, params=KNOWN, idd=(12.5e-6, 1.1e-3, 1.2e-7)):
         temps = np.array(run.temperatures())
         volts = run.volts(NOMINAL)
         vref = fit.vref(params, temps, volts, run.level, run.slope, NOMINAL)
+        vptat = fit.vptat(params, temps)
         current = idd[0] * (1 + idd[1] * (temps - fit.ROOM)) + idd[2] * (volts - NOMINAL)
-        tables.append((temps, vref, current))
+        tables.append((temps, vref, vptat, current))
     return bench.points(runs, tables, NOMINAL)
 
 
@@ -50,6 +52,60 @@ def test_supply_term_keeps_its_sign():
     falling = dict(KNOWN, k_supply=-2e-4)
     params, _ = fit.fit(synthetic(bench.FIT, falling), NOMINAL)
     assert params["k_supply"] == pytest.approx(-2e-4, rel=0.1)
+
+
+def test_vptat_fit_recovers_its_gain_and_drift_with_the_leakage_held():
+    data = synthetic(bench.FIT)
+    params, _ = fit.fit(data, NOMINAL)
+    result, residual = fit.fit_vptat(data, params)
+    assert result["k_vptat"] == pytest.approx(KNOWN["k_vptat"], rel=1e-5)
+    assert result["tc_vptat"] == pytest.approx(KNOWN["tc_vptat"], rel=1e-2)
+    assert np.max(np.abs(residual)) < 1e-6
+
+
+@pytest.mark.parametrize("gain, drift", [(0.5, 1.5e-5), (2.0, 1.5e-5), (1.0123, -1.5e-5), (1.0123, 3e-5)])
+def test_vptat_fit_takes_the_gain_and_drift_from_the_data(gain, drift):
+    data = synthetic(bench.FIT, dict(KNOWN, k_vptat=gain, tc_vptat=drift))
+    result, residual = fit.fit_vptat(data, KNOWN)
+    assert result["k_vptat"] == pytest.approx(gain, rel=1e-9)
+    assert result["tc_vptat"] == pytest.approx(drift, rel=1e-6)
+    assert np.max(np.abs(residual)) < 1e-12
+
+
+def test_vptat_fit_refuses_a_falling_output():
+    data = synthetic(bench.FIT)
+    data["vptat_v"] = -data["vptat_v"]
+    with pytest.raises(fit.FitError, match="k_vptat"):
+        fit.fit_vptat(data, KNOWN)
+
+
+def test_vptat_fit_needs_two_temperatures():
+    data = synthetic(bench.FIT)
+    room = data["temp_c"] == data["temp_c"][0]
+    with pytest.raises(fit.FitError, match="two temperatures"):
+        fit.fit_vptat({name: column[room] for name, column in data.items()}, KNOWN)
+
+
+def test_vptat_equation_known_answer():
+    plain = dict(KNOWN, k_vptat=1.0, tc_vptat=0.0, v_leak=0.0)
+    vt = fit.BOLTZMANN * (27 + 273.15) / fit.CHARGE
+    assert fit.vptat(plain, 27.0) == pytest.approx(120 / 11 * 1.018 * vt * np.log(8), rel=1e-12)
+    assert 0.58 < fit.vptat(plain, 27.0) < 0.61
+    # NF(T) adds 1.5e-4 per kelvin to the plain PTAT slope
+    hot = fit.vptat(plain, 85.0) / fit.vptat(plain, 27.0)
+    assert hot == pytest.approx((85 + 273.15) / (27 + 273.15) * (1 + 1.5e-4 * 58), rel=1e-12)
+    drifting = fit.vptat(dict(plain, tc_vptat=2e-5), 85.0) / fit.vptat(plain, 85.0)
+    assert drifting == pytest.approx(1 + 2e-5 * 58, rel=1e-12)
+
+
+def test_vptat_carries_the_leakage_through_r_ptat():
+    without = dict(KNOWN, v_leak=0.0)
+    ratio = (85 + 273.15) / (27 + 273.15)
+    vt = fit.BOLTZMANN * (85 + 273.15) / fit.CHARGE
+    law = ratio ** 3.3 * np.exp(-1.12 / vt * (1 - ratio))
+    for temp, scale in ((27.0, 1.0), (85.0, law)):
+        extra = fit.vptat(KNOWN, temp) - fit.vptat(without, temp)
+        assert extra == pytest.approx(120 * KNOWN["v_leak"] * scale, rel=1e-9)
 
 
 def test_supply_current_known_answer():
@@ -93,6 +149,25 @@ def test_worst_refuses_unequal_or_empty_or_nan():
         fit.worst([1.0, float("nan")], [1.0, 2.0])
 
 
+def test_comparison_reports_vptat_apart_from_vref():
+    measured = synthetic(bench.CHECK)
+    modelled = {name: column.copy() for name, column in measured.items()}
+    modelled["vptat_v"][5] -= 3e-4
+    modelled["vref_v"][9] += 1e-5
+    errors, where = bench.compare(modelled, measured)
+    assert errors["vptat_v"] == pytest.approx(3e-4)
+    assert errors["vref_v"] == pytest.approx(1e-5)
+    assert where["vptat_v"]["temp_c"] == measured["temp_c"][5]
+    assert where["vref_v"]["temp_c"] == measured["temp_c"][9]
+
+
+def test_comparison_without_vptat_fails():
+    measured = synthetic(bench.CHECK)
+    modelled = dict(measured, vptat_v=np.array([]))
+    with pytest.raises(fit.FitError):
+        bench.compare(modelled, measured)
+
+
 def test_points_round_trip(tmp_path):
     data = synthetic(bench.CHECK)
     fit.write_points(tmp_path / "points.csv", data)
@@ -110,7 +185,11 @@ def test_missing_points_fail(tmp_path):
                                            ("fit_points_header.csv", "header"),
                                            ("fit_points_short.csv", "fields"),
                                            ("fit_points_code.csv", "whole number"),
-                                           ("fit_points_nan.csv", "nan")])
+                                           ("fit_points_nan.csv", "nan"),
+                                           ("fit_points_vptat_missing.csv", "header"),
+                                           ("fit_points_vptat_garbled.csv", "vptat_v is '0.51O8420', not a number"),
+                                           ("fit_points_vptat_empty.csv", "vptat_v is '', not a number"),
+                                           ("fit_points_vptat_inf.csv", "vptat_v is inf")])
 def test_garbled_points_fail(case, message):
     with pytest.raises(fit.FitError, match=message):
         fit.read_points(CASES / case)
@@ -149,6 +228,8 @@ def test_verilog_a_model_matches_the_fit_equations(tmp_path):
     modelled = bench.points(runs, bench.run_model(tmp_path, header, params, runs, NOMINAL), NOMINAL)
     expected = synthetic(runs, idd=(12.5e-6, 1.1e-3, 1.2e-7))
     index, error = fit.worst(modelled["vref_v"], expected["vref_v"])
+    assert error < 1e-7, (index, modelled["temp_c"][index], modelled["level"][index], error)
+    index, error = fit.worst(modelled["vptat_v"], expected["vptat_v"])
     assert error < 1e-7, (index, modelled["temp_c"][index], modelled["level"][index], error)
     _, current = fit.worst(modelled["idd_a"], expected["idd_a"])
     assert current < 1e-10
@@ -226,6 +307,7 @@ def test_base_emitter_voltage_falls_with_temperature():
 
 def test_model_unit_counts_are_the_generator_table():
     text = (ROOT / "model" / "ladref.va").read_text()
-    names = ("n_r1", "n_r2", "n_out", "n_tap")
+    names = ("n_r1", "n_r2", "n_out", "n_tap", "n_ptat")
     counts = {name: float(re.search(rf"parameter real {name} = (\S+);", text)[1]) for name in names}
-    assert counts == {"n_r1": fit.R1_UNITS, "n_r2": fit.R2_UNITS, "n_out": fit.ROUT_UNITS, "n_tap": fit.ROUT_TAP}
+    assert counts == {"n_r1": fit.R1_UNITS, "n_r2": fit.R2_UNITS, "n_out": fit.ROUT_UNITS, "n_tap": fit.ROUT_TAP,
+                      "n_ptat": fit.RPTAT_UNITS}
