@@ -804,6 +804,32 @@ At each corner the bench fits 36 points at six code and supply pairs (level 16 a
 
 The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly. With slope bit 2 wired to the bit 1 segment (the planted slope_bit fault), the same comparison gives 6.78 to 6.85 mV, and the fault is caught by model_err (R1). R3 ran the same bench on the same circuit and gave the same model errors.
 
+The VPTAT figures below come from the model bench on the schematic (``signoff sim signoff/ladref.toml model --corner CORNER --schematic`` on commit ef70ab3), whose VREF errors were 0.0162, 0.0134 and 0.0165 mV. The VPTAT error is held to 0.2 mV by model_ptat_err.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, model bench)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Largest VPTAT error on the comparison points, mV
+     - 0.0285
+     - 0.0209
+     - 0.0333
+   * - VPTAT fit residual, mV rms
+     - 0.0172
+     - 0.0129
+     - 0.0200
+   * - Fitted gain (k_vptat)
+     - 1.00584
+     - 1.00584
+     - 1.00593
+   * - Fitted drift (tc_vptat), 1/K
+     - 1.49e-5
+     - 1.38e-5
+     - 1.63e-5
+
 Layout
 ------
 

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from measure import model as bench
+from measure import spice
 from model import fit
 
 CASES = Path(__file__).parent / "cases"
@@ -15,8 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # a parameter set near the typical corner's, with k_supply away from zero so that its sign shows
 KNOWN = {"k_ptat": 1.0099, "vg0": 0.9854, "vbe0": 0.5499, "eta": 4.03, "v_exp": 9.2e-5, "r_level": 0.1817,
          "r_companion": 0.2788, "r_slope": 0.4541, "r_switch": 0.0047, "tc_switch": 4.7e-4, "tc_trim": -3.9e-5,
-         "k_supply": 2e-4, "v_leak": 1.5e-9, "v_sink": 7e-14, "k_vptat": 1.0123,
-         "tc_vptat": 1.5e-5}
+         "k_supply": 2e-4, "v_leak": 1.5e-9, "v_sink": 7e-14, "k_vptat": 1.0123, "tc_vptat": 1.5e-5}
 NOMINAL = 3.0
 
 
@@ -233,6 +233,26 @@ def test_verilog_a_model_matches_the_fit_equations(tmp_path):
     assert error < 1e-7, (index, modelled["temp_c"][index], modelled["level"][index], error)
     _, current = fit.worst(modelled["idd_a"], expected["idd_a"])
     assert current < 1e-10
+
+
+def test_verilog_a_vptat_drives_through_r_ptat(tmp_path):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on the PATH"
+    osdi = tmp_path / "ladref.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "ladref.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
+    params = fit.card_parameters(KNOWN, 545e3)
+    lines = ["* VPTAT with 1 nA drawn", bench.card(params),
+             *spice.fixture(16, 8, high="3", model=bench.MODEL), "idraw vptat 0 dc 1n", ".option reltol=1e-9",
+             ".control", "set wr_vecnames", "set wr_singlescale", "dc temp 27 85 58", "wrdata vptat.txt v(vptat)",
+             ".endc", ".end"]
+    (tmp_path / "vptat.spice").write_text("\n".join(lines).replace("{vdd}", "3") + "\n")
+    spice.run(tmp_path / "vptat.spice", tmp_path / "vptat.log")
+    temps, columns = spice.read_table(tmp_path / "vptat.txt", ["v(vptat)"])
+    delta = temps - 27
+    r_ptat = 120 * params["r_unit"] * (1 + 170e-6 * delta + 0.4e-6 * delta ** 2)
+    assert np.allclose(columns["v(vptat)"], fit.vptat(KNOWN, temps) - 1e-9 * r_ptat, rtol=0, atol=1e-8)
 
 
 def test_output_equation_known_answer():

@@ -69,7 +69,7 @@ The extraction is capacitance only, except core_res, whose wire resistance is ex
 
 The npn13G2 units of core_npn and core_curv are simulated in the whole circuit without self-heating. signoff writes each extracted npn13G2 with nx alone, so the kit's self-heating comes back on every unit. With it on, every transient and ac row was met at every corner in `signoff run signoff/ladref.toml` on commit 5ab5826 (an earlier circuit), but the operating points of the trim search stalled at slow_cold, and those of the loop measurement at fast_hot until its starting guess was made to follow V_BE with temperature. The whole circuit therefore simulates the project's own extracted netlist of these two leaves: signoff's extraction with selft=0 added to every npn13G2 by `layout/selft.py` and nothing else changed. Their analog configurations sign off that netlist, so it is checked against the schematic and against Magic's capacitance, and `signoff/selfheat.toml` runs the supply ramps on signoff's own extraction, with self-heating, at every corner in CI.
 
-`model/ladref.va` is a Verilog-A model of the macro for OpenVAF, whose parameters `model/fit.py` fits at each corner from transistor runs of the whole circuit in the model bench. It carries the collector-substrate leakage of the unmatched Q2 units and the hot-end sink with the card's temperature laws. On code and supply pairs that the fit does not use, at temperatures that the fitted runs also visit, with every trim bit both set and clear, it agrees with the extracted core within 0.0143 to 0.0164 mV at the three corners (model_err, limit 0.5 mV). With slope bit 2 wired to the bit 1 segment in core_trim's table, rebuilt into the netlist and the drawn cell, the same comparison gives 6.78 to 6.85 mV, so the planted slope_bit fault is caught. The Miller capacitor fault is caught by pm_ptat (-78.7 degrees at fast_hot and 2.3 V), and the dummy-emitter fault of core_npn by LVS. `make trim-map` evaluates the fitted model at all 32 by 16 codes, and its steps, monotonicity, reach and trimmed TC over the untrimmed spread are in the datasheet.
+`model/ladref.va` is a Verilog-A model of the macro for OpenVAF, whose parameters `model/fit.py` fits at each corner from transistor runs of the whole circuit in the model bench. It carries the collector-substrate leakage of the unmatched Q2 units and the hot-end sink with the card's temperature laws. On code and supply pairs that the fit does not use, at temperatures that the fitted runs also visit, with every trim bit both set and clear, it agrees with the extracted core within 0.0143 to 0.0164 mV at the three corners (model_err, limit 0.5 mV). VPTAT agrees with the schematic within 0.021 to 0.033 mV (model_ptat_err, limit 0.2 mV). With slope bit 2 wired to the bit 1 segment in core_trim's table, rebuilt into the netlist and the drawn cell, the same comparison gives 6.78 to 6.85 mV, so the planted slope_bit fault is caught. The Miller capacitor fault is caught by pm_ptat (-78.7 degrees at fast_hot and 2.3 V), and the dummy-emitter fault of core_npn by LVS. `make trim-map` evaluates the fitted model at all 32 by 16 codes, and its steps, monotonicity, reach and trimmed TC over the untrimmed spread are in the datasheet.
 
 `signoff/pending`, which CI prints, holds one row: the start-up time to 1 %, a stretch row of the project's own, misses its aim of 50 us with 28.9 to 63.3 us. It gates nothing, so it is listed under a key of the project's own, and no row, cell or fault of the specification or of the project's gating rows is open or unbuilt. `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 1d7baa7 (2026-12-25): ladref, selfheat, the four crossing cases and the four core leaves, with every planted fault caught.
 
