@@ -9,12 +9,13 @@ biq3 VREG IQ3 i = 70n * (temper + 273.15) / 300.15
 biq4 VREG IQ4 i = {287.5n * (0.555 - 1.7m * (temper - 27)) / 0.555 * step}
 .param step = 1
 
-* the hot-end sink's tap held at ground with its emitter, so that it draws nothing and the figure is the
+* the hot-end sinks' taps held at ground with their emitters, so that they draw nothing and the figure is the
 * exponential law alone
 vtap TAP 0 0
 vrt RT 0 0
+vptap PTAP 0 0
 
-xdut VREG 0 IQ3 IQ4 VREF TAP RT core_curv
+xdut VREG 0 IQ3 IQ4 VREF TAP RT PTAP core_curv
 
 .control
 op

@@ -13,7 +13,7 @@ ivref 0 VREF 2.3u
 * r_ptat carries the ptat copy onto ground
 iptat 0 VPTAT 1u
 
-xdut 0 Y YQ Z ZT VREF VPTAT RT RTAP core_res
+xdut 0 Y YQ Z ZT VREF VPTAT RT RTAP PTAP core_res
 
 .control
 op

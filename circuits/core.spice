@@ -1,6 +1,6 @@
 .subckt core VREG VSS VREF VPTAT TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0
 xnpn VSS X YQ core_npn
-xres VSS Y YQ Z ZT VREF VPTAT RT RTAP core_res
+xres VSS Y YQ Z ZT VREF VPTAT RT RTAP PTAP core_res
 xtrim VREG VSS ZT RT TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0 core_trim
 * 1.8 pF takes over from core_start's kick about four times faster than 7.5 pF, and the longer nulling
 * resistor (about 3.3 MOhm) keeps its zero below the crossing, which moved up to about 70 kHz at fast_hot
@@ -12,7 +12,7 @@ xa1 VREG VSS X Y gate_ptat GP stb core_amp wmiller=35u lnull=1100u
 * pair in triode at fast_hot, where gate_ctat is lowest
 xa2 VREG VSS X Z gate_ctat GP stb core_amp wtail=0.6u wpair=20u fingers=2 wmiller=42u lnull=700u wstage=1u
 xmirror VREG VSS gate_ptat gate_ctat GP GC VCP X Y Z VREF VPTAT IQ3 IQ4 core_mirror
-xcurv VREG VSS IQ3 IQ4 VREF RTAP RT core_curv
+xcurv VREG VSS IQ3 IQ4 VREF RTAP RT PTAP core_curv
 xstart VREG VSS GP stb core_start
 
 * wire loads
@@ -23,6 +23,7 @@ xwz Z VSS cparasitic c=20f
 xwzt ZT VSS cparasitic c=10f
 xwrt RT VSS cparasitic c=10f
 xwrtap RTAP VSS cparasitic c=20f
+xwptap PTAP VSS cparasitic c=20f
 xwvref VREF VSS cparasitic c=30f
 xwvptat VPTAT VSS cparasitic c=30f
 xwgp GP VSS cparasitic c=30f

@@ -1,4 +1,4 @@
-.subckt core_curv VREG VSS IQ3 IQ4 VREF TAP RT
+.subckt core_curv VREG VSS IQ3 IQ4 VREF TAP RT PTAP
 * q3 on the ptat copy, q4 on the ctat copy, eight units each
 * self-heating off, as in core_npn
 xq3_0 e3 e3 VSS VSS npn13G2 Nx=1 selft=0
@@ -29,6 +29,9 @@ xmb ie IQ3 IQ4 VSS sg13_hv_nmos w=10u l=2u ng=2 ; matched to xma, source on q4
 * leakage, past those units and takes the hook back out of VREF. with its emitter on RT rather than VSS, a
 * higher level code lowers its voltage, which offsets the HBT corners' spread of the saturation current.
 xsink TAP TAP RT VSS npn13G2 Nx=1 selft=0 ; one unit, a few pA at 27 C and a few nA at 85 C
+
+* the same leakage lifts vptat, and this unit takes it back out across the 64 units of r_ptat below its tap
+xsinkp PTAP PTAP VSS VSS npn13G2 Nx=1 selft=0 ; one unit, near 0.38 V and a few nA at 85 C
 
 * i_exp mirror into the output
 xme ie ie VREG VREG sg13_hv_pmos w=2u l=10u

@@ -250,21 +250,28 @@ def curv_npn_array(leaf):
 
 
 def curv_sink(leaf, strips):
-    """The hot-end sink below the first column: one unit with its collector and base on TAP, its emitter on RT,
-    and a tie strip of its own below it, joined to the array's first strip on Metal1 at the left."""
-    x, y = 0.0, -CURV_PITCH_Y
-    leaf.place(leaf.device("npn13G2", Nx=1), x, y)
-    for side in (-1, 1):
-        leaf.rect("metal1", x + side * 0.675, y - 1.26, x + side * 0.925, y + 1.25)
-    leaf.rect("metal1", x - 0.925, y + 0.98, x + 0.925, y + 1.28)
-    leaf.label("TAP", "metal1", x + 0.675, y - 1.26, x + 0.925, y + 1.25)
-
-    # emitter down on Metal2, stopping short of the tie strip
+    """The hot-end sinks below the first two columns, each one unit with its collector and base on its tap: the
+    sink of VREF with its emitter on RT, the sink of VPTAT with its emitter on ground. A tie strip of their own
+    runs below them, joined to the array's first strip on Metal1 at the left."""
+    y = -CURV_PITCH_Y
     strip = y - 5.03
-    leaf.rect("metal2", x - 0.3, strip + 1.6, x + 0.3, y - 0.7)
-    leaf.label("RT", "metal2", x - 0.3, strip + 1.6, x + 0.3, strip + 2.2)
+    for column, tap, emitter in ((0, "TAP", "RT"), (1, "PTAP", None)):
+        x = column * CURV_PITCH_X
+        leaf.place(leaf.device("npn13G2", Nx=1), x, y)
+        for side in (-1, 1):
+            leaf.rect("metal1", x + side * 0.675, y - 1.26, x + side * 0.925, y + 1.25)
+        leaf.rect("metal1", x - 0.925, y + 0.98, x + 0.925, y + 1.28)
+        leaf.label(tap, "metal1", x + 0.675, y - 1.26, x + 0.925, y + 1.25)
 
-    leaf.ptap(-4.0, strip, 10.0, 1.0)
+        # emitter down on Metal2, to a pin short of the tie strip or onto it
+        if emitter:
+            leaf.rect("metal2", x - 0.3, strip + 1.6, x + 0.3, y - 0.7)
+            leaf.label(emitter, "metal2", x - 0.3, strip + 1.6, x + 0.3, strip + 2.2)
+        else:
+            leaf.rect("metal2", x - 0.3, strip + 0.2, x + 0.3, y - 0.7)
+            leaf.via("metal1", "metal2", x, strip + 0.5, 2, 1)
+
+    leaf.ptap(-4.0, strip, CURV_PITCH_X + 10.0, 1.0)
     leaf.rect("metal1", -3.9, strip + 0.2, -3.4, strips[0] + 0.8)
 
 

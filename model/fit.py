@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "circuits"))
 from gen_core_npn import TILE, TILES  # noqa: E402
-from gen_core_res import R1_UNITS, R2_UNITS, ROUT_TAP, ROUT_UNITS, RPTAT_UNITS  # noqa: E402
+from gen_core_res import R1_UNITS, R2_UNITS, ROUT_TAP, ROUT_UNITS, RPTAT_TAP, RPTAT_UNITS  # noqa: E402
 
 # the values of OpenVAF's constants.vams (NIST 1998), so that the fit and the compiled model agree
 BOLTZMANN = 1.3806503e-23
@@ -150,7 +150,7 @@ def vref(p, temp_c, vdd, level, slope, vdd_nominal):
     return output
 
 
-def vptat(p, temp_c):
+def vptat_open(p, temp_c):
     """The PTAT copy into R_PTAT, which carries I_P and so the same leakage as the output's copy."""
     kelvin = np.asarray(temp_c, dtype=float) + CELSIUS
     room = ROOM + CELSIUS
@@ -161,22 +161,39 @@ def vptat(p, temp_c):
     return RPTAT_UNITS * (gain * NF * (1 + TNF * (kelvin - room)) * vt * math.log(8) / R1_UNITS + leak)
 
 
+def ptat_sink(p, temp_c, output):
+    """Drop of VPTAT from its hot-end sink, a unit like the output's sink across the units of R_PTAT below the tap."""
+    below = RPTAT_UNITS - RPTAT_TAP
+    return below * sink(p, temp_c, output * below / RPTAT_UNITS)
+
+
+def vptat(p, temp_c):
+    # the sink's voltage is a fixed share of VPTAT, so every pass shrinks the error by about 0.1 at 85 C
+    v_open = vptat_open(p, temp_c)
+    output = v_open
+    for _ in range(10):
+        output = v_open - ptat_sink(p, temp_c, output)
+    return output
+
+
 def fit_vptat(data, params):
-    """k_vptat and tc_vptat by linear least squares, with the leakage of the VREF fit held.
+    """k_vptat and tc_vptat by linear least squares, with the leakage and the sink of the VREF fit held.
 
     The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8 at tt, while
-    the copy into R_PTAT follows R1's current within 1e-5 over the whole range."""
+    the copy into R_PTAT follows R1's current within 1e-5 over the whole range. The sink is taken at the measured
+    VPTAT, which keeps the fit linear."""
     measured = np.asarray(data["vptat_v"], dtype=float)
     delta = np.asarray(data["temp_c"], dtype=float) - ROOM
-    leak = vptat(dict(params, k_vptat=0.0, tc_vptat=0.0), data["temp_c"])
-    unit = vptat(dict(params, k_vptat=1.0, tc_vptat=0.0), data["temp_c"]) - leak
+    held = vptat_open(dict(params, k_vptat=0.0, tc_vptat=0.0), data["temp_c"]) - ptat_sink(params, data["temp_c"], measured)
+    unit = vptat_open(dict(params, k_vptat=1.0, tc_vptat=0.0), data["temp_c"]) - vptat_open(
+        dict(params, k_vptat=0.0, tc_vptat=0.0), data["temp_c"])
     terms = np.column_stack([unit, unit * delta])
     if np.linalg.matrix_rank(terms) < 2:
         raise FitError("VPTAT needs points at two temperatures or more")
-    (gain, drift), *_ = np.linalg.lstsq(terms, measured - leak, rcond=None)
+    (gain, drift), *_ = np.linalg.lstsq(terms, measured - held, rcond=None)
     if not gain > 0:
         raise FitError(f"the fitted k_vptat is {gain:g}")
-    return {"k_vptat": float(gain), "tc_vptat": float(drift / gain)}, terms @ (gain, drift) + leak - measured
+    return {"k_vptat": float(gain), "tc_vptat": float(drift / gain)}, terms @ (gain, drift) + held - measured
 
 
 def as_dict(vector):

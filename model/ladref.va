@@ -17,6 +17,7 @@ module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM
     parameter real n_out = 107;
     parameter real n_tap = 68;
     parameter real n_ptat = 120;
+    parameter real n_ptap = 56;
 
     // npn13G2 emission coefficient and its temperature coefficient, slope factor of the weak-inversion pair
     parameter real nf = 1.018;
@@ -68,7 +69,7 @@ module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM
     real ptat, ptat_centre, vbe, ctat, ctat_centre, pair, curvature;
     real level[0:4], slope[0:3];
     real v_open, r_output, leak, below, v_tap, sink;
-    real v_ptat, r_ptat;
+    real v_ptat, r_ptat, below_ptat, sink_ptat;
     integer bit;
 
     analog begin
@@ -131,7 +132,11 @@ module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM
         v_ptat = n_ptat * r_unit * (k_vptat * (1 + tc_vptat * delta) * nf * (1 + tnf * delta) * vt * ln(8)
             / (n_r1 * r_unit) + leak);
         r_ptat = n_ptat * r_unit * (1 + tc1_unit * delta + tc2_unit * delta * delta);
-        I(VPTAT, VSS) <+ (V(VPTAT, VSS) - v_ptat) / r_ptat;
+        // its own hot-end sink, a unit like the output's, across the units of R_PTAT below its tap
+        below_ptat = n_ptat - n_ptap;
+        sink_ptat = i_sink0 * pow(ratio, xis / nf) * exp(-ea / (nf * vt) * (1 - ratio))
+            * exp(V(VPTAT, VSS) * below_ptat / n_ptat / (nf * (1 + tnf * delta) * vt));
+        I(VPTAT, VSS) <+ (V(VPTAT, VSS) - v_ptat) / r_ptat + sink_ptat * below_ptat / n_ptat;
 
         // supply current
         I(VDD, VSS) <+ idd0 * (1 + tc_idd * delta) + g_idd * (V(VDD, VSS) - vdd_nominal);

@@ -65,8 +65,10 @@ def test_vptat_fit_recovers_its_gain_and_drift_with_the_leakage_held():
 
 @pytest.mark.parametrize("gain, drift", [(0.5, 1.5e-5), (2.0, 1.5e-5), (1.0123, -1.5e-5), (1.0123, 3e-5)])
 def test_vptat_fit_takes_the_gain_and_drift_from_the_data(gain, drift):
-    data = synthetic(bench.FIT, dict(KNOWN, k_vptat=gain, tc_vptat=drift))
-    result, residual = fit.fit_vptat(data, KNOWN)
+    # without the sink, whose tap would sit far up its exponential at twice the gain
+    plain = dict(KNOWN, v_sink=0.0)
+    data = synthetic(bench.FIT, dict(plain, k_vptat=gain, tc_vptat=drift))
+    result, residual = fit.fit_vptat(data, plain)
     assert result["k_vptat"] == pytest.approx(gain, rel=1e-9)
     assert result["tc_vptat"] == pytest.approx(drift, rel=1e-6)
     assert np.max(np.abs(residual)) < 1e-12
@@ -87,7 +89,7 @@ def test_vptat_fit_needs_two_temperatures():
 
 
 def test_vptat_equation_known_answer():
-    plain = dict(KNOWN, k_vptat=1.0, tc_vptat=0.0, v_leak=0.0)
+    plain = dict(KNOWN, k_vptat=1.0, tc_vptat=0.0, v_leak=0.0, v_sink=0.0)
     vt = fit.BOLTZMANN * (27 + 273.15) / fit.CHARGE
     assert fit.vptat(plain, 27.0) == pytest.approx(120 / 11 * 1.018 * vt * np.log(8), rel=1e-12)
     assert 0.58 < fit.vptat(plain, 27.0) < 0.61
@@ -99,13 +101,30 @@ def test_vptat_equation_known_answer():
 
 
 def test_vptat_carries_the_leakage_through_r_ptat():
-    without = dict(KNOWN, v_leak=0.0)
+    plain = dict(KNOWN, v_sink=0.0)
+    without = dict(plain, v_leak=0.0)
     ratio = (85 + 273.15) / (27 + 273.15)
     vt = fit.BOLTZMANN * (85 + 273.15) / fit.CHARGE
     law = ratio ** 3.3 * np.exp(-1.12 / vt * (1 - ratio))
     for temp, scale in ((27.0, 1.0), (85.0, law)):
-        extra = fit.vptat(KNOWN, temp) - fit.vptat(without, temp)
+        extra = fit.vptat(plain, temp) - fit.vptat(without, temp)
         assert extra == pytest.approx(120 * KNOWN["v_leak"] * scale, rel=1e-9)
+
+
+def test_vptat_sink_takes_its_current_past_the_units_below_the_tap():
+    # the drop is the sink's current, at a tap 64/120 of the way up, through 64 units at that temperature
+    plain = dict(KNOWN, v_leak=0.0)
+    without = dict(plain, v_sink=0.0)
+    for temp in (27.0, 85.0):
+        output = fit.vptat(plain, temp)
+        kelvin = temp + 273.15
+        ratio, vt = kelvin / 300.15, fit.BOLTZMANN * kelvin / fit.CHARGE
+        delta = temp - 27
+        current = (KNOWN["v_sink"] * ratio ** (2.3 / 1.018) * np.exp(-1.056 / (1.018 * vt) * (1 - ratio))
+                   * np.exp(output * 64 / 120 / (1.018 * (1 + 1.5e-4 * delta) * vt))
+                   * (1 + 170e-6 * delta + 0.4e-6 * delta ** 2))
+        assert fit.vptat(without, temp) - output == pytest.approx(64 * current, rel=1e-9)
+    assert fit.vptat(without, 85.0) - fit.vptat(plain, 85.0) > 100 * (fit.vptat(without, 27.0) - fit.vptat(plain, 27.0))
 
 
 def test_supply_current_known_answer():
@@ -242,7 +261,8 @@ def test_verilog_a_vptat_drives_through_r_ptat(tmp_path):
     subprocess.run(["openvaf", str(ROOT / "model" / "ladref.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
     (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
-    params = fit.card_parameters(KNOWN, 545e3)
+    plain = dict(KNOWN, v_sink=0.0)
+    params = fit.card_parameters(plain, 545e3)
     lines = ["* VPTAT with 1 nA drawn", bench.card(params),
              *spice.fixture(16, 8, high="3", model=bench.MODEL), "idraw vptat 0 dc 1n", ".option reltol=1e-9",
              ".control", "set wr_vecnames", "set wr_singlescale", "dc temp 27 85 58", "wrdata vptat.txt v(vptat)",
@@ -252,7 +272,7 @@ def test_verilog_a_vptat_drives_through_r_ptat(tmp_path):
     temps, columns = spice.read_table(tmp_path / "vptat.txt", ["v(vptat)"])
     delta = temps - 27
     r_ptat = 120 * params["r_unit"] * (1 + 170e-6 * delta + 0.4e-6 * delta ** 2)
-    assert np.allclose(columns["v(vptat)"], fit.vptat(KNOWN, temps) - 1e-9 * r_ptat, rtol=0, atol=1e-8)
+    assert np.allclose(columns["v(vptat)"], fit.vptat(plain, temps) - 1e-9 * r_ptat, rtol=0, atol=1e-8)
 
 
 def test_output_equation_known_answer():
