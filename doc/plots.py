@@ -11,6 +11,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import ptat  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 HERE = Path(__file__).parent
 
@@ -48,16 +51,36 @@ def per_supply(run, bench, name, columns):
             yield f"{corner}, {vdd} V", x, values
 
 
+def sweep(run, corner):
+    path = folder(run, "trim", corner) / "trim_sweep.csv"
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing")
+    with open(path) as stream:
+        return list(csv.DictReader(stream))
+
+
 def trimmed(run):
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
     for corner in CORNERS:
-        path = folder(run, "trim", corner) / "trim_sweep.csv"
-        with open(path) as stream:
-            rows = list(csv.DictReader(stream))
+        rows = sweep(run, corner)
         temps = [float(row["temp_c"]) for row in rows]
         vrefs = [1000 * (float(row["vref_v"]) - 1.2) for row in rows]
         axes.plot(temps, vrefs, marker=".", label=corner)
     finish(figure, axes, "temperature (C)", "VREF after trim - 1.200 V (mV)", "vref_temperature.png")
+
+
+def reading(run):
+    """Error of the temperature reading after the datasheet's two-point conversion, from the trimmed sweeps."""
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    for corner in CORNERS:
+        rows = sweep(run, corner)
+        temps = [float(row["temp_c"]) for row in rows]
+        ratios = [float(row["vptat_v"]) / float(row["vref_v"]) for row in rows]
+        calibration = [(temp, value) for temp, value in zip(temps, ratios) if temp in (ptat.ROOM, ptat.HOT)]
+        conversion = ptat.two_point(calibration)
+        errors = [conversion.temperature(value) - temp for temp, value in zip(temps, ratios)]
+        axes.plot(temps, errors, marker=".", label=corner)
+    finish(figure, axes, "temperature (C)", "reading - temperature (C)", "ptat_error.png")
 
 
 def rejection(run):
@@ -87,6 +110,7 @@ def noise(run):
 if __name__ == "__main__":
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ladref"
     trimmed(run)
+    reading(run)
     rejection(run)
     startup(run)
     noise(run)
