@@ -37,7 +37,8 @@ let vref_mv = 1000 * vref_v
 echo "vref_mv = $&vref_mv"
 
 * temperature output before calibration, read against VPTAT / VREF at 27 C, centre codes and tt without mismatch
-let ptat_ratio = 0.5023
+* (0.6006 V over 1.1959 V, trim bench at tt on commit a7cbbe0)
+let ptat_ratio = 0.5022
 let vptat_mv = 1000 * vptat_v
 let ptat_1pt_c = 300.15 * (vptat_v / vref_v) / ptat_ratio - 273.15
 echo "vptat_mv = $&vptat_mv"

@@ -187,3 +187,10 @@ Model error with the hot-end sink
 ---------------------------------
 
 The first model bench on the circuit with the sink gave a model error of 1.03 to 1.21 mV against the limit of 0.5 mV (model bench at the three corners on the working tree between commits acd92d3 and 41fdf97, before the model change), with a fit residual of 0.11 mV rms. The model had neither the leakage of the unmatched Q2 units nor the sink, and the sink's current depends on the level code through the tap, which the comparison codes 0 and 31 reach. The model and the fit now carry both, with the card's temperature laws: the leakage as a PTAT current that grows as the collector-substrate saturation current, and the sink as a diode on the tap whose current leaves through the part of R_out below it. The model error is then 0.041 to 0.066 mV and the fit residual 0.004 to 0.005 mV. The sink makes the output an implicit equation. The fit solved it by fixed-point passes, and four passes left 0.11 uV between the compiled model and the fit at level 31 and 85 C, where each pass removes only 94 % of the error, so the fit now makes ten. ngspice's default tolerances left 0.58 uV in the compiled model's own solution, so the decks that compare the two hold Newton tighter.
+
+Temperature reading bent by the Q2 leakage
+------------------------------------------
+
+With R_PTAT alone, the largest error of the two-point conversion with the card's TNF was 0.286 C at tt (trim bench on the schematic, working tree after commit 84ecbdc), 0.296 C at slow_cold and 0.298 C at fast_hot (trim bench on the extracted core, commit 6cc1871). The limit is 0.5 C and the design target 0.2 C. The error was +0.28 C at -20 C and -0.14 C at 65 C. The PTAT copy into R_PTAT carries I_P, and with it the collector-substrate leakage of the 847 unmatched Q2 units, which lifts VPTAT by about 0.07 % at 85 C. The calibration at 85 C takes that lift into its gain, which tilts the reading everywhere below it. The rest, about 0.08 C at -20 C, is a drift of I_P about 1.5e-5 /K faster than NF(T) V_T ln 8, which the model's VPTAT fit also shows.
+
+A diode-connected npn13G2 unit now hangs on a tap of R_PTAT, as the hot-end sink does on R_out. The tap's voltage is a fixed share of VPTAT, so exp(V/V_T) is nearly constant and the diode's current follows its saturation current, about as steeply as the leakage. With the tap 50, 55, 56, 57, 58, 60 and 70 units below VPTAT, the largest error at tt was 0.576, 0.076, 0.038, 0.070, 0.109, 0.167 and 0.269 C (temperature sweeps at centre codes of a copy of the schematic netlist outside the project, the 27 C point interpolated). At 56 units it was 0.025 C at slow_cold and 0.050 C at fast_hot in the same sweeps. The sink is in core_curv beside the first one, and the trim bench gives 0.038, 0.082 and 0.058 C at tt, slow_cold and fast_hot on the extracted core (the circuit of commit a7cbbe0).

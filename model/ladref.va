@@ -46,11 +46,10 @@ module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM
     parameter real i_sink0 = 1.11819e-17;
     parameter real vdd_nominal = 3;
 
-    // gain of VPTAT over NF(T) V_T ln 8 and its drift, fitted with the rest with the VREF fit's leakage held;
-    // defaults from the model bench at tt on the schematic (signoff sim signoff/ladref.toml model --corner tt
-    // --schematic on commit ef70ab3), as the drawn core_res was being redrawn
-    parameter real k_vptat = 1.00584;
-    parameter real tc_vptat = 1.49287e-05;
+    // gain of VPTAT over NF(T) V_T ln 8 and its drift, fitted with the rest with the VREF fit's leakage and sink
+    // held; defaults from the model bench at tt (signoff sim signoff/ladref.toml model on commit cb3427c)
+    parameter real k_vptat = 1.00554;
+    parameter real tc_vptat = 1.50398e-05;
 
     // main rppd unit at 27 C, from the output resistance; supply current
     parameter real r_unit = 4988.69 from (0:inf);
