@@ -6,7 +6,8 @@ from pathlib import Path
 
 from measure import spice
 
-FIGURES = ["tc_centre_ppm", "slope_code", "level_code", "vref_trim_v", "tc_trim_ppm", "tc_bow_ppm"]
+FIGURES = ["tc_centre_ppm", "slope_code", "level_code", "vref_trim_v", "tc_trim_ppm", "tc_bow_ppm", "ptat_v",
+           "ptat_err_c"]
 SAMPLE = re.compile(r"sample_(\d+)$")
 
 
@@ -38,28 +39,35 @@ def samples(folder):
 
 
 def summary(rows):
-    """Median and worst of the trimmed TC and the trimmed output's error, and the worst sample of each."""
+    """Median and worst of the trimmed TC, the trimmed output's error and the temperature reading's error after
+    calibration, and the worst sample of each."""
     if not rows:
         raise SummaryError("no samples to summarise")
     tcs = [row["tc_trim_ppm"] for row in rows]
     errors = [abs(row["vref_trim_v"] - 1.2) for row in rows]
+    readings = [row["ptat_err_c"] for row in rows]
     return {"count": len(rows),
             "tc_trim_median": statistics.median(tcs), "tc_trim_worst": max(tcs), "tc_trim_worst_at": tcs.index(max(tcs)),
             "vref_error_median": statistics.median(errors), "vref_error_worst": max(errors),
-            "vref_error_worst_at": errors.index(max(errors))}
+            "vref_error_worst_at": errors.index(max(errors)),
+            "ptat_err_median": statistics.median(readings), "ptat_err_worst": max(readings),
+            "ptat_err_worst_at": readings.index(max(readings))}
 
 
 def report(names, rows):
     lines = [f"{'sample':>14} {'untrimmed TC':>13} {'slope':>6} {'level':>6} {'VREF trimmed':>13} {'TC trimmed':>11} "
-             f"{'bow':>6}"]
+             f"{'bow':>6} {'VPTAT 27 C':>11} {'reading error':>14}"]
     for name, row in zip(names, rows):
         lines.append(f"{name:>14} {row['tc_centre_ppm']:13.2f} {int(row['slope_code']):6d} {int(row['level_code']):6d} "
-                     f"{row['vref_trim_v']:13.5f} {row['tc_trim_ppm']:11.2f} {row['tc_bow_ppm']:6.2f}")
+                     f"{row['vref_trim_v']:13.5f} {row['tc_trim_ppm']:11.2f} {row['tc_bow_ppm']:6.2f} "
+                     f"{row['ptat_v']:11.4f} {row['ptat_err_c']:14.3f}")
     result = summary(rows)
     lines += [f"{result['count']} samples: trimmed TC median {result['tc_trim_median']:.2f} ppm/C, worst "
               f"{result['tc_trim_worst']:.2f} ppm/C ({names[result['tc_trim_worst_at']]}); trimmed VREF error median "
               f"{result['vref_error_median'] * 1e3:.3f} mV, worst {result['vref_error_worst'] * 1e3:.3f} mV "
-              f"({names[result['vref_error_worst_at']]})"]
+              f"({names[result['vref_error_worst_at']]}); temperature reading error after calibration median "
+              f"{result['ptat_err_median']:.3f} C, worst {result['ptat_err_worst']:.3f} C "
+              f"({names[result['ptat_err_worst_at']]})"]
     return "\n".join(lines)
 
 

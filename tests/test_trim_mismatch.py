@@ -3,7 +3,7 @@ import pytest
 from measure import trim_mismatch
 
 ROW = {"tc_centre_ppm": 11.8, "slope_code": 9, "level_code": 15, "vref_trim_v": 1.20036, "tc_trim_ppm": 5.48,
-       "tc_bow_ppm": 3.95}
+       "tc_bow_ppm": 3.95, "ptat_v": 0.6006, "ptat_err_c": 0.05}
 
 
 def write_sample(folder, seed, values, extra=""):
@@ -24,6 +24,14 @@ def test_summary_known_answer():
     assert result["vref_error_median"] == pytest.approx(0.5e-3)
     assert result["vref_error_worst"] == pytest.approx(1.0e-3)
     assert result["vref_error_worst_at"] == 1
+
+
+@pytest.mark.parametrize("order", [(0.31, 0.04, 0.12), (0.12, 0.04, 0.31)])
+def test_reading_error_worst_in_either_order(order):
+    result = trim_mismatch.summary([dict(ROW, ptat_err_c=value) for value in order])
+    assert result["ptat_err_median"] == pytest.approx(0.12)
+    assert result["ptat_err_worst"] == pytest.approx(0.31)
+    assert result["ptat_err_worst_at"] == order.index(0.31)
 
 
 @pytest.mark.parametrize("order", [(4.1, 2.2), (2.2, 4.1)])
@@ -53,6 +61,12 @@ def test_missing_or_garbled_input_fails(tmp_path):
     short = dict(ROW)
     del short["tc_bow_ppm"]
     path = write_sample(tmp_path, 10001, short)
+    with pytest.raises(trim_mismatch.SummaryError):
+        trim_mismatch.read_sample(path / "command.log")
+
+    without_reading = dict(ROW)
+    del without_reading["ptat_err_c"]
+    path = write_sample(tmp_path, 10003, without_reading)
     with pytest.raises(trim_mismatch.SummaryError):
         trim_mismatch.read_sample(path / "command.log")
 
