@@ -33,8 +33,11 @@ generate: $(VENV_READY)
 check-generated: generate
 	git diff --exit-code -- $(GENERATED)
 
+# the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and removes it,
+# so two layout builds at once (two planted faults, each in its own copy) raced on that file; each copy now has its own
 layout: $(VENV_READY)
-	$(LAYOUT_PYTHON) layout/core.py
+	mkdir -p build/tmp
+	TMPDIR=$(abspath build/tmp) $(LAYOUT_PYTHON) layout/core.py
 
 # signoff's extraction of the npn13G2 leaves, and the same with selft=0 for the whole circuit
 # (taken from the self-heating configuration, since the leaves' own configurations name the result)
@@ -62,7 +65,9 @@ CONFIG_NAMES := $(filter-out corners ladref.limits,$(basename $(notdir $(wildcar
 # the whole circuit is the longest run, so it starts first and may take every core; the others run at a lower
 # priority (nice 10) and take the cores that it leaves idle, mostly while its last benches and its faults run
 SIGNOFF_CORES ?= 2
-SIGNOFF_CORES_ladref ?= 8
+# its three planted faults run side by side on a third of the cores each, and at 9 each has the three it needs to
+# run its bench at every corner at once
+SIGNOFF_CORES_ladref ?= 9
 SIGNOFF_PARALLEL ?= 4
 SIGNOFF_NICE ?= nice -n 10
 # the longest runs start first: the whole circuit, then the self-heating start-up and the two crossing trims

@@ -194,3 +194,8 @@ Temperature reading bent by the Q2 leakage
 With R_PTAT alone, the largest error of the two-point conversion with the card's TNF was 0.286 C at tt (trim bench on the schematic, working tree after commit 84ecbdc), 0.296 C at slow_cold and 0.298 C at fast_hot (trim bench on the extracted core, commit 6cc1871). The limit is 0.5 C and the design target 0.2 C. The error was +0.28 C at -20 C and -0.14 C at 65 C. The PTAT copy into R_PTAT carries I_P, and with it the collector-substrate leakage of the 847 unmatched Q2 units, which lifts VPTAT by about 0.07 % at 85 C. The calibration at 85 C takes that lift into its gain, which tilts the reading everywhere below it. The rest, about 0.08 C at -20 C, is a drift of I_P about 1.5e-5 /K faster than NF(T) V_T ln 8, which the model's VPTAT fit also shows.
 
 A diode-connected npn13G2 unit now hangs on a tap of R_PTAT, as the hot-end sink does on R_out. The tap's voltage is a fixed share of VPTAT, so exp(V/V_T) is nearly constant and the diode's current follows its saturation current, about as steeply as the leakage. With the tap 50, 55, 56, 57, 58, 60 and 70 units below VPTAT, the largest error at tt was 0.576, 0.076, 0.038, 0.070, 0.109, 0.167 and 0.269 C (temperature sweeps at centre codes of a copy of the schematic netlist outside the project, the 27 C point interpolated). At 56 units it was 0.025 C at slow_cold and 0.050 C at fast_hot in the same sweeps. The sink is in core_curv beside the first one, and the trim bench gives 0.038, 0.082 and 0.058 C at tt, slow_cold and fast_hot on the extracted core (the circuit of commit a7cbbe0).
+
+Two planted faults' layout builds raced
+---------------------------------------
+
+With the fault ptat_rhigh added, the release run of ladref on commit b0fe22f ran its three planted faults side by side, and the build of slope_bit failed in the kit's PCell library with 'No such file or directory: /tmp/via_stack_code_pre.py'. The library writes a preprocessed module under that fixed name in the temporary folder, loads it and removes it, and the layout build of ptat_rhigh, in its own copy of the project, had removed it first. A failed build is no catch, so the run ended SIGNOFF FAIL. ``make layout`` now gives the layout script a temporary folder of its own under ``build/``. The same run took 720 s for the faults against 313 s for two before, because signoff splits the cores between the faults and each had two for its three corners. The whole circuit now runs on nine.
