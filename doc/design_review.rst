@@ -185,6 +185,8 @@ Review of the temperature output
 
 The plan's section on the temperature output was reviewed by reading and arithmetic against the built circuit and the kit's npn13G2 card. The table keeps each case with the run that covers it. The second case was found by simulation of the first cut, not by the review.
 
+The rest of the section held on the built circuit: VPTAT's range and headroom (0.6006 V at 27 C at every corner), ptat_line (at most 0.00014 C), the new copy's load on the master gate (pm_ptat 67.2 degrees at worst against 71.0 before) and the supply current (13.31 uA at tt against 12.31 before), all from the release run of ladref on commit d073c30.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 9 33 24
@@ -196,12 +198,12 @@ The plan's section on the temperature output was reviewed by reading and arithme
    * - The npn13G2 card's TNF of 1.5e-4 /K bends VPTAT = (N_PTAT / N_R1) NF(T) V_T ln 8 by 1.5e-4 (T - T1)(T - T2) against a straight line through the calibration points at 27 and 85 C, which is about 0.7 C at -20 C, over the 0.5 C of ptat_err. A one-point conversion is about 3 C out at 85 C.
      - serious
      - The datasheet's conversion carries the card's TNF as a fixed second-order term with the two calibration points, and ptat_err is judged with it. The straight line and the one-point conversion are stretch figures. ``model/ptat.py`` holds the conversion, with its own tests.
-     - ptat_err and ptat_err_design, and the stretch rows ptat_err_linear and ptat_err_1pt, from the trim bench's sweep at every corner in the release run of ladref on commit b0fe22f (the README gives the figures)
+     - ptat_err and ptat_err_design, and the stretch rows ptat_err_linear and ptat_err_1pt, from the trim bench's sweep at every corner in the release run of ladref on commit d073c30 (the README gives the figures)
    * - With the TNF term the error was still 0.29 to 0.30 C at every corner, over the 0.2 C design target. The PTAT copy carries the collector-substrate leakage of the unmatched Q2 units, which lifts VPTAT by about 0.07 % at 85 C, and I_P drifts about 1.5e-5 /K faster than NF(T) V_T ln 8.
      - serious
      - A diode-connected npn13G2 unit on a tap of R_PTAT 56 units below VPTAT takes a current that grows like the leakage past the 64 units below it. The model carries the drift (tc_vptat) and the sink.
-     - ptat_err_design at every corner and model_ptat_err in the release run of ladref on commit b0fe22f
+     - ptat_err_design at every corner and model_ptat_err in the release run of ladref on commit d073c30
    * - R_PTAT built from another resistor than R1's unit would leave its temperature coefficient in VPTAT, and no row of VREF would notice.
      - serious
      - R_PTAT is a string of the main rppd unit in core_res's table, drawn interleaved with R1 inside the same dummies, and core_res's own row checks R_PTAT/R1 against 120/11. The planted fault ptat_rhigh builds it from rhigh in the table, rebuilt into netlist and layout, and ptat_err must catch it.
-     - res_ratio in the release run of core_res, and the fault ptat_rhigh in the release run of ladref on commit b0fe22f
+     - res_ratio in the release run of core_res on commit b0fe22f, and the fault ptat_rhigh in the release run of ladref on commit d073c30
