@@ -114,15 +114,14 @@ def search(evaluate, start, known, probe, target, codes, budget=EVALUATIONS):
             return chosen, measured, spent
 
 
-def working(points, level, slope, expected):
+def working(points, where, expected):
     temps = [point.temp for point in points]
     if len(temps) != len(expected) or not np.allclose(temps, expected, atol=1e-6):
-        raise TrimError(f"the sweep at level {level}, slope {slope} returned {temps}, not {expected}")
+        raise TrimError(f"the sweep at {where} returned {temps}, not {list(expected)}")
     for point in points:
         problems = spice.outside_windows(point.vref, point.vreg)
         if problems:
-            raise TrimError(f"not the working operating point at level {level}, slope {slope}, {point.temp:g} C: "
-                            + " and ".join(problems))
+            raise TrimError(f"not the working operating point at {where}, {point.temp:g} C: " + " and ".join(problems))
     return points
 
 
@@ -132,7 +131,7 @@ def trim(bench):
     def measure(level, slope, start, stop, step):
         expected = temperatures(start, stop, step)
         result.evaluations += 1
-        return working(bench.sweep(level, slope, start, stop, step), level, slope, expected)
+        return working(bench.sweep(level, slope, start, stop, step), f"level {level}, slope {slope}", expected)
 
     # untrimmed
     room, hot = measure(LEVEL_CENTRE, SLOPE_CENTRE, ROOM, HOT, HOT - ROOM)
@@ -192,15 +191,8 @@ def line_error(bench, level, slope, conversion):
     """Largest change of the temperature reading over the supply range, at either end of the sweep."""
     readings = {}
     for volts in LINE_SUPPLIES:
-        points = bench.supply_sweep(level, slope, volts, LINE_TEMPS)
-        temps = [point.temp for point in points]
-        if len(temps) != len(LINE_TEMPS) or not np.allclose(temps, LINE_TEMPS, atol=1e-6):
-            raise TrimError(f"the sweep at {volts:g} V returned {temps}, not {list(LINE_TEMPS)}")
+        points = working(bench.supply_sweep(level, slope, volts, LINE_TEMPS), f"{volts:g} V", LINE_TEMPS)
         for point in points:
-            problems = spice.outside_windows(point.vref, point.vreg)
-            if problems:
-                raise TrimError(f"not the working operating point at {volts:g} V, {point.temp:g} C: "
-                                + " and ".join(problems))
             try:
                 readings[volts, point.temp] = conversion.temperature(point.vptat / point.vref)
             except ptat.PtatError as error:

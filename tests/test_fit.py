@@ -231,16 +231,21 @@ def test_comparison_exercises_every_bit_both_ways_on_codes_the_fit_does_not_use(
     assert {run.volts(NOMINAL) for run in bench.CHECK} == set(bench.SUPPLIES)
 
 
-def test_verilog_a_model_matches_the_fit_equations(tmp_path):
+def compiled_model(folder):
+    """The Verilog-A model compiled into folder, with a .spiceinit there that loads it."""
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on the PATH"
-    osdi = tmp_path / "ladref.osdi"
+    osdi = folder / "ladref.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "ladref.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
+    (folder / ".spiceinit").write_text(f"osdi {osdi}\n")
+
+
+def test_verilog_a_model_matches_the_fit_equations(tmp_path):
+    compiled_model(tmp_path)
     params = fit.card_parameters(KNOWN, 545e3)
     params.update({"idd0": 12.5e-6, "tc_idd": 1.1e-3, "g_idd": 1.2e-7, "vdd_nominal": NOMINAL})
     runs = bench.CHECK
-    (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
     header = tmp_path / "header.spice"
     # the sink makes the output an implicit equation, so Newton is held tight enough to settle it far below 0.1 uV
     header.write_text(".param vdd=3.0\n.option reltol=1e-9 vntol=1e-12 abstol=1e-18\n")
@@ -255,12 +260,7 @@ def test_verilog_a_model_matches_the_fit_equations(tmp_path):
 
 
 def test_verilog_a_vptat_drives_through_r_ptat(tmp_path):
-    for tool in ("openvaf", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not on the PATH"
-    osdi = tmp_path / "ladref.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model" / "ladref.va"), "-o", str(osdi)], check=True,
-                   capture_output=True)
-    (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
+    compiled_model(tmp_path)
     plain = dict(KNOWN, v_sink=0.0)
     params = fit.card_parameters(plain, 545e3)
     lines = ["* VPTAT with 1 nA drawn", bench.card(params),
