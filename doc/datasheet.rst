@@ -1,11 +1,11 @@
 LADREF datasheet
 ================
 
-LADREF is a 1.200 V curvature-corrected bandgap reference hard macro for IHP SG13G2. It runs straight from a single cell at 2.3 to 3.6 V over -20 to 85 C and draws 10.5 to 14.8 uA. Static pins trim it to 1.200 V within 0.2 mV at 27 C at the three corners, with a box-method temperature coefficient of 0.82 to 1.41 ppm/C after trim.
+LADREF is a 1.200 V curvature-corrected bandgap reference hard macro for IHP SG13G2. It runs straight from a single cell at 2.3 to 3.6 V over -20 to 85 C and draws 11.3 to 16.1 uA. Static pins trim it to 1.200 V within 0.33 mV at 27 C at the three corners, with a box-method temperature coefficient of 0.67 to 1.66 ppm/C after trim. A second output, VPTAT, is proportional to absolute temperature (0.601 V at 27 C, 2.1 mV/K). Read against VREF and calibrated at two temperatures, it gives the temperature within 0.083 C from -20 to 85 C at the three corners.
 
-A pre-regulator makes a 2.0 V rail (VREG) from the cell with a PMOS pass device, a five-transistor OTA and a cascode self-biased current source with a diode-and-switch start-up. The core runs on VREG and sums three currents into an output resistor R_out. The PTAT current is NF V_T ln(8) / R1 from a pair of 121 and 968 npn13G2 units, held by a two-stage Miller amplifier (A1). The CTAT current is V_BE / R2, held by a second amplifier (A2). The curvature current comes from two groups of npn13G2 units, Q3 on a copy of the PTAT current and Q4 on a copy of the CTAT current, whose V_BE difference drives a matched sg13_hv NMOS pair in weak inversion. The pair's current grows exponentially with that difference and cancels most of the T ln(T/T0) term of V_BE. R1 and the fixed parts of R2 and R_out are strings of one rppd unit of about 5 kOhm (11, 93 and 107 units), so the output depends on their ratios.
+A pre-regulator makes a 2.0 V rail (VREG) from the cell with a PMOS pass device, a five-transistor OTA and a cascode self-biased current source with a diode-and-switch start-up. The core runs on VREG and sums three currents into an output resistor R_out. The PTAT current is NF V_T ln(8) / R1 from a pair of 121 and 968 npn13G2 units, held by a two-stage Miller amplifier (A1). The CTAT current is V_BE / R2, held by a second amplifier (A2). The curvature current comes from two groups of npn13G2 units, Q3 on a copy of the PTAT current and Q4 on a copy of the CTAT current, whose V_BE difference drives a matched sg13_hv NMOS pair in weak inversion. The pair's current grows exponentially with that difference and cancels most of the T ln(T/T0) term of V_BE. A cascoded copy of the PTAT master, with the same stacks as the copy into R1, drives R_PTAT from VPTAT to VSS. R1, R_PTAT and the fixed parts of R2 and R_out are strings of one rppd unit of about 5 kOhm (11, 120, 93 and 107 units), so both outputs depend on their ratios.
 
-The npn13G2 card gives every unit a collector-substrate saturation current (0.76 fA at 27 C, about 2000 times that at 85 C). The 968 Q2 units draw it past their emitters and the 121 Q1 units draw an eighth of that, so the unmatched units lift the PTAT current by about 0.6 nA at 85 C. A diode-connected npn13G2 in core_curv, the hot-end sink, is placed across the 39 fixed units of R_out between a tap 68 units below VREF (RTAP) and the foot of the fixed part (RT), which sits above the level segments. It draws its saturation current times exp(V/V_T), a few pA at 27 C and a few nA at 85 C, past those units and takes the leakage back out of VREF. Its voltage is VREF times those 39 units over the whole string, so a higher level code lowers it, and the level code then offsets the spread of the saturation current over the HBT corners.
+The npn13G2 card gives every unit a collector-substrate saturation current (0.76 fA at 27 C, about 2000 times that at 85 C). The 968 Q2 units draw it past their emitters and the 121 Q1 units draw an eighth of that, so the unmatched units lift the PTAT current by about 0.6 nA at 85 C. A diode-connected npn13G2 in core_curv, the hot-end sink, is placed across the 39 fixed units of R_out between a tap 68 units below VREF (RTAP) and the foot of the fixed part (RT), which sits above the level segments. It draws its saturation current times exp(V/V_T), a few pA at 27 C and a few nA at 85 C, past those units and takes the leakage back out of VREF. Its voltage is VREF times those 39 units over the whole string, so a higher level code lowers it, and the level code then offsets the spread of the saturation current over the HBT corners. The PTAT copy carries the same leakage into VPTAT, and a second diode-connected unit in core_curv, on a tap of R_PTAT 56 units below VPTAT (PTAP), takes it back out in the same way.
 
 The level trim shorts binary segments of R_out below RT. The slope trim shorts binary segments of R2, and each slope bit has a companion segment of R_out that holds the output at 27 C. A switch conducts while its bit is 0.
 
@@ -24,6 +24,8 @@ At power-up core_start pulls the PTAT master gate (GP) down while its node st is
           │  core_curv hot-end sink, RTAP to RT across 39 units of R_out     │
           │  core_start kick on GP, STB to the amplifiers' well switches     v
           │  core_res + core_trim: R1, R2 (slope trim), R_out (level trim) ──> VREF
+          │  core_mirror PTAT copy ── I_P ──> R_PTAT in core_res ────────────> VPTAT
+          │  core_curv second sink, PTAP across 64 units of R_PTAT to VSS
     VSS ──┴──────────────────────────────────────────────────────────────────────
 
 How the circuit reached this form is recorded in "Design failures".
@@ -41,14 +43,14 @@ Every figure names the run that made it and whether it comes from the extracted 
      - Command
      - Netlist
    * - R1
-     - ``signoff run --release`` on commit 1d7baa7, 2026-12-25, started 22:46 UTC, ngspice 45, for every configuration in ``signoff/``: the whole circuit (ladref), the supply ramps with self-heating (selfheat), the four crossing configurations and the four drawn leaves. Every configuration ended SIGNOFF PASS.
+     - ``signoff run --release -j 9 signoff/ladref.toml`` on commit d073c30, 2026-12-26, started 01:58 UTC, ngspice 45, for the whole circuit (ladref), and ``signoff run --release`` on commit b0fe22f, 2026-12-26, for every other configuration in ``signoff/``: the supply ramps with self-heating (selfheat), the four crossing configurations and the four drawn leaves. Every configuration ended SIGNOFF PASS.
      - extracted core, and each leaf extracted against its schematic
    * - R2
      - ``make trim-mismatch`` on commit 1d7baa7, 2026-12-25, which runs ``signoff sim signoff/ladref.toml trim --corner tt --samples 30 --seed 7 -j 3 --out build/trim-mismatch`` and summarises it with ``measure.trim_mismatch``
-     - extracted core, 30 mismatch samples at tt
+     - extracted core of the circuit before the temperature output, 30 mismatch samples at tt
    * - R3
      - the commands of ``make trim-map`` on commit b97c568: the model bench ``signoff sim signoff/ladref.toml model -j 3 --out build/trim-map/model``, then ``model/trim_map.py`` on its fitted cards with ``--target-mv -0.05``
-     - model, fitted on the extracted core
+     - model, fitted on the extracted core of the circuit before the temperature output
    * - R4
      - ``signoff sim signoff/ladref.toml mismatch --samples 100 -j 3 --out build/mismatch-100`` (``make mismatch-100``) on commit 471cbc3
      - extracted core of an earlier circuit
@@ -56,7 +58,9 @@ Every figure names the run that made it and whether it comes from the extracted 
      - ``make filter`` on commit 90fcb8d
      - extracted core of an earlier circuit, external capacitor on VREF
 
-Commit 1d7baa7 differs from b97c568 only in the slope target of the trim search and in the documents, so R3's circuit is that of R1. R4 and R5 ran before the hot-end sink and the start-up retune and were not repeated on the present circuit. Their figures are given only where this datasheet has no other, each marked as such.
+Commits b0fe22f to d073c30 change only the Makefile, a measurement summary that sign-off does not use, tests and documents, so R1's runs on b0fe22f stand for d073c30.
+
+R2 and R3 ran on the circuit before the temperature output (commit 1d7baa7 differs from b97c568 only in the slope target of the trim search and in the documents). The VPTAT copy and its sink touch the VREF path only through the load of the copy's gates on the mirror's bias lines (GP and VCP) and through the supply current. R1's trim bench chose the same codes at the three corners as the release run of 1d7baa7, with the untrimmed output at 27 C 0.12 to 0.14 mV lower and the untrimmed slope 0.20 to 0.25 ppm/C lower. R4 and R5 ran before the hot-end sink and the start-up retune. None of these four runs was repeated on the present circuit, and their figures are given only where this datasheet has no other, each marked as such.
 
 Ports
 -----
@@ -80,6 +84,10 @@ Ports
      - output
      - 1.200 V
      - unbuffered reference, 504 to 615 kOhm source resistance
+   * - VPTAT
+     - output
+     - 0.601 V at 27 C, 2.1 mV/K
+     - unbuffered temperature output, about 0.6 MOhm source resistance
    * - TRIM_LEVEL[4:0]
      - static input
      - VSS or VDD
@@ -91,7 +99,7 @@ Ports
 
 A trim input must be tied or driven from the VDD domain, below 0.4 V for a 0 and above 1.6 V for a 1. Inside, each input enters the core through an sg13_hv NMOS whose gate is on VREG, with a PMOS keeper on VREG behind it, and its first inverter trips near 0.85 V. The core's gates therefore never see more than VREG. A pin connects only to the drain of its clamp NMOS and draws no more than that device's leakage.
 
-VREF must see a high-impedance load of at most 5 pF, such as an ADC reference buffer or the input of a bias generator's amplifier. A resistive load takes its current from R_out and moves VREF by about 0.56 mV per nA at tt. The source resistance is \|Z\| at 1 Hz at 27 C and centre codes (R1, model bench, 559 kOhm at tt).
+VREF must see a high-impedance load of at most 5 pF, such as an ADC reference buffer or the input of a bias generator's amplifier. A resistive load takes its current from R_out and moves VREF by about 0.56 mV per nA at tt. The source resistance is \|Z\| at 1 Hz at 27 C and centre codes (R1, model bench, 560 kOhm at tt). VPTAT has the same load limits, and its use is described in "Temperature output".
 
 Limits
 ------
@@ -115,7 +123,7 @@ Limits
      - -20
      - 85
      - C
-   * - Load capacitance on VREF
+   * - Load capacitance on VREF and on VPTAT
      -
      - 5
      - pF
@@ -124,12 +132,12 @@ Limits
      -
      - us
 
-Only the devices of the pre-regulator on VDD see the cell voltage. Every other device runs on VREG or below, within the 3.3 V rating of the sg13_hv devices. VREG settles at 1.976 to 2.042 V and reaches at most 2.055 V during the 10 us ramp (R1, slow_cold at 3.6 V). The start-up was simulated with supply ramps of 10 us and 1 ms from 0 V. No stress or reliability analysis beyond the simulated operating range was run, so no absolute rating above 3.6 V is given.
+Only the devices of the pre-regulator on VDD see the cell voltage. Every other device runs on VREG or below, within the 3.3 V rating of the sg13_hv devices. VREG settles at 1.975 to 2.042 V and reaches at most 2.057 V during the 10 us ramp (R1, slow_cold at 3.6 V). The start-up was simulated with supply ramps of 10 us and 1 ms from 0 V. No stress or reliability analysis beyond the simulated operating range was run, so no absolute rating above 3.6 V is given.
 
 Electrical characteristics
 --------------------------
 
-The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and npn13G2, 2.3 V, -20 C) and fast_hot (ff, best-case passives and npn13G2, 3.6 V, 85 C). The trim bench sweeps -20 to 85 C at the corner's supply. A row with supply or temperature conditions runs them at each corner. Min and max are over the corners and conditions. Typ is tt, and where a row runs two conditions it is the worse of the two at tt. Every figure in the tables of this section comes from R1 on the extracted core. The trim codes are at their centres (level 16, slope 8) except in the rows after trim.
+The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and npn13G2, 2.3 V, -20 C) and fast_hot (ff, best-case passives and npn13G2, 3.6 V, 85 C). The trim bench sweeps -20 to 85 C at the corner's supply. A row with supply or temperature conditions runs them at each corner. Min and max are over the corners and conditions. Typ is tt, and where a row runs two conditions it is the worse of the two at tt. Every figure in the tables of this section comes from R1 on the extracted core. The trim codes are at their centres (level 16, slope 8) except in the rows after trim. The rows of the temperature output are given in "Temperature output".
 
 The rows of the specification:
 
@@ -145,37 +153,37 @@ The rows of the specification:
      - Limit
      - Row (bench)
    * - VREF at centre codes, 1 ms after a 10 us ramp
-     - 1.1916
-     - 1.1960
-     - 1.2010
+     - 1.1915
+     - 1.1959
+     - 1.2009
      - V
      - 1.190 to 1.210 at tt, 1.180 to 1.220 every corner
      - vref_typ, vref_centre (main)
    * - VREF at 27 C after trim
-     - 1.1998
-     - 1.1998
-     - 1.2001
+     - 1.1997
+     - 1.1997
+     - 1.2000
      - V
      - 1.198 to 1.202
      - vref_trim (trim)
    * - Box-method TC after trim, -20 to 85 C
-     - 0.82
-     - 0.96
-     - 1.41
+     - 0.67
+     - 0.79
+     - 1.66
      - ppm/C
      - 20, and 8 at tt (stretch)
      - tc_trim, tc_trim_typ (trim)
    * - VREF sigma before trim, mismatch, 27 C, 30 samples at tt
      -
-     - 3.67
+     - 3.44
      -
      - mV
      - 6
      - vref_sigma (mismatch)
    * - Line regulation, 2.3 to 3.6 V, at -20 and 85 C
-     - 0.00018
-     - 0.00037
-     - 0.00099
+     - 0.00022
+     - 0.00043
+     - 0.00108
      - mV
      - 0.5
      - line_reg (line)
@@ -188,57 +196,57 @@ The rows of the specification:
      - psrr_1k (psrr)
    * - PSRR at 100 kHz, 2.3 and 3.6 V
      - 50.2
-     - 55.1
+     - 55.2
      - 56.4
      - dB
      - 30 min
      - psrr_100k (psrr)
    * - Supply current at 3.0 V and 27 C
      -
-     - 12.31
+     - 13.31
      -
      - uA
      - 30
      - idd (main)
    * - VREF error 200 us after a 10 us ramp to 2.3 and 3.6 V
      - 0.00003
-     - 0.00076
-     - 0.0020
+     - 0.00043
+     - 0.0033
      - %
      - 1
      - startup (startup)
    * - VREG error 50 us after the same ramp
-     - 0.00003
+     - 0.000006
      - 0.0010
-     - 0.0037
+     - 0.0035
      - %
      - 1
      - startup_vreg (startup)
    * - Phase margin, pre-regulator loop, 2.3 and 3.6 V
-     - 93.2
-     - 98.9
-     - 103.8
+     - 94.8
+     - 100.1
+     - 104.8
      - deg
      - 45 min
      - pm_prereg (loops)
    * - Phase margin, PTAT loop (A1)
-     - 71.0
-     - 91.6
-     - 91.6
+     - 67.2
+     - 89.6
+     - 96.3
      - deg
      - 45 min
      - pm_ptat (loops)
    * - Phase margin, CTAT loop (A2)
-     - 63.7
-     - 80.9
-     - 82.9
+     - 63.45
+     - 80.7
+     - 82.6
      - deg
      - 45 min
      - pm_ctat (loops)
    * - Model error against the transistors, -20 to 85 C
-     - 0.0143
-     - 0.0158
-     - 0.0164
+     - 0.0142
+     - 0.0157
+     - 0.0161
      - mV
      - 0.5
      - model_err (model)
@@ -257,28 +265,28 @@ The rows of the project's own, which hold the design's margins:
      - Target
      - Row (bench)
    * - VREF at the end of the start-up run
-     - 1.1916
-     - 1.1960
-     - 1.2010
+     - 1.1915
+     - 1.1959
+     - 1.2009
      - V
      - 1.10 to 1.30
      - startup_final (startup)
    * - Start-up time, from the start of the 10 us ramp until VREF stays within 1 %
-     - 28.9
-     - 41.9
-     - 63.3
+     - 30.5
+     - 41.8
+     - 64.0
      - us
      - 80, and 50 (stretch)
      - startup_time_design, startup_time (startup)
    * - VREF error 200 us after the end of a 1 ms ramp from 0 V
      - 0.00002
-     - 0.00004
-     - 0.00035
+     - 0.00002
+     - 0.00033
      - %
      - 1
      - startup_ramp_1ms (ramp_dip)
    * - VREF error 200 us after the supply returns from 100 us at 1.5 V, 1 us edges
-     - 0.00013
+     - 0.00015
      - 0.0039
      - 0.022
      - %
@@ -292,29 +300,29 @@ The rows of the project's own, which hold the design's margins:
      - 0.1
      - trim_gate (startup)
    * - Phase margin, PTAT loop (A1)
-     - 71.0
-     - 91.6
-     - 91.6
+     - 67.2
+     - 89.6
+     - 96.3
      - deg
      - 55 min
      - pm_ptat_design (loops)
    * - Phase margin, CTAT loop (A2)
-     - 63.7
-     - 80.9
-     - 82.9
+     - 63.45
+     - 80.7
+     - 82.6
      - deg
      - 55 min
      - pm_ctat_design (loops)
    * - PSRR at 100 kHz
      - 50.2
-     - 55.1
+     - 55.2
      - 56.4
      - dB
      - 45 min
      - psrr_100k_design (psrr)
    * - Supply current at 3.0 V and 27 C
      -
-     - 12.31
+     - 13.31
      -
      - uA
      - 16
@@ -322,20 +330,20 @@ The rows of the project's own, which hold the design's margins:
    * - Bow of the trimmed curve, -20 to 85 C
      - 0.66
      - 0.70
-     - 0.91
+     - 0.90
      - ppm/C
      - 1.0 at tt, 1.35 every corner
      - tc_bow_typ, tc_bow_design (trim)
    * - Box-method TC after trim, -20 to 85 C
-     - 0.82
-     - 0.96
-     - 1.41
+     - 0.67
+     - 0.79
+     - 1.66
      - ppm/C
      - 4.5
      - tc_trim_design (trim)
    * - VREF sigma before trim, 30 samples at tt
      -
-     - 3.67
+     - 3.44
      -
      - mV
      - 5.1
@@ -348,7 +356,7 @@ The rows of the project's own, which hold the design's margins:
      - 30
      - noise_01_10 (noise)
 
-Every row of both tables is met at every corner and condition, except the stretch row startup_time. Its aim of 50 us is missed at slow_cold (63.3 us at 2.3 V and 59.0 us at 3.6 V), and like every stretch row it gates nothing. The bow is the box of the trimmed sweep after the straight line that makes it least, which is the part of the curve that no slope code can remove.
+Every row of both tables is met at every corner and condition, except the stretch row startup_time. Its aim of 50 us is missed at slow_cold (64.0 us at 2.3 V and 59.0 us at 3.6 V), and like every stretch row it gates nothing. The bow is the box of the trimmed sweep after the straight line that makes it least, which is the part of the curve that no slope code can remove.
 
 The configurations beside the whole circuit hold the crossings where a row was weakest, and the start-up with self-heating:
 
@@ -362,27 +370,27 @@ The configurations beside the whole circuit hold the crossings where a row was w
      - Limit
    * - Box-method TC after trim at passives_hot (ff MOS, wcs resistors and capacitors, bcs npn13G2, 3.6 V)
      - crossing_passives_hot, tc_trim_passives
-     - 3.42 ppm/C
+     - 3.22 ppm/C
      - 8 ppm/C
    * - Box-method TC after trim at sf MOS, wcs passives and npn13G2, 2.3 V
      - crossing_sf_wcs_hot, tc_trim_skew
-     - 0.81 ppm/C
+     - 0.68 ppm/C
      - 8 ppm/C
    * - VREF at centre codes after a 10 us ramp to 3.6 V at ss, wcs passives and npn13G2, -20 C
      - crossing_cold_high, vref_centre
-     - 1.2010 V
+     - 1.2009 V
      - 1.180 to 1.220 V
    * - Line regulation at ff, wcs passives and npn13G2, -20 C
      - crossing_fast_wcs_cold, line_reg
-     - 0.0010 mV
+     - 0.0011 mV
      - 0.5 mV
    * - VREF error 200 us after a 10 us ramp, self-heating on, every corner, 2.3 and 3.6 V
      - selfheat, startup
-     - 0.0020 % at most
+     - 0.0032 % at most
      - 1 %
    * - VREF at the end of that run
      - selfheat, startup_final
-     - 1.1916 to 1.2010 V
+     - 1.1915 to 1.2009 V
      - 1.10 to 1.30 V
 
 The document "Crossings" records every bench of the whole circuit and of the drawn leaves at every crossing and skewed MOS corner, but on commit 90fcb8d, before the hot-end sink and the start-up retune. Those runs were not repeated on the present circuit.
@@ -400,9 +408,9 @@ Other figures of R1, with no row of their own (typ is tt, at 2.3 V where a figur
      - Unit
      - Bench
    * - Supply current at the corner's supply and temperature
-     - 10.50
-     - 12.31
-     - 14.80
+     - 11.26
+     - 13.31
+     - 16.13
      - uA
      - main
    * - VREG
@@ -412,26 +420,26 @@ Other figures of R1, with no row of their own (typ is tt, at 2.3 V where a figur
      - V
      - main
    * - Unity-gain frequency, pre-regulator loop
-     - 1295
-     - 1479
-     - 1727
+     - 1303
+     - 1491
+     - 1748
      - kHz
      - loops
    * - Unity-gain frequency, PTAT loop
-     - 69.2
-     - 71.0
-     - 91.1
+     - 60.3
+     - 60.3
+     - 68.5
      - kHz
      - loops
    * - Unity-gain frequency, CTAT loop
      - 73.3
-     - 92.9
+     - 92.8
      - 116
      - kHz
      - loops
    * - Output resistance, \|Z\| at 1 Hz, 27 C
      - 504
-     - 559
+     - 560
      - 615
      - kOhm
      - model
@@ -443,12 +451,12 @@ The mismatch bench varies every device of the whole circuit on 30 fixed seeds at
 Supply rejection
 ^^^^^^^^^^^^^^^^
 
-The rejection from VDD to VREF is above 90 dB at 1 kHz. Between 1 kHz and 1 MHz it is least at slow_cold near 320 kHz (43.1 dB at 2.3 V, 43.3 dB at 3.6 V), at tt near 280 kHz (46.7 dB) and at fast_hot near 50 kHz (48.6 dB at 2.3 V). At 1 MHz it is 50.9 to 52.0 dB at every corner (R1, psrr bench, see the curve below). A1's wells sit on a low-pass from VREG (3.3 MOhm of rhigh and 2 pF, a pole near 25 kHz), which keeps VREG ripple off its input pair above the PTAT loop's crossing.
+The rejection from VDD to VREF is above 90 dB at 1 kHz. Between 1 kHz and 1 MHz it is least at slow_cold near 280 kHz (46.3 dB at 2.3 V, 46.5 dB at 3.6 V), at tt near 280 kHz (48.8 dB at 2.3 V) and at fast_hot near 50 kHz (48.3 dB at 2.3 V). At 1 MHz it is 50.9 to 52.1 dB at every corner (R1, psrr bench, see the curve below). A1's wells sit on a low-pass from VREG (3.3 MOhm of rhigh and 2 pF, a pole near 25 kHz), which keeps VREG ripple off its input pair above the PTAT loop's crossing.
 
 Line regulation
 ^^^^^^^^^^^^^^^
 
-The line bench starts the circuit at 2.3 V and holds plateaus at 2.3, 2.95 and 3.6 V. It reads the output on each plateau as the average over its last 50 us, in microvolts from 1.2 V, because a measure keeps only seven digits. The figure is the spread of the three plateaus, 0.18 to 0.99 uV in R1, which is at least 500 times below the limit.
+The line bench starts the circuit at 2.3 V and holds plateaus at 2.3, 2.95 and 3.6 V. It reads the output on each plateau as the average over its last 50 us, in microvolts from 1.2 V, because a measure keeps only seven digits. The figure is the spread of the three plateaus, 0.22 to 1.08 uV in R1, which is more than 400 times below the limit.
 
 Start-up
 --------
@@ -464,26 +472,26 @@ The startup bench ramps VDD from 0 to 2.3 or 3.6 V in 10 us with the trim pins t
      - Overshoot at 2.3 V (mV)
      - Overshoot at 3.6 V (mV)
    * - tt
-     - 41.9
+     - 41.8
      - 38.1
      - 0.000
-     - 0.000
+     - 0.080
    * - slow_cold
-     - 63.3
+     - 64.0
      - 59.0
-     - 0.015
-     - 0.115
+     - 0.000
+     - 0.085
    * - fast_hot
-     - 31.4
-     - 28.9
-     - 63.5
-     - 64.5
+     - 33.1
+     - 30.5
+     - 73.4
+     - 73.7
 
-The overshoot is the largest VREF above its final value, read from the bench's curves. At fast_hot VREF peaks at 1.256 V about 25 us after the start of the ramp and is back within 1 % by 29 to 31 us, so a load that samples VREF during start-up must wait for the start-up time. The figures are from R1 on the extracted core.
+The overshoot is the largest VREF above its final value, read from the bench's curves. At fast_hot VREF peaks at 1.265 V 25 to 28 us after the start of the ramp and is back within 1 % by 30.5 to 33.1 us, so a load that samples VREF during start-up must wait for the start-up time. The figures are from R1 on the extracted core.
 
-The ramp_dip bench ramps VDD from 0 in 1 ms, then drops it to 1.5 V for 100 us with 1 us edges and restores it. The output error 200 us after each event is given in the tables above. After the supply returns, VREF is back within 1 % in 31.4 us at tt, 7.9 us at slow_cold and 24.4 us at fast_hot (R1, ramp_dip bench, dip_time_us).
+The ramp_dip bench ramps VDD from 0 in 1 ms, then drops it to 1.5 V for 100 us with 1 us edges and restores it. The output error 200 us after each event is given in the tables above. After the supply returns, VREF is back within 1 % in 31.6 us at tt, 7.5 us at slow_cold and 24.4 us at fast_hot (R1, ramp_dip bench, dip_time_us).
 
-With the kit's self-heating on in every extracted npn13G2 (configuration selfheat), the 10 us ramps reach the same final values and settle within 0.0020 % at 200 us (R1). The temperature rise that self-heating gives in these units is below 1 mK, so the whole circuit simulates the npn13G2 leaves with selft=0.
+With the kit's self-heating on in every extracted npn13G2 (configuration selfheat), the 10 us ramps reach the same final values within 1 uV and settle within 0.0032 % at 200 us (R1). The temperature rise that self-heating gives in these units is below 1 mK, so the whole circuit simulates the npn13G2 leaves with selft=0.
 
 Trim
 ----
@@ -494,6 +502,7 @@ The output at 27 C moves about 1.93 mV a level code, and the slope about 8.8 ppm
 2. Measure the rise from 27 to 85 C at other slope codes, and choose the code whose rise is nearest -0.05 mV. A higher slope code gives a larger rise, about 0.6 mV a code.
 3. With that slope code, choose the level code that puts VREF at 27 C nearest 1.200 V.
 4. Tie or drive both codes.
+5. With both codes set, record the ratio VPTAT / VREF at 27 C and at 85 C, the two calibration points of the temperature output.
 
 The target of -0.05 mV is the rise that centres the trimmed curve in its box. In the fitted model of each corner the rise that puts the curve of the centre codes in its least box is -0.059 mV at tt, -0.011 mV at slow_cold and -0.085 mV at fast_hot (R3). The target is near their mean and within 0.04 mV of each, which is under a tenth of a slope step. The trim bench follows the procedure with a search (a probe code, a straight-line guess and its neighbours), then holds both codes and sweeps -20 to 85 C in 5 C steps, with 27 C added.
 
@@ -510,52 +519,52 @@ The target of -0.05 mV is the rise that centres the trimmed curve in its box. In
      - Trimmed TC (ppm/C)
      - Bow (ppm/C)
    * - tt
-     - 1.19599
-     - -1.33
-     - 1.10
+     - 1.19586
+     - -1.55
+     - 0.93
      - 8
      - 18
-     - 1.19981
-     - 0.96
+     - 1.19968
+     - 0.79
      - 0.70
    * - slow_cold
-     - 1.20205
-     - +16.60
-     - 17.72
+     - 1.20193
+     - +16.40
+     - 17.52
      - 6
      - 15
-     - 1.19985
-     - 0.82
+     - 1.19974
+     - 0.67
      - 0.66
    * - fast_hot
-     - 1.19238
-     - -10.85
-     - 9.59
+     - 1.19224
+     - -11.10
+     - 9.86
      - 9
      - 20
-     - 1.20012
-     - 1.41
-     - 0.91
+     - 1.19998
+     - 1.66
+     - 0.90
    * - passives_hot
-     - 1.18593
-     - -32.45
-     - 30.37
+     - 1.18581
+     - -32.63
+     - 30.58
      - 12
      - 23
-     - 1.19960
-     - 3.42
-     - 0.75
+     - 1.19947
+     - 3.22
+     - 0.74
    * - sf_wcs_hot_low
-     - 1.20210
-     - +16.49
-     - 17.66
+     - 1.20199
+     - +16.30
+     - 17.45
      - 6
      - 15
-     - 1.19991
-     - 0.81
+     - 1.19979
+     - 0.68
      - 0.68
 
-The table is R1's trim bench on the extracted core, in the configurations ladref, crossing_passives_hot and crossing_sf_wcs_hot. The trimmed curves at the three corners span 0.10 to 0.18 mV from -20 to 85 C. At passives_hot the bow is as small as at the corners, and the larger trimmed TC is residual slope that the nearest slope code leaves.
+The table is R1's trim bench on the extracted core, in the configurations ladref, crossing_passives_hot and crossing_sf_wcs_hot. The trimmed curves at the three corners span 0.085 to 0.21 mV from -20 to 85 C. At passives_hot the bow is as small as at the corners, and the larger trimmed TC is residual slope that the nearest slope code leaves.
 
 Trim map
 ^^^^^^^^
@@ -615,7 +624,7 @@ The largest level steps (near 2.1 mV) are those from code 15 to 16, where the la
 Trim ranges
 ^^^^^^^^^^^
 
-The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma of mismatch. In the map (R3) the mismatch moves each corner's model by up to 3 times 4.02 mV of VREF, carried by the PTAT current, by the CTAT current or by a mixture of the two, in 13 cases a corner. That sigma is R4's, from the circuit before the hot-end sink, and R1 gives 3.67 mV on 30 samples of the present one.
+The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma of mismatch. In the map (R3) the mismatch moves each corner's model by up to 3 times 4.02 mV of VREF, carried by the PTAT current, by the CTAT current or by a mixture of the two, in 13 cases a corner. That sigma is R4's, from the circuit before the hot-end sink, and R1 gives 3.44 mV on 30 samples of the present one.
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +647,7 @@ In the map the mismatch of the slope is modelled, because the mismatch bench run
 Trim under mismatch
 ^^^^^^^^^^^^^^^^^^^
 
-The trim search of the trim bench was run on 30 mismatch samples of the whole circuit at tt (R2). Seed 7 draws samples other than the 30 of the mismatch row. The run also repeats the trim at tt without mismatch, which gives R1's figures. Over the samples the untrimmed output at 27 C has a sigma of 3.11 mV, and the untrimmed slope from 27 to 85 C a sigma of 10.3 ppm/C (-23.0 to +18.8 ppm/C). The search used slope codes 6 to 11 and level codes 15 to 21.
+The trim search of the trim bench was run on 30 mismatch samples of the whole circuit at tt, on the circuit before the temperature output (R2). Seed 7 draws samples other than the 30 of the mismatch row. The run also repeats the trim at tt without mismatch, which gave the figures of the release run on the same commit. Over the samples the untrimmed output at 27 C has a sigma of 3.11 mV, and the untrimmed slope from 27 to 85 C a sigma of 10.3 ppm/C (-23.0 to +18.8 ppm/C). The search used slope codes 6 to 11 and level codes 15 to 21.
 
 ======  ====================  ==========  ==========  ========================  ==================  ===========
 Sample  Untrimmed TC (ppm/C)  Slope code  Level code  Trimmed VREF at 27 C (V)  Trimmed TC (ppm/C)  Bow (ppm/C)
@@ -676,6 +685,103 @@ Sample  Untrimmed TC (ppm/C)  Slope code  Level code  Trimmed VREF at 27 C (V)  
 ======  ====================  ==========  ==========  ========================  ==================  ===========
 
 After trim the median TC is 1.85 ppm/C and the worst 6.52 ppm/C (sample 70006), within the limit of 20 ppm/C in every sample and inside the 0.34 to 6.88 ppm/C that the trim map gives at tt. Five samples are above 4.5 ppm/C, the target that tc_trim_design sets at the corners: 70005 (4.81), 70006 (6.52), 70009 (4.65), 70020 (5.85) and 70026 (5.29 ppm/C). Sample 70006 also has the largest bow, 1.92 ppm/C, and two more samples have a bow above 1.35 ppm/C (70011 at 1.41 and 70023 at 1.56 ppm/C). The other four samples above 4.5 ppm/C have a bow of 0.58 to 1.22 ppm/C, so most of their trimmed TC is the residual slope that the nearest slope code leaves. The trimmed output at 27 C is within 0.561 mV of 1.200 V in half of the samples and within 0.911 mV in all of them (sample 70013), against the limit of 2 mV.
+
+Temperature output
+------------------
+
+VPTAT is a voltage proportional to absolute temperature for the patch's temperature sensor. A cascoded copy of the PTAT master, with the same stacks as the copy into R1, drives R_PTAT, a string of 120 main rppd units from VPTAT to VSS. R_PTAT is interleaved with R1 in core_res inside the same dummies, so the unit's temperature coefficient cancels and
+
+VPTAT = k_T (120 / 11) NF(T) V_T ln 8,  with NF(T) = NF (1 + TNF (T - T0)).
+
+The copy ratio k_T is 1. VPTAT is 0.503, 0.601 and 0.723 V at -20, 27 and 85 C, about 2.10 mV/K (R1, trim bench at tt), and it moves by less than 4 uV with the trim codes and the supply (R1, model bench). The copy carries I_P, and with it the collector-substrate leakage of the unmatched Q2 units. A second diode-connected npn13G2 unit in core_curv hangs on a tap of R_PTAT 56 units below VPTAT (PTAP) and draws a current that grows like that leakage past the 64 units below the tap. The tap's voltage is a fixed share of VPTAT, so the diode's exp(V/V_T) is nearly constant and its current follows its saturation current alone.
+
+VPTAT is an unbuffered output like VREF. Its source resistance is R_PTAT, about 0.6 MOhm, and its load must be high-impedance and at most 5 pF.
+
+Conversion
+^^^^^^^^^^
+
+The ADC reads the ratio r = VPTAT / VREF with VREF as its reference, so the absolute value of either output drops out to first order. The ratio follows
+
+r = a + b g(T),  g(T) = T_K (1 + TNF (T_K - 300.15 K)),  TNF = 1.5e-4 /K,
+
+where T_K is the temperature in kelvin and TNF is the npn13G2 card's temperature coefficient of the emission coefficient, held fixed as a second-order term. Two calibration points are taken after trim at the trim's two insertions, r_1 at 27 C and r_2 at 85 C. They give b = (r_2 - r_1) / (g(85 C) - g(27 C)) and a = r_1 - b g(27 C), and a reading is converted by the positive root of
+
+TNF T_K^2 + (1 - TNF 300.15 K) T_K - (r - a) / b = 0.
+
+``model/ptat.py`` implements this conversion (``two_point``), the straight line through the same points (``straight_line``) and the one-point conversion T = (T_1 + 273.15 K) r / r_1 - 273.15 K (``one_point``). The trim bench applies all three to its trimmed sweep from -20 to 85 C, and the error is the largest difference between the reading and the simulated temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 8 18 16
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Row (bench)
+   * - VPTAT at 27 C and centre codes
+     - 0.60060
+     - 0.60060
+     - 0.60062
+     - V
+     - 0.50 to 0.70
+     - ptat_v (trim)
+   * - Temperature error of the two-point conversion, -20 to 85 C, after trim
+     - 0.038
+     - 0.038
+     - 0.082
+     - C
+     - 0.5, and 0.2 (design)
+     - ptat_err, ptat_err_design (trim)
+   * - Temperature error of the straight line through the same points
+     - 0.70
+     - 0.73
+     - 0.78
+     - C
+     - none (stretch)
+     - ptat_err_linear (trim)
+   * - Temperature error of the one-point conversion at 27 C
+     - 3.33
+     - 3.33
+     - 3.39
+     - C
+     - none (stretch)
+     - ptat_err_1pt (trim)
+   * - Change of the reading over 2.3 to 3.6 V, larger of -20 and 85 C, after trim
+     - 0.00006
+     - 0.00006
+     - 0.00014
+     - C
+     - 0.1
+     - ptat_line (trim)
+   * - Sigma of the one-point reading at 27 C before calibration, against the nominal ratio 0.5022, 30 samples at tt
+     -
+     - 0.98
+     -
+     - C
+     - none (stretch)
+     - ptat_sigma (mismatch)
+   * - Model error on VPTAT, -20 to 85 C
+     - 0.0394
+     - 0.0472
+     - 0.0472
+     - mV
+     - 0.2
+     - model_ptat_err (model)
+
+The figures are from R1 on the extracted core. The error rows and ptat_line use the trimmed sweep at the codes of the trim table. The nominal ratio 0.5022 is VPTAT / VREF at tt, 27 C and centre codes without mismatch.
+
+.. figure:: ptat_error.png
+
+   Error of the two-point conversion against temperature at each corner, calibrated at 27 and 85 C on the trimmed sweep (R1, extracted core).
+
+With the sink the two-point conversion leaves a few hundredths of a degree. The largest error is +0.038 C at tt and +0.058 C at fast_hot, both at 70 C, and +0.082 C at slow_cold at -20 C. The sink's saturation current follows the HBT corner, as does the leakage that it offsets. The straight line through the same points leaves the card's TNF bend, 0.70 to 0.78 C at -20 C, and the one-point conversion is 3.3 to 3.4 C out at 85 C.
+
+Before calibration the reading at 27 C spreads by 0.98 C sigma over the mismatch samples. The untrimmed VREF (3.44 mV sigma) and the mismatch of the mirror copies and of R_PTAT against R1 set that spread. They enter the ratio to first order as a gain and an offset, which the two-point calibration removes, so both calibration points must be taken on every part. The calibrated error under mismatch has not been simulated. The figures are those of the ratio as simulated, and the ADC's own gain, offset, nonlinearity and quantisation errors are not included.
+
+The planted fault ptat_rhigh builds R_PTAT from rhigh in core_res's table, rebuilt into the netlist and the drawn cell. Its temperature coefficient is left in VPTAT, and ptat_err catches it with an error of 40.6 to 42.6 C at the three corners (R1).
 
 Noise
 -----
@@ -741,7 +847,7 @@ Model
     nref vdd 0 vref vptat trim_level4 trim_level3 trim_level2 trim_level1 trim_level0
     + trim_slope3 trim_slope2 trim_slope1 trim_slope0 ladref_fit
 
-The model bench writes the card of each corner, fitted by ``model/fit.py`` from its own transistor runs, as ``spec/model/CORNER/ladref_fit.model`` in its run folder. The defaults in ``model/ladref.va`` are the card of tt from R1, so an instance at another corner must take the card of its corner. The model gives the open-circuit output as
+The model bench writes the card of each corner, fitted by ``model/fit.py`` from its own transistor runs, as ``spec/model/CORNER/ladref_fit.model`` in its run folder. The defaults in ``model/ladref.va`` are a card of tt from the model bench on earlier commits (1d7baa7, and cb3427c for k_vptat and tc_vptat), so an instance must take the card of its corner from R1's model bench. The default supply current, for one, is that of the circuit before the temperature output, about 1 uA below R1's. The model gives the open-circuit output as
 
 V_open = R_out (I_P + I_C + I_EXP) (1 + k_supply (VDD - VDD_nominal))
 
@@ -762,11 +868,13 @@ VREF = V_open - I_sink N_sink R_unit(T),
 
 which the model solves as an implicit equation at VREF. The unit's temperature coefficient cancels in V_open, and R_unit(T) = R_unit (1 + TC1 (T - T0) + TC2 (T - T0)^2) carries it in the output resistance and the sink's drop. XIS, EA, XII and EA_IS are the npn13G2 card's temperature laws (2.3, 1.056 eV, 3.3 and 1.12 eV), NF is 1.018 with TNF 1.5e-4, and n is held at 1.31, the pair's subthreshold slope factor at 20 to 60 nA (``model/pair_slope.sp``). VREF is driven through R_out, so a 5 pF load sees a pole near 60 kHz. The supply current is a linear function of temperature and VDD. A trim pin reads as 1 above 0.85 V through a smooth step 10 mV wide.
 
-VPTAT is the PTAT copy into R_PTAT, which carries I_P and its leakage:
+VPTAT is the PTAT copy into R_PTAT, which carries I_P and its leakage, less the drop of its own sink:
 
-V_PTAT = (N_PTAT / N_R1) k_vptat (1 + tc_vptat (T - T0)) NF(T) V_T ln 8 + N_PTAT R_unit I_leak,
+V_PTAT,open = (N_PTAT / N_R1) k_vptat (1 + tc_vptat (T - T0)) NF(T) V_T ln 8 + N_PTAT R_unit I_leak,
 
-with N_PTAT = 120 and N_R1 = 11. It is driven through R_PTAT = N_PTAT R_unit(T), so the 5 pF load sees a pole near 53 kHz. The bench fits k_vptat and tc_vptat by linear least squares on the same points as VREF, with I_leak held at the VREF fit's value. The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8, while the copy into R_PTAT follows the current in R1 within 1e-5 (schematic at tt, centre codes, 3.0 V). VPTAT does not depend on the trim codes or the supply in the model. In the transistor runs it moves by less than 4 uV with them.
+VPTAT = V_PTAT,open - I_sink,P N_PB R_unit(T),
+
+with N_PTAT = 120, N_R1 = 11 and N_PB = 64, the units between PTAP and VSS. I_sink,P follows the law of I_sink with the same I_sink0 and V_tap = VPTAT N_PB / N_PTAT. VPTAT is driven through R_PTAT = N_PTAT R_unit(T), so the 5 pF load sees a pole near 53 kHz. The bench fits k_vptat and tc_vptat by linear least squares on the same points as VREF, with I_leak and I_sink0 held at the VREF fit's values and the sink taken at the measured VPTAT. The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8, while the copy into R_PTAT follows the current in R1 within 1e-5 (schematic at tt, centre codes, 3.0 V). VPTAT does not depend on the trim codes or the supply in the model. In R1's transistor runs it moves by less than 4 uV with them.
 
 At each corner the bench fits 36 points at six code and supply pairs (level 16 at slope 0, 8 and 15 at 15 C steps, levels 0 and 31 at slope 8 and the far supply at 35 C steps). It compares the model with the transistors on 24 points at level 21 with slope 5, level 10 with slope 10, level 31 with slope 15 and level 0 with slope 0, at 2.3 and 3.6 V from -20 to 85 C. These code and supply pairs are not used in the fit, and every level and slope bit is 1 in one of the first two codes and 0 in the other.
 
@@ -778,13 +886,13 @@ At each corner the bench fits 36 points at six code and supply pairs (level 16 a
      - slow_cold
      - fast_hot
    * - Largest VREF error on the comparison points, mV
-     - 0.0158
-     - 0.0143
-     - 0.0164
+     - 0.0157
+     - 0.0142
+     - 0.0161
    * - Fit residual, mV rms
-     - 0.0040
+     - 0.0041
      - 0.0035
-     - 0.0044
+     - 0.0046
    * - Largest supply current error, uA
      - 0.21
      - 0.17
@@ -792,43 +900,33 @@ At each corner the bench fits 36 points at six code and supply pairs (level 16 a
    * - Fitted curvature current at 27 C (i_exp0), nA
      - 11.6
      - 10.5
-     - 13.0
+     - 12.9
    * - Fitted leakage current at 27 C (i_leak0), pA
-     - 0.351
      - 0.350
-     - 0.354
-   * - Fitted saturation current of the sink at 27 C (i_sink0), A
+     - 0.350
+     - 0.357
+   * - Fitted saturation current of the sinks at 27 C (i_sink0), A
      - 1.12e-17
      - 0.84e-17
      - 1.40e-17
-
-The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly. With slope bit 2 wired to the bit 1 segment (the planted slope_bit fault), the same comparison gives 6.78 to 6.85 mV, and the fault is caught by model_err (R1). R3 ran the same bench on the same circuit and gave the same model errors.
-
-The VPTAT figures below come from the model bench on the schematic (``signoff sim signoff/ladref.toml model --corner CORNER --schematic`` on commit ef70ab3), whose VREF errors were 0.0162, 0.0134 and 0.0165 mV. The VPTAT error is held to 0.2 mV by model_ptat_err.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (schematic, model bench)
-     - tt
-     - slow_cold
-     - fast_hot
    * - Largest VPTAT error on the comparison points, mV
-     - 0.0285
-     - 0.0209
-     - 0.0333
+     - 0.0472
+     - 0.0394
+     - 0.0400
    * - VPTAT fit residual, mV rms
-     - 0.0172
-     - 0.0129
-     - 0.0200
+     - 0.0181
+     - 0.0154
+     - 0.0201
    * - Fitted gain (k_vptat)
-     - 1.00584
-     - 1.00584
-     - 1.00593
+     - 1.00554
+     - 1.00557
+     - 1.00559
    * - Fitted drift (tc_vptat), 1/K
-     - 1.49e-5
-     - 1.38e-5
+     - 1.50e-5
+     - 1.40e-5
      - 1.63e-5
+
+The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly. The VPTAT error is held to 0.2 mV by model_ptat_err. With slope bit 2 wired to the bit 1 segment (the planted slope_bit fault), the same comparison gives 6.78 to 6.85 mV, and the fault is caught by model_err (R1).
 
 Layout
 ------
@@ -852,16 +950,16 @@ The four drawn core leaves come from ``layout/core.py``. Each passes the kit's D
      - +0.54 to +0.77 %
    * - core_curv
      - 3111
-     - 21 devices, 7 ports
-     - 81 fF
+     - 22 devices, 8 ports
+     - 82 fF
      - curvature current into VREF at 1.2 V, 9.5 to 66 nA
      - 10.2 to 27.5 nA
    * - core_res
-     - 35810
-     - 217 devices, 8 ports
-     - 2642 fF and 363 resistors
-     - R2/R1 and R_out/R1 against 93/11 and 107/11, -0.1 to +0.1 %
-     - -0.013 to -0.015 %
+     - 56781
+     - 339 devices, 10 ports
+     - 4271 fF and 651 resistors
+     - R2/R1, R_out/R1 and R_PTAT/R1 against 93/11, 107/11 and 120/11, -0.1 to +0.1 %
+     - -0.029 to -0.034 %
    * - core_trim
      - 14232
      - 152 devices, 13 ports
@@ -869,23 +967,31 @@ The four drawn core leaves come from ``layout/core.py``. Each passes the kit's D
      - largest switch resistance, at most 50 Ohm
      - 20.2 to 21.7 Ohm
    * - total drawn
-     - 131991
+     - 152962
      -
      -
      -
      -
 
-The planted dummy_emitter fault of core_npn, which wires a dummy's emitter to YQ, is caught by LVS (R1). ``layout/rules.py`` measures the kit's LU.b and wide-line spacing rules on every drawn leaf in ``make test``. Its figures for the present cells are not recorded here.
+core_res holds R1, R2, R_out and R_PTAT in four rows of rppd units, 51 um apart. Every string is spread over all four rows, interleaved with the others, and every row has a dummy at each end. R_out is tapped 68 units below VREF (RTAP) and R_PTAT 56 units below VPTAT (PTAP). core_curv holds Q3 and Q4 in a 4 by 4 checkerboard, the weak-inversion pair as ABBA and the PMOS mirror, with the two hot-end sinks below its first two columns: the sink of VREF from RTAP to RT and the sink of VPTAT from PTAP to VSS.
+
+The planted dummy_emitter fault of core_npn, which wires a dummy's emitter to YQ, is caught by LVS (R1). ``layout/rules.py`` measures the kit's LU.b and wide-line spacing rules on every drawn leaf in ``make test``. On the cells of R1's leaf runs the largest distance from an N+ area to a substrate tie is 2.10 um in core_npn, 8.80 um in core_curv and 13.12 um in core_trim (limit 20 um), core_res holds no N+ area, and the smallest wide-line margin is +0.105 um (M1.e, core_curv).
 
 .. figure:: layout_core_npn.png
 
    core_npn, the npn13G2 array.
 
+.. figure:: layout_core_curv.png
+
+   core_curv, the curvature generator with the two hot-end sinks in its bottom row.
+
+.. figure:: layout_core_res.png
+
+   core_res, the four resistor strings in four rows.
+
 .. figure:: layout_core_trim.png
 
    core_trim, the trim segments, switches and input stages.
-
-The pictures of core_curv and core_res in this folder were drawn before the hot-end sink and its tap were added, and are not shown.
 
 Curves
 ------
@@ -896,9 +1002,13 @@ Curves
 
    VREF after trim against temperature at each corner, with the codes of the trim table (R1, extracted core).
 
+.. figure:: ptat_error.png
+
+   Temperature error of the two-point conversion of VPTAT / VREF against temperature at each corner, calibrated at 27 and 85 C on the same trimmed sweeps (R1, extracted core).
+
 .. figure:: trim_transfer.png
 
-   Trim transfer of the fitted model: VREF at 27 C against the level code at slope 8, and the slope from 27 to 85 C against the slope code at level 16 (R3, model).
+   Trim transfer of the fitted model: VREF at 27 C against the level code at slope 8, and the slope from 27 to 85 C against the slope code at level 16 (R3, model of the circuit before the temperature output).
 
 .. figure:: psrr.png
 
