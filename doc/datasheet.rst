@@ -777,7 +777,7 @@ The figures are from R1 on the extracted core. The error rows and ptat_line use 
 
    Error of the two-point conversion against temperature at each corner, calibrated at 27 and 85 C on the trimmed sweep (R1, extracted core).
 
-With the sink the two-point conversion leaves a few hundredths of a degree. The largest error is +0.038 C at tt and +0.058 C at fast_hot, both at 70 C, and +0.082 C at slow_cold at -20 C. The sink's saturation current follows the HBT corner, as does the leakage that it offsets. The straight line through the same points leaves the card's TNF bend, 0.70 to 0.78 C at -20 C, and the one-point conversion is 3.3 to 3.4 C out at 85 C.
+With the sink the two-point conversion leaves a few hundredths of a degree. The largest error is +0.038 C at tt and +0.058 C at fast_hot, both at 70 C, and +0.082 C at slow_cold at -20 C. The sink's saturation current follows the HBT corner (0.74 and 1.26 times the typical at the worst and best cases) while the card's collector-substrate current that it offsets stays, so slow_cold is left slightly under-corrected at the cold end. The straight line through the same points leaves the card's TNF bend, 0.70 to 0.78 C at -20 C, and the one-point conversion is 3.3 to 3.4 C out at 85 C.
 
 Before calibration the reading at 27 C spreads by 0.98 C sigma over the mismatch samples. The untrimmed VREF (3.44 mV sigma) and the mismatch of the mirror copies and of R_PTAT against R1 set that spread. They enter the ratio to first order as a gain and an offset, which the two-point calibration removes, so both calibration points must be taken on every part. The calibrated error under mismatch has not been simulated. The figures are those of the ratio as simulated, and the ADC's own gain, offset, nonlinearity and quantisation errors are not included.
 
