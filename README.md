@@ -132,7 +132,7 @@ A trim input reads as 1 above 1.6 V and as 0 below 0.4 V. Each input enters the 
 
 The project needs these tools on the PATH: ngspice 45, `signoff` (the sign-off command installed on this machine), Magic and KLayout (which signoff calls for DRC, LVS and extraction), OpenVAF (which compiles the model), Python 3 with its venv module, and the IHP SG13G2 PDK under `PDK_ROOT`. The Makefile makes a virtual environment in `build/venv` with numpy, pytest and the klayout module from PyPI, runs every Python step in it and puts it first on the PATH, so the command benches that signoff starts run in it too. The layout script runs with `$PYTHON_EXE` where it is set, and in that environment otherwise. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has met every check except those listed in `signoff/pending`.
 
-On a fresh machine, the main job (the whole circuit from a 10 us supply ramp at the typical corner, printing VREF, VREG and the supply current):
+On a fresh machine, the main job (the whole circuit from a 10 us supply ramp at the typical corner, printing VREF, VREG, VPTAT and the supply current):
 
     make main
 
@@ -140,7 +140,7 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 
     make test
 
-`.ci/run` installs make, git and Python's venv module with apt and then calls `make test`. Run as a new user would, in a fresh clone of commit 7b800cd with a copy of the shared documents beside it, an empty HOME and only /usr/local/bin, /usr/bin and /bin on the PATH (2026-12-25, this 8-core machine), it took 20 min 43 s of wall time, 858 s of it in the rows of the whole circuit and 313 s in its two faults, and exited with status 0. Every configuration in `signoff/` ended SIGNOFF PASS, 172 tests passed, and the pending list printed its one stretch row. The only later commit adds this paragraph.
+`.ci/run` installs make, git and Python's venv module with apt and then calls `make test`. Run as a new user would, in a fresh clone of commit c13a166 with a copy of the shared documents beside it, under `env -i` with an empty HOME, only /usr/local/bin, /usr/bin and /bin on the PATH and PDK_ROOT (2026-12-26, this 8-core machine), it took 28 min 38 s of wall time, 999 s of it in the rows of the whole circuit and 481 s in its three faults, and exited with status 0. Every configuration in `signoff/` ended SIGNOFF PASS, 239 tests passed, and the pending list printed its one stretch row. That is within the 30 minutes that CI is held to, with 1 min 22 s to spare. The later commits change only documents.
 
 `make layout` draws the four core leaves into `build/gds/`, and `make extract` writes signoff's extraction of core_npn and core_curv with selft=0 added. `make trim` runs the trim search at the typical corner. `make model` compiles the Verilog-A model into `build/model/ladref.osdi`. `make trim-map` runs the model bench at every corner and then `model/trim_map.py` on its fitted cards, writing `build/trim-map/report.txt` and `doc/trim_transfer.png`; it takes about 7 minutes and installs matplotlib into the environment. `make trim-mismatch` runs the trim search on 30 mismatch samples at tt with seed 7 and prints each sample's untrimmed TC, codes, trimmed output, trimmed TC, bow, VPTAT at 27 C and temperature reading error after calibration, then the median and the worst (`build/trim-mismatch/summary.txt`, about an hour on three cores). `make crossings` runs every bench of the whole circuit and of the drawn leaves at the crossings of the specification's ranges and at the skewed MOS corners, outside CI (78 minutes on three cores for the whole circuit), and `doc/crossings.rst` records its figures. `make mismatch-groups` runs the VREF sigma of each device group (43 and 68 minutes on three cores in the two runs of the datasheet), and `make filter` the noise and start-up time with an RC filter at VREF (7 minutes); the datasheet records both. `python3 doc/plots.py build/signoff/ladref` draws the datasheet curves from a finished sign-off run, and needs matplotlib.
 
