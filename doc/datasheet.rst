@@ -491,7 +491,7 @@ The overshoot is the largest VREF above its final value, read from the bench's c
 
 The ramp_dip bench ramps VDD from 0 in 1 ms, then drops it to 1.5 V for 100 us with 1 us edges and restores it. The output error 200 us after each event is given in the tables above. After the supply returns, VREF is back within 1 % in 31.6 us at tt, 7.5 us at slow_cold and 24.4 us at fast_hot (R1, ramp_dip bench, dip_time_us).
 
-With the kit's self-heating on in every extracted npn13G2 (configuration selfheat), the 10 us ramps reach the same final values within 1 uV and settle within 0.0032 % at 200 us (R1). The temperature rise that self-heating gives in these units is below 1 mK, so the whole circuit simulates the npn13G2 leaves with selft=0.
+With the kit's self-heating on in every extracted npn13G2 (configuration selfheat), the 10 us ramps reach the same final values within 1 uV and settle within 0.0032 % at 200 us (R1). The temperature rise that self-heating gives in these units is below 1 mK (Design failures, the stalled start-up transient), so the whole circuit simulates the npn13G2 leaves with selft=0.
 
 Trim
 ----
@@ -812,7 +812,7 @@ The bench integrates the density over one spectrum at 20 points a decade. The ki
 RC filter at VREF
 ^^^^^^^^^^^^^^^^^
 
-VREF is driven through R_out, about 0.56 MOhm at tt and centre codes, so a capacitor from VREF to ground forms a low-pass filter with no part in series. ``make filter`` (``signoff sim doc/filter.toml filter_noise filter_startup --corner tt --at cfilt=10n,100n,1u``) runs ``.noise`` with an ideal external capacitor in place of the 5 pF load, and a 10 us supply ramp to 3.0 V with the same capacitor. The table is R5, on commit 90fcb8d, before the hot-end sink and the start-up retune, and it was not repeated on the present circuit. With the 5 pF load, R1's noise figures and output resistance agree within 1 % with those of R5's circuit, so the table is given as a guide.
+VREF is driven through R_out, about 0.56 MOhm at tt and centre codes, so a capacitor from VREF to ground forms a low-pass filter with no part in series. ``make filter`` (``signoff sim doc/filter.toml filter_noise filter_startup --corner tt --at cfilt=10n,100n,1u``) runs ``.noise`` with an ideal external capacitor in place of the 5 pF load, and a 10 us supply ramp to 3.0 V with the same capacitor. The table is R5, on commit 90fcb8d, before the hot-end sink and the start-up retune, and it was not repeated on the present circuit. The table is therefore a guide only.
 
 .. list-table::
    :header-rows: 1
@@ -874,7 +874,7 @@ V_PTAT,open = (N_PTAT / N_R1) k_vptat (1 + tc_vptat (T - T0)) NF(T) V_T ln 8 + N
 
 VPTAT = V_PTAT,open - I_sink,P N_PB R_unit(T),
 
-with N_PTAT = 120, N_R1 = 11 and N_PB = 64, the units between PTAP and VSS. I_sink,P follows the law of I_sink with the same I_sink0 and V_tap = VPTAT N_PB / N_PTAT. VPTAT is driven through R_PTAT = N_PTAT R_unit(T), so the 5 pF load sees a pole near 53 kHz. The bench fits k_vptat and tc_vptat by linear least squares on the same points as VREF, with I_leak and I_sink0 held at the VREF fit's values and the sink taken at the measured VPTAT. The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8, while the copy into R_PTAT follows the current in R1 within 1e-5 (schematic at tt, centre codes, 3.0 V). VPTAT does not depend on the trim codes or the supply in the model. In R1's transistor runs it moves by less than 4 uV with them.
+with N_PTAT = 120, N_R1 = 11 and N_PB = 64, the units between PTAP and VSS. I_sink,P follows the law of I_sink with the same I_sink0 and V_tap = VPTAT N_PB / N_PTAT. VPTAT is driven through R_PTAT = N_PTAT R_unit(T), so the 5 pF load sees a pole near 53 kHz. The bench fits k_vptat and tc_vptat by linear least squares on the same points as VREF, with I_leak and I_sink0 held at the VREF fit's values and the sink taken at the measured VPTAT. The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8, while the copy into R_PTAT follows the current in R1 within 1e-5 (a temperature sweep of the schematic at tt, centre codes and 3.0 V, outside the sign-off, on the circuit of commit 9bb0176 before the second sink). VPTAT does not depend on the trim codes or the supply in the model. In R1's transistor runs it moves by less than 4 uV with them.
 
 At each corner the bench fits 36 points at six code and supply pairs (level 16 at slope 0, 8 and 15 at 15 C steps, levels 0 and 31 at slope 8 and the far supply at 35 C steps). It compares the model with the transistors on 24 points at level 21 with slope 5, level 10 with slope 10, level 31 with slope 15 and level 0 with slope 0, at 2.3 and 3.6 V from -20 to 85 C. These code and supply pairs are not used in the fit, and every level and slope bit is 1 in one of the first two codes and 0 in the other.
 
