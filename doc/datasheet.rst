@@ -46,8 +46,8 @@ Every figure names the run that made it and whether it comes from the extracted 
      - ``signoff run --release -j 9 signoff/ladref.toml`` on commit d073c30, 2026-12-26, started 01:58 UTC, ngspice 45, for the whole circuit (ladref), and ``signoff run --release`` on commit b0fe22f, 2026-12-26, for every other configuration in ``signoff/``: the supply ramps with self-heating (selfheat), the four crossing configurations and the four drawn leaves. Every configuration ended SIGNOFF PASS.
      - extracted core, and each leaf extracted against its schematic
    * - R2
-     - ``make trim-mismatch`` on commit 1d7baa7, 2026-12-25, which runs ``signoff sim signoff/ladref.toml trim --corner tt --samples 30 --seed 7 -j 3 --out build/trim-mismatch`` and summarises it with ``measure.trim_mismatch``
-     - extracted core of the circuit before the temperature output, 30 mismatch samples at tt
+     - the commands of ``make trim-mismatch`` on commit a2b8678, 2026-12-26, on seven cores: ``signoff sim signoff/ladref.toml trim --corner tt --samples 30 --seed 7 -j 7 --out build/trim-mismatch``, then ``python -m measure.trim_mismatch build/trim-mismatch``
+     - extracted core, 30 mismatch samples at tt
    * - R3
      - the commands of ``make trim-map`` on commit b97c568: the model bench ``signoff sim signoff/ladref.toml model -j 3 --out build/trim-map/model``, then ``model/trim_map.py`` on its fitted cards with ``--target-mv -0.05``
      - model, fitted on the extracted core of the circuit before the temperature output
@@ -60,7 +60,7 @@ Every figure names the run that made it and whether it comes from the extracted 
 
 Commits b0fe22f to d073c30 change only the Makefile, a measurement summary that sign-off does not use, tests and documents, so R1's runs on b0fe22f stand for d073c30.
 
-R2 and R3 ran on the circuit before the temperature output (commit 1d7baa7 differs from b97c568 only in the slope target of the trim search and in the documents). The VPTAT copy and its sink touch the VREF path only through the load of the copy's gates on the mirror's bias lines (GP and VCP) and through the supply current. R1's trim bench chose the same codes at the three corners as the release run of 1d7baa7, with the untrimmed output at 27 C 0.12 to 0.14 mV lower and the untrimmed slope 0.20 to 0.25 ppm/C lower. R4 and R5 ran before the hot-end sink and the start-up retune. None of these four runs was repeated on the present circuit, and their figures are given only where this datasheet has no other, each marked as such.
+Commit a2b8678 differs from d073c30 only in tests, documents and a refactoring of two checks in the trim search that does not change its figures, so R2 runs the circuit of R1. R3 ran on the circuit before the temperature output. The VPTAT copy and its sink touch the VREF path only through the load of the copy's gates on the mirror's bias lines (GP and VCP) and through the supply current. R1's trim bench chose the same codes at the three corners as the release run of 1d7baa7, with the untrimmed output at 27 C 0.12 to 0.14 mV lower and the untrimmed slope 0.20 to 0.25 ppm/C lower. R4 and R5 ran before the hot-end sink and the start-up retune. None of these three runs was repeated on the present circuit, and their figures are given only where this datasheet has no other, each marked as such.
 
 Ports
 -----
@@ -642,49 +642,51 @@ The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma
      - -70.8 to -72.8 ppm/C at code 0, +59.0 to +60.6 ppm/C at code 15
      - 2 codes below at slow_cold and 2 codes above at fast_hot
 
-In the map the mismatch of the slope is modelled, because the mismatch bench runs at 27 C only. R2 gives it on the transistors at tt, where the model's spread of -33.8 to +32.2 ppm/C covers the -23.0 to +18.8 ppm/C of its 30 samples.
+In the map the mismatch of the slope is modelled, because the mismatch bench runs at 27 C only. R2 gives it on the transistors at tt, where the model's spread of -33.8 to +32.2 ppm/C covers the -15.8 to +23.8 ppm/C of its 30 samples.
 
 Trim under mismatch
 ^^^^^^^^^^^^^^^^^^^
 
-The trim search of the trim bench was run on 30 mismatch samples of the whole circuit at tt, on the circuit before the temperature output (R2). Seed 7 draws samples other than the 30 of the mismatch row. The run also repeats the trim at tt without mismatch, which gave the figures of the release run on the same commit. Over the samples the untrimmed output at 27 C has a sigma of 3.11 mV, and the untrimmed slope from 27 to 85 C a sigma of 10.3 ppm/C (-23.0 to +18.8 ppm/C). The search used slope codes 6 to 11 and level codes 15 to 21.
+The trim search of the trim bench was run on 30 mismatch samples of the whole circuit at tt (R2). Seed 7 draws samples other than the 30 of the mismatch row. The run also repeats the trim at tt without mismatch, which gave the figures of R1. Over the samples the untrimmed output at 27 C has a sigma of 3.48 mV, and the untrimmed slope from 27 to 85 C a sigma of 10.3 ppm/C (-15.8 to +23.8 ppm/C). The search used slope codes 5 to 10 and level codes 15 to 22. The last two columns are VPTAT at 27 C and centre codes before trim, and the largest error of the datasheet's conversion over the trimmed sweep, with each sample calibrated at its own 27 and 85 C points.
 
-======  ====================  ==========  ==========  ========================  ==================  ===========
-Sample  Untrimmed TC (ppm/C)  Slope code  Level code  Trimmed VREF at 27 C (V)  Trimmed TC (ppm/C)  Bow (ppm/C)
-======  ====================  ==========  ==========  ========================  ==================  ===========
-70001   8.32                  9           18          1.19920                   0.81                0.76
-70002   4.40                  9           16          1.20033                   4.33                1.10
-70003   18.90                 6           17          1.19916                   1.78                0.74
-70004   1.54                  8           17          1.19980                   1.60                1.16
-70005   5.05                  8           20          1.20073                   4.81                0.58
-70006   15.21                 7           15          1.19973                   6.52                1.92
-70007   19.59                 6           17          1.20044                   2.05                0.38
-70008   7.26                  7           19          1.20091                   1.59                0.40
-70009   4.88                  8           20          1.20038                   4.65                0.88
-70010   10.18                 9           19          1.20077                   2.16                0.32
-70011   9.12                  7           19          1.20029                   1.44                1.41
-70012   6.40                  7           16          1.20036                   2.52                1.14
-70013   7.18                  9           18          1.19909                   0.97                0.29
-70014   1.65                  8           18          1.19949                   1.81                0.73
-70015   8.34                  7           18          1.19991                   1.21                0.40
-70016   0.45                  8           20          1.19961                   0.59                0.35
-70017   1.87                  8           19          1.20030                   1.59                0.65
-70018   7.47                  9           20          1.19928                   1.39                0.89
-70019   3.50                  9           19          1.19912                   4.48                0.39
-70020   6.00                  8           17          1.20049                   5.85                1.22
-70021   7.40                  7           17          1.19938                   1.89                0.75
-70022   10.11                 7           16          1.20038                   1.80                0.89
-70023   5.49                  9           19          1.19922                   3.42                1.56
-70024   1.78                  8           18          1.20003                   1.59                0.32
-70025   9.48                  9           20          1.20071                   1.36                0.74
-70026   11.10                 10          19          1.19932                   5.29                1.05
-70027   1.19                  8           17          1.20026                   1.24                1.07
-70028   18.74                 6           16          1.20082                   2.00                1.12
-70029   13.80                 6           18          1.20090                   3.58                0.46
-70030   20.76                 11          21          1.19925                   4.00                0.31
-======  ====================  ==========  ==========  ========================  ==================  ===========
+======  ====================  ==========  ==========  ========================  ==================  ===========  =================  =================
+Sample  Untrimmed TC (ppm/C)  Slope code  Level code  Trimmed VREF at 27 C (V)  Trimmed TC (ppm/C)  Bow (ppm/C)  VPTAT at 27 C (V)  Reading error (C)
+======  ====================  ==========  ==========  ========================  ==================  ===========  =================  =================
+70001   10.89                 9           18          1.20045                   2.61                0.84         0.6001             0.035
+70002   2.67                  8           20          1.20047                   2.90                0.34         0.5967             0.096
+70003   8.52                  7           17          1.19904                   1.87                1.72         0.6007             0.052
+70004   5.71                  7           18          1.20043                   3.35                0.17         0.6016             0.058
+70005   1.36                  8           15          1.19936                   1.74                0.59         0.6060             0.076
+70006   19.18                 6           17          1.20021                   2.86                1.73         0.6031             0.062
+70007   9.23                  7           16          1.20054                   0.78                0.44         0.6041             0.089
+70008   9.18                  7           17          1.20002                   0.98                0.84         0.6018             0.043
+70009   1.79                  8           19          1.20027                   2.00                1.22         0.5984             0.106
+70010   7.75                  9           18          1.19983                   0.58                0.36         0.5989             0.051
+70011   25.59                 5           18          1.20004                   1.37                1.17         0.6031             0.063
+70012   18.26                 6           15          1.19999                   1.34                0.89         0.6076             0.075
+70013   9.30                  9           22          1.20057                   1.57                0.58         0.5980             0.041
+70014   13.36                 10          19          1.19931                   3.15                0.18         0.5989             0.074
+70015   7.87                  9           18          1.19932                   0.76                0.55         0.5978             0.045
+70016   9.47                  9           19          1.19904                   1.48                0.59         0.5969             0.041
+70017   1.50                  8           16          1.19944                   1.50                1.36         0.6036             0.048
+70018   4.32                  9           19          1.20011                   3.68                0.67         0.5998             0.052
+70019   4.92                  8           16          1.20060                   4.92                1.15         0.6041             0.043
+70020   4.22                  9           19          1.19954                   3.75                0.43         0.6008             0.039
+70021   1.74                  8           16          1.19931                   1.74                1.21         0.6033             0.052
+70022   7.23                  7           16          1.20053                   1.54                0.91         0.6029             0.057
+70023   10.30                 9           18          1.20043                   2.13                0.59         0.5974             0.055
+70024   1.57                  8           18          1.19927                   1.43                1.34         0.6011             0.063
+70025   13.66                 10          22          1.20021                   2.62                0.43         0.5971             0.036
+70026   2.22                  8           20          1.19952                   2.44                0.86         0.5984             0.055
+70027   13.40                 10          16          1.19968                   3.17                0.49         0.6000             0.063
+70028   13.89                 7           18          1.19939                   4.67                1.02         0.6008             0.032
+70029   6.95                  7           16          1.19910                   1.82                1.07         0.6008             0.035
+70030   6.71                  9           20          1.20054                   1.40                0.43         0.5972             0.081
+======  ====================  ==========  ==========  ========================  ==================  ===========  =================  =================
 
-After trim the median TC is 1.85 ppm/C and the worst 6.52 ppm/C (sample 70006), within the limit of 20 ppm/C in every sample and inside the 0.34 to 6.88 ppm/C that the trim map gives at tt. Five samples are above 4.5 ppm/C, the target that tc_trim_design sets at the corners: 70005 (4.81), 70006 (6.52), 70009 (4.65), 70020 (5.85) and 70026 (5.29 ppm/C). Sample 70006 also has the largest bow, 1.92 ppm/C, and two more samples have a bow above 1.35 ppm/C (70011 at 1.41 and 70023 at 1.56 ppm/C). The other four samples above 4.5 ppm/C have a bow of 0.58 to 1.22 ppm/C, so most of their trimmed TC is the residual slope that the nearest slope code leaves. The trimmed output at 27 C is within 0.561 mV of 1.200 V in half of the samples and within 0.911 mV in all of them (sample 70013), against the limit of 2 mV.
+After trim the median TC is 1.85 ppm/C and the worst 4.92 ppm/C (sample 70019), within the limit of 20 ppm/C in every sample. Two samples are above 4.5 ppm/C, the target that tc_trim_design sets at the corners: 70019 (4.92) and 70028 (4.67 ppm/C), each with a bow near 1 ppm/C (1.15 and 1.02), so most of their trimmed TC is the residual slope that the nearest slope code leaves. Three samples have a bow above 1.35 ppm/C: 70003 (1.72), 70006 (1.73) and 70017 (1.36 ppm/C). The trimmed output at 27 C is within 0.506 mV of 1.200 V in half of the samples and within 0.964 mV in all of them (sample 70016), against the limit of 2 mV.
+
+VPTAT at 27 C spreads from 0.5967 to 0.6076 V (2.84 mV sigma) before calibration. After each sample's two calibration points the conversion's largest error over -20 to 85 C has a median of 0.053 C and a worst of 0.106 C (sample 70009), within the 0.2 C design target in every sample, so the two-point calibration takes out the mismatch of the copies and of R_PTAT against R1 along with the offset of VREF.
 
 Temperature output
 ------------------
@@ -779,7 +781,7 @@ The figures are from R1 on the extracted core. The error rows and ptat_line use 
 
 With the sink the two-point conversion leaves a few hundredths of a degree. The largest error is +0.038 C at tt and +0.058 C at fast_hot, both at 70 C, and +0.082 C at slow_cold at -20 C. The sink's saturation current follows the HBT corner (0.74 and 1.26 times the typical at the worst and best cases) while the card's collector-substrate current that it offsets stays, so slow_cold is left slightly under-corrected at the cold end. The straight line through the same points leaves the card's TNF bend, 0.70 to 0.78 C at -20 C, and the one-point conversion is 3.3 to 3.4 C out at 85 C.
 
-Before calibration the reading at 27 C spreads by 0.98 C sigma over the mismatch samples. The untrimmed VREF (3.44 mV sigma) and the mismatch of the mirror copies and of R_PTAT against R1 set that spread. They enter the ratio to first order as a gain and an offset, which the two-point calibration removes, so both calibration points must be taken on every part. The calibrated error under mismatch has not been simulated. The figures are those of the ratio as simulated, and the ADC's own gain, offset, nonlinearity and quantisation errors are not included.
+Before calibration the reading at 27 C spreads by 0.98 C sigma over the mismatch samples. The untrimmed VREF (3.44 mV sigma) and the mismatch of the mirror copies and of R_PTAT against R1 set that spread. They enter the ratio to first order as a gain and an offset, which the two-point calibration removes, so both calibration points must be taken on every part. Calibrated on each of the 30 samples of R2, the conversion's largest error over -20 to 85 C is 0.053 C in the median and 0.106 C at worst. The figures are those of the ratio as simulated, and the ADC's own gain, offset, nonlinearity and quantisation errors are not included.
 
 The planted fault ptat_rhigh builds R_PTAT from rhigh in core_res's table, rebuilt into the netlist and the drawn cell. Its temperature coefficient is left in VPTAT, and ptat_err catches it with an error of 40.6 to 42.6 C at the three corners (R1).
 

@@ -76,7 +76,7 @@ The project's rows of the temperature output, on the same run. The reading is th
 | ptat_err_1pt, one point at 27 C (stretch) | none | 3.33 to 3.39 C | slow_cold, 85 C |
 | ptat_sigma, one-point reading at 27 C before calibration, 30 samples (stretch) | none | 0.98 C | tt |
 
-The trimmed TC at the crossing passives_hot (ff MOS, wcs resistors and capacitors, bcs npn13G2, 3.6 V) is the row tc_trim_passives of `signoff/crossing_passives_hot.toml`, at most 8 ppm/C; the release run of that configuration on commit b0fe22f gives 3.22 ppm/C (SIGNOFF PASS). Commits b0fe22f to d073c30 change only the Makefile, a measurement summary that sign-off does not use, tests and documents, so the release runs of the other configurations on b0fe22f, each of which ended SIGNOFF PASS, stand for d073c30. The trim search picks slope code 8 and level code 18 at tt, 6 and 15 at slow_cold and 9 and 20 at fast_hot, and aims the rise from 27 to 85 C at -0.05 mV, the rise that centres the fitted model's curve in its least box (`make trim-map` on commit b97c568, the circuit before the temperature output). `make trim-mismatch` on commit 1d7baa7, also before the temperature output, ran the same search on 30 mismatch samples at tt (seed 7): the trimmed TC has a median of 1.85 ppm/C and a worst of 6.52 ppm/C (sample 70006, whose bow is 1.92 ppm/C), five samples trim above 4.5 ppm/C, and the trimmed VREF is within 0.91 mV of 1.200 V in every sample. The datasheet lists every sample.
+The trimmed TC at the crossing passives_hot (ff MOS, wcs resistors and capacitors, bcs npn13G2, 3.6 V) is the row tc_trim_passives of `signoff/crossing_passives_hot.toml`, at most 8 ppm/C; the release run of that configuration on commit b0fe22f gives 3.22 ppm/C (SIGNOFF PASS). Commits b0fe22f to d073c30 change only the Makefile, a measurement summary that sign-off does not use, tests and documents, so the release runs of the other configurations on b0fe22f, each of which ended SIGNOFF PASS, stand for d073c30. The trim search picks slope code 8 and level code 18 at tt, 6 and 15 at slow_cold and 9 and 20 at fast_hot, and aims the rise from 27 to 85 C at -0.05 mV, the rise that centres the fitted model's curve in its least box (`make trim-map` on commit b97c568, the circuit before the temperature output). `make trim-mismatch`'s commands on commit a2b8678 (on seven cores) ran the same search on 30 mismatch samples at tt (seed 7): the trimmed TC has a median of 1.85 ppm/C and a worst of 4.92 ppm/C (sample 70019), two samples trim above 4.5 ppm/C, the trimmed VREF is within 0.964 mV of 1.200 V in every sample, and the temperature reading, calibrated on each sample at 27 and 85 C, is within 0.106 C over -20 to 85 C (median 0.053 C). The datasheet lists every sample.
 
 The bow is the box of the trimmed sweep after the straight line that makes it least, the part of the curve that no slope code can remove. The 968 Q2 units of core_npn draw the npn13G2's collector-substrate saturation current past their emitters and the 121 Q1 units an eighth of it, which lifts I_P by about 0.6 nA at 85 C. One diode-connected npn13G2 in core_curv sits across the 39 fixed units of R_out between a tap 68 units below VREF and RT, and its current, which grows like that leakage, takes the resulting hook back out of VREF. The PTAT copy carries the same leakage into VPTAT, and a second unit in core_curv, on a tap of R_PTAT 56 units below VPTAT, takes it out across the 64 units below the tap. With it the temperature reading is within 0.038 to 0.082 C, and a straight line through the same calibration points, which ignores the card's TNF, is 0.70 to 0.78 C out. The design failures give the decomposition, the attempts and the figures.
 
@@ -90,7 +90,7 @@ The whole circuit has three planted faults, and each is caught. With slope bit 2
 
 `signoff/pending`, which CI prints, holds one row: the start-up time to 1 %, a stretch row of the project's own, misses its aim of 50 us with 30.5 to 64.0 us (release run of ladref on commit d073c30, 64.0 us at slow_cold and 2.3 V). It gates nothing, so it is listed under a key of the project's own, and no row, cell or fault of the specification or of the project's gating rows is open or unbuilt. `signoff run --release` ended SIGNOFF PASS on ladref on commit d073c30 and on every other configuration in `signoff/` on commit b0fe22f (2026-12-26): selfheat, the four crossing cases and the four core leaves, with every planted fault caught.
 
-Figures that were not made again on the present circuit, each on the circuit of its commit: the trim map (`make trim-map` on commit b97c568), the trim on 30 mismatch samples (`make trim-mismatch` on commit 1d7baa7), 100 mismatch samples at tt (`make mismatch-100`, 4.02 mV on commit 471cbc3, against the design target of 4.5 mV), the sigma of each device group (`make mismatch-groups` on commits 5c3c8db and 90fcb8d), the RC filter at VREF (`make filter` on commit 90fcb8d) and the crossings (`make crossings` on commit 90fcb8d, in the document "Crossings"). The datasheet gives them with their runs.
+Figures that were not made again on the present circuit, each on the circuit of its commit: the trim map (`make trim-map` on commit b97c568), 100 mismatch samples at tt (`make mismatch-100`, 4.02 mV on commit 471cbc3, against the design target of 4.5 mV), the sigma of each device group (`make mismatch-groups` on commits 5c3c8db and 90fcb8d), the RC filter at VREF (`make filter` on commit 90fcb8d) and the crossings (`make crossings` on commit 90fcb8d, in the document "Crossings"). The datasheet gives them with their runs.
 
 ## Layout
 
