@@ -18,7 +18,8 @@ rs2 TRIM_SLOPE2 0 10k
 rs1 TRIM_SLOPE1 0 10k
 rs0 TRIM_SLOPE0 0 10k
 
-xdut vdd 0 vref vptat TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0 ladref
+* PD on VSS, the macro on
+xdut vdd 0 vref vptat 0 TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0 ladref
 
 * the filter capacitor is a board part, so it is an ideal capacitor here
 cfilt vref 0 {cfilt}

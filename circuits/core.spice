@@ -1,4 +1,6 @@
-.subckt core VREG VSS VREF VPTAT TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0
+.subckt core VREG VSS VREF VPTAT PDB TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0
+* PDB, low in power-down, comes from pd_drive on VDD; only core_mirror's holds take it. with VREG at VSS in
+* power-down the core has no voltage across it, and VREF and VPTAT fall to VSS through R_out and R_PTAT
 xnpn VSS X YQ core_npn
 xres VSS Y YQ Z ZT VREF VPTAT RT RTAP PTAP core_res
 xtrim VREG VSS ZT RT TRIM_LEVEL4 TRIM_LEVEL3 TRIM_LEVEL2 TRIM_LEVEL1 TRIM_LEVEL0 TRIM_SLOPE3 TRIM_SLOPE2 TRIM_SLOPE1 TRIM_SLOPE0 core_trim
@@ -11,7 +13,7 @@ xa1 VREG VSS X Y gate_ptat GP stb core_amp wmiller=35u lnull=1100u
 * the half-width second stage raises n1 by about 0.1 V towards gate_ctat; a quarter width left A2's input
 * pair in triode at fast_hot, where gate_ctat is lowest
 xa2 VREG VSS X Z gate_ctat GP stb core_amp wtail=0.6u wpair=20u fingers=2 wmiller=42u lnull=700u wstage=1u
-xmirror VREG VSS gate_ptat gate_ctat GP GC VCP X Y Z VREF VPTAT IQ3 IQ4 core_mirror
+xmirror VREG VSS gate_ptat gate_ctat GP GC VCP X Y Z VREF VPTAT IQ3 IQ4 PDB core_mirror
 xcurv VREG VSS IQ3 IQ4 VREF RTAP RT PTAP core_curv
 xstart VREG VSS GP stb core_start
 

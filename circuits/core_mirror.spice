@@ -1,4 +1,12 @@
-.subckt core_mirror VREG VSS GATE_PTAT GATE_CTAT GP GC VCP X Y Z VREF VPTAT IQ3 IQ4
+.subckt core_mirror VREG VSS GATE_PTAT GATE_CTAT GP GC VCP X Y Z VREF VPTAT IQ3 IQ4 PDB
+* power-down, PDB low: the masters' gates and the cascode bias held to VREG while it falls
+* GP carries about 15 pF of gate to VREG, and with the drivers off it would follow VREG down to 0.9 V below
+* VSS and clamp on the drivers' n+ drains beside the npn13G2 array. held to VREG, every copy is off at once and
+* GP ends with VREG near 0 V. with PDB on VDD in operation each switch is off, its gate above its well
+xhgp GP PDB VREG VREG sg13_hv_pmos w=2u l=0.45u ; short, to carry GP's charge as fast as VREG falls, in about 1.5 us
+xhgc GC PDB VREG VREG sg13_hv_pmos w=2u l=0.45u ; the same for the ctat master
+xhcp VCP PDB VREG VREG sg13_hv_pmos w=1u l=0.45u ; the cascode gates carry about a tenth of the masters' gate
+
 * ptat driver, degenerated to hold the loop gain near 0.3 at the copies
 xnp GP GATE_PTAT sp VSS sg13_hv_nmos w=2u l=4u
 xrp sp VSS VSS rhigh w=0.5u l=70u ; about 190 kOhm

@@ -1,8 +1,8 @@
-.subckt prereg VDD VSS VREG
+.subckt prereg VDD VSS VREG PD PDB
 
-xbias VDD VSS vbn vpre prereg_bias
+xbias VDD VSS vbn vpre PD PDB prereg_bias
 xota VDD VSS vbn fb vpre gate prereg_ota
-xpass VDD VSS gate VREG fb prereg_pass
+xpass VDD VSS gate VREG fb PD PDB prereg_pass
 
 * wire loads
 xwvbn vbn VSS cparasitic c=5f

@@ -200,7 +200,8 @@ def deck(folder, header, netlist, root, temp=27.0):
 
     paths = {loop.name: ".".join(["xdut", *instance_path(texts.values(), "ladref", loop.subckt)]) for loop in LOOPS}
     lines = ["* LADREF loop gains by Tian's method", *spice.includes(header, netlist, upper),
-             *spice.fixture(spice.LEVEL_CENTRE, spice.SLOPE_CENTRE, temp=temp), ".control", "set wr_vecnames",
+             *spice.fixture(spice.LEVEL_CENTRE, spice.SLOPE_CENTRE, temp=temp), *spice.SOLVER, ".control",
+             "set wr_vecnames",
              "set wr_singlescale", *operating_point("first")]
     for loop in LOOPS:
         voltage, current = f"v.{paths[loop.name]}.vprobe_{loop.name}", f"i.{paths[loop.name]}.iprobe_{loop.name}"

@@ -191,12 +191,14 @@ def code_lines(level, slope, high):
     return [f"alter v{pin} dc = {high if bit else 0}" for pin, bit in zip(pins, bits(level, 5) + bits(slope, 4))]
 
 
-def fixture(level, slope, high="{vdd}", temp=27.0, model=None):
+def fixture(level, slope, high="{vdd}", temp=27.0, model=None, pd="0"):
     """The testbench around xdut, with each trim pin fed from its own source and a guess for temp.
 
-    With a model card's name, the device is the Verilog-A model (ndut) and needs no guess."""
+    PD is on the node pd, VSS unless a test names another. With a model card's name, the device is the
+    Verilog-A model (ndut) and needs no guess."""
     pins = LEVEL_PINS + SLOPE_PINS
-    device = f"ndut vdd 0 vref vptat {' '.join(pins)} {model}" if model else f"xdut vdd 0 vref vptat {' '.join(pins)} ladref"
+    name, cell = ("ndut", model) if model else ("xdut", "ladref")
+    device = f"{name} vdd 0 vref vptat {pd} {' '.join(pins)} {cell}"
     lines = ["vsupply supply 0 dc {vdd}", "rsupply supply vdd 1", device, "cload vref 0 5p", "cloadptat vptat 0 5p"]
     for pin, bit in zip(pins, bits(level, 5) + bits(slope, 4)):
         lines += [f"v{pin} {pin}_drive 0 dc {high if bit else 0}", f"r{pin} {pin}_drive {pin} 10k"]
@@ -226,7 +228,9 @@ def includes(header, netlist, upper):
 
 
 # KLU in place of ngspice's default Sparse solver in the trim and model sessions: at tt the trim search took 335 s in
-# place of 396 s with the same codes and its TC within 0.005 ppm/C, and the model bench 390 s in place of 437 s
+# place of 396 s with the same codes and its TC within 0.005 ppm/C, and the model bench 390 s in place of 437 s.
+# the loop bench's eight operating points and six ac sweeps took 129 s in place of 199 s at tt for both supplies,
+# with the same margins and crossings to the printed digits (two signoff sim runs side by side)
 SOLVER = ["* KLU solver, for time", ".option klu"]
 
 

@@ -1,14 +1,15 @@
-// LADREF behavioural model: VREF and VPTAT against temperature, supply and both trim codes
+// LADREF behavioural model: VREF and VPTAT against temperature, supply, power-down and both trim codes
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0,
+module ladref(VDD, VSS, VREF, VPTAT, PD, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0,
               TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0);
     inout VDD, VSS, VREF, VPTAT;
+    input PD;
     input TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0;
     input TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0;
-    electrical VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0;
+    electrical VDD, VSS, VREF, VPTAT, PD, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM_LEVEL1, TRIM_LEVEL0;
     electrical TRIM_SLOPE3, TRIM_SLOPE2, TRIM_SLOPE1, TRIM_SLOPE0;
 
     // unit counts of core_res, and the units of R_out above the hot-end sink's tap, which spans the rest down to RT
@@ -63,12 +64,19 @@ module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM
     parameter real vth_trim = 0.85;
     parameter real width_trim = 0.01 from (0:inf);
 
+    // power-down: the PD pin's threshold as a share of VDD (pd_threshold bench at tt, about 0.47) and the supply
+    // current in power-down. a static input with no wake dynamics: OpenVAF handles no events, and the wake time
+    // is the transistors' (pd_cycle bench)
+    parameter real pd_threshold = 0.47 from (0:1);
+    parameter real idd_pd = 40e-12 from [0:inf);
+
     real kelvin, room, delta, ratio, vt, vt_room;
     real trim, switch, r_out, r2, r2_centre;
     real ptat, ptat_centre, vbe, ctat, ctat_centre, pair, curvature;
     real level[0:4], slope[0:3];
     real v_open, r_output, leak, below, v_tap, sink;
     real v_ptat, r_ptat, below_ptat, sink_ptat;
+    real on;
     integer bit;
 
     analog begin
@@ -78,6 +86,9 @@ module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM
         ratio = kelvin / room;
         vt = `P_K * kelvin / `P_Q;
         vt_room = `P_K * room / `P_Q;
+
+        // on is 1 with PD low, and 0 in power-down, where both outputs fall to VSS through their resistors
+        on = 0.5 * (1 - tanh((V(PD, VSS) - pd_threshold * V(VDD, VSS)) / width_trim));
 
         // a pin reads as 1 above the input stage's threshold
         level[4] = 0.5 * (1 + tanh((V(TRIM_LEVEL4, VSS) - vth_trim) / width_trim));
@@ -117,7 +128,7 @@ module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM
         curvature = i_exp0 * ptat / ptat_centre * pow(abs(pair), nf / n_pair);
 
         // output through the core's output resistance
-        v_open = r_out * r_unit * (ptat + ctat + curvature) * (1 + k_supply * (V(VDD, VSS) - vdd_nominal));
+        v_open = on * r_out * r_unit * (ptat + ctat + curvature) * (1 + k_supply * (V(VDD, VSS) - vdd_nominal));
         r_output = r_out * r_unit * (1 + tc1_unit * delta + tc2_unit * delta * delta);
         // hot-end sink: a diode across the fixed units of R_out from its tap down to RT, which takes its current
         below = n_out - n_tap;
@@ -128,7 +139,7 @@ module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM
 
         // temperature output: the PTAT copy into R_PTAT carries I_P, leakage included. Its gain drifts because
         // the drop across R1 grows faster than NF(T) V_T ln 8 (about 1.5e-5 /K at tt), not because the copy does
-        v_ptat = n_ptat * r_unit * (k_vptat * (1 + tc_vptat * delta) * nf * (1 + tnf * delta) * vt * ln(8)
+        v_ptat = on * n_ptat * r_unit * (k_vptat * (1 + tc_vptat * delta) * nf * (1 + tnf * delta) * vt * ln(8)
             / (n_r1 * r_unit) + leak);
         r_ptat = n_ptat * r_unit * (1 + tc1_unit * delta + tc2_unit * delta * delta);
         // its own hot-end sink, a unit like the output's, across the units of R_PTAT below its tap
@@ -138,6 +149,6 @@ module ladref(VDD, VSS, VREF, VPTAT, TRIM_LEVEL4, TRIM_LEVEL3, TRIM_LEVEL2, TRIM
         I(VPTAT, VSS) <+ (V(VPTAT, VSS) - v_ptat) / r_ptat + sink_ptat * below_ptat / n_ptat;
 
         // supply current
-        I(VDD, VSS) <+ idd0 * (1 + tc_idd * delta) + g_idd * (V(VDD, VSS) - vdd_nominal);
+        I(VDD, VSS) <+ on * (idd0 * (1 + tc_idd * delta) + g_idd * (V(VDD, VSS) - vdd_nominal)) + (1 - on) * idd_pd;
     end
 endmodule

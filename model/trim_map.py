@@ -152,7 +152,7 @@ def compiled_check(card, vdd, folder):
         for slope in range(SLOPES):
             pins = ["one" if bit else "0" for bit in spice.bits(level, 5) + spice.bits(slope, 4)]
             node = f"out_{level}_{slope}"
-            lines.append(f"n_{level}_{slope} vdd 0 {node} ptat_{level}_{slope} {' '.join(pins)} ladref_fit")
+            lines.append(f"n_{level}_{slope} vdd 0 {node} ptat_{level}_{slope} 0 {' '.join(pins)} ladref_fit")
             names.append(node)
     lines += [".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=12",
               f"dc temp {trim.ROOM:g} {trim.HOT:g} {trim.HOT - trim.ROOM:g}",

@@ -275,6 +275,34 @@ def test_verilog_a_vptat_drives_through_r_ptat(tmp_path):
     assert np.allclose(columns["v(vptat)"], fit.vptat(plain, temps) - 1e-9 * r_ptat, rtol=0, atol=1e-8)
 
 
+@pytest.mark.parametrize("supply", [2.3, 3.6])
+def test_verilog_a_power_down_zeroes_both_outputs_above_its_threshold(tmp_path, supply):
+    compiled_model(tmp_path)
+    params = fit.card_parameters(KNOWN, 545e3)
+    params.update({"idd0": 12.5e-6, "tc_idd": 0.0, "g_idd": 0.0, "vdd_nominal": NOMINAL, "idd_pd": 40e-12})
+    # PD swept as a share of the supply, across the threshold at 0.47 of VDD
+    lines = ["* power-down input of the model", bench.card(params),
+             *spice.fixture(16, 8, high=str(supply), model=bench.MODEL, pd="pd"), "vpd pd 0 dc 0",
+             ".option reltol=1e-9", ".control", "set wr_vecnames", "set wr_singlescale",
+             f"dc vpd 0 {supply} {supply / 100}", "wrdata pd.txt v(vref) v(vptat) i(vsupply)", ".endc", ".end"]
+    (tmp_path / "pd.spice").write_text("\n".join(lines).replace("{vdd}", str(supply)) + "\n")
+    spice.run(tmp_path / "pd.spice", tmp_path / "pd.log")
+    pins, columns = spice.read_table(tmp_path / "pd.txt", ["v(vref)", "v(vptat)", "i(vsupply)"])
+    share = pins / supply
+    on, off = share < 0.44, share > 0.50
+    assert on.sum() > 10 and off.sum() > 10
+    # on below the threshold: the output of the equations and the working current
+    assert np.allclose(columns["v(vref)"][on], columns["v(vref)"][0], rtol=0, atol=1e-9)
+    assert 1.1 < columns["v(vref)"][0] < 1.3 and 0.5 < columns["v(vptat)"][0] < 0.7
+    assert np.allclose(-columns["i(vsupply)"][on], 12.5e-6, rtol=1e-3)
+    # off above it: both outputs at VSS, and the power-down current, not the working one
+    assert np.all(np.abs(columns["v(vref)"][off]) < 1e-6) and np.all(np.abs(columns["v(vptat)"][off]) < 1e-6)
+    assert np.allclose(-columns["i(vsupply)"][off], 40e-12, rtol=0.05)
+    # the switch between them lies at the threshold, not at a fixed voltage
+    middle = share[np.argmin(np.abs(columns["v(vref)"] - columns["v(vref)"][0] / 2))]
+    assert abs(middle - 0.47) < 0.01
+
+
 def test_output_equation_known_answer():
     plain = dict(KNOWN, k_ptat=1.0, vbe0=0.55, v_exp=0.0, r_switch=0.0, tc_trim=0.0, k_supply=0.0, v_leak=0.0,
                  v_sink=0.0)

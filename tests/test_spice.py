@@ -144,6 +144,12 @@ def test_fixture_drives_the_codes():
     assert "rtrim_slope3 trim_slope3_drive trim_slope3 10k" in lines
 
 
+def test_fixture_ties_pd_low_unless_told():
+    assert "xdut vdd 0 vref vptat 0 trim_level4" in spice.fixture(16, 8)[2].lower()
+    assert spice.fixture(16, 8, model="card")[2].lower().startswith("ndut vdd 0 vref vptat 0 trim_level4")
+    assert spice.fixture(16, 8, model="card", pd="pin")[2].lower().startswith("ndut vdd 0 vref vptat pin trim_")
+
+
 def guessed(lines):
     found = {}
     for line in lines:
