@@ -68,10 +68,13 @@ SIGNOFF_CORES ?= 2
 # its three planted faults run side by side on a third of the cores each, and at 9 each has the three it needs to
 # run its bench at every corner at once
 SIGNOFF_CORES_ladref ?= 9
-SIGNOFF_PARALLEL ?= 4
+# the power-down configuration runs its two transient decks at three corners, and its fault the shorter again
+SIGNOFF_CORES_power_down ?= 3
+SIGNOFF_PARALLEL ?= 5
 SIGNOFF_NICE ?= nice -n 10
-# the longest runs start first: the whole circuit, then the self-heating start-up and the two crossing trims
-SIGNOFF_FIRST := ladref selfheat crossing_sf_wcs_hot crossing_passives_hot
+# the longest runs start first: the whole circuit, then the self-heating start-up, the two crossing trims and
+# power-down
+SIGNOFF_FIRST := ladref selfheat crossing_sf_wcs_hot crossing_passives_hot power_down
 
 signoff: extract model
 	@mkdir -p build/ci

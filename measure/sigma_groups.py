@@ -12,7 +12,7 @@ from measure import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["prereg_bias", "prereg_ota", "prereg_pass", "core_npn", "core_amp", "core_mirror", "core_curv", "core_res",
-         "core_trim", "core_start"]
+         "core_trim", "core_start", "pd_drive"]
 UPPER_LEVELS = ["ladref", "prereg", "core"]
 # the leaves that the whole circuit simulates from their layout, and where each netlist comes from
 SELFT0 = ["core_npn", "core_curv"]
@@ -59,8 +59,8 @@ TOP = [
     group("mirror", "core_mirror, masters, copies and cascodes", Select("core_mirror")),
     group("res", "core_res", Select("core_res")),
     group("trim", "core_trim", Select("core_trim")),
-    group("prereg", "prereg_bias, prereg_ota, prereg_pass",
-          Select("prereg_bias"), Select("prereg_ota"), Select("prereg_pass")),
+    group("prereg", "prereg_bias, prereg_ota, prereg_pass and pd_drive",
+          Select("prereg_bias"), Select("prereg_ota"), Select("prereg_pass"), Select("pd_drive")),
     group("start", "core_start", Select("core_start")),
 ]
 
@@ -70,12 +70,14 @@ PARTS = {
         group("copy_x", "PTAT copy into X (Q1)", Select("core_mirror", r"xx[abc][123]")),
         group("copy_y", "PTAT copy into Y (R1, Q2)", Select("core_mirror", r"xy[abc][123]")),
         group("ptat_out", "PTAT copy into VREF", Select("core_mirror", r"xp[abc][123]")),
+        group("ptat_vptat", "PTAT copy into VPTAT (R_PTAT)", Select("core_mirror", r"xt[abc][123]")),
         group("copy_q3", "PTAT copy into Q3", Select("core_mirror", r"xq3[ab]")),
         group("ctat_master", "CTAT master and its driver", Select("core_mirror", r"xnc|xrc|xmc[abc][123]")),
         group("copy_z", "CTAT copy into Z (R2)", Select("core_mirror", r"xz[abc][123]")),
         group("ctat_out", "CTAT copy into VREF", Select("core_mirror", r"xc[abc][123]")),
         group("copy_q4", "CTAT copy into Q4", Select("core_mirror", r"xq4[ab]")),
-        group("cascodes", "cascodes and their bias", Select("core_mirror", r"x[xypzc]c|xq[34]c|xcb|xnb|xrb")),
+        group("cascodes", "cascodes and their bias", Select("core_mirror", r"x[xypzct]c|xq[34]c|xcb|xnb|xrb")),
+        group("holds", "power-down holds", Select("core_mirror", r"xh(gp|gc|cp)")),
     ],
     "a1": [
         group("a1_pair", "A1 input pair", Select("core_amp", r"xin[12]", "xa1")),
