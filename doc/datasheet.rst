@@ -26,6 +26,8 @@ At power-up core_start pulls the PTAT master gate (GP) down while its node st is
           │  core_res + core_trim: R1, R2 (slope trim), R_out (level trim) ──> VREF
           │  core_mirror PTAT copy ── I_P ──> R_PTAT in core_res ────────────> VPTAT
           │  core_curv second sink, PTAP across 64 units of R_PTAT to VSS
+          │ pd_drive: PD pin ──> full-swing PD and PDB to the switches in
+          │           prereg_bias, prereg_pass and core_mirror
     VSS ──┴──────────────────────────────────────────────────────────────────────
 
 How the circuit reached this form is recorded in "Design failures".
@@ -88,6 +90,10 @@ Ports
      - output
      - 0.601 V at 27 C, 2.1 mV/K
      - unbuffered temperature output, about 0.6 MOhm source resistance
+   * - PD
+     - static input
+     - VSS or VDD
+     - power-down, 1 is off (see "Power-down")
    * - TRIM_LEVEL[4:0]
      - static input
      - VSS or VDD
@@ -115,7 +121,7 @@ Limits
      - 2.3
      - 3.6
      - V
-   * - Trim pin voltage
+   * - Trim pin and PD voltage
      - 0
      - VDD
      - V
@@ -785,6 +791,92 @@ Before calibration the reading at 27 C spreads by 0.98 C sigma over the mismatch
 
 The planted fault ptat_rhigh builds R_PTAT from rhigh in core_res's table, rebuilt into the netlist and the drawn cell. Its temperature coefficient is left in VPTAT, and ptat_err catches it with an error of 40.6 to 42.6 C at the three corners (R1).
 
+Power-down
+----------
+
+PD = 1 turns the macro off, for shelf life and between recordings. PD is a static input from the VDD domain, tied or driven to VSS or VDD like the trim pins, and it may change at any time, with the supply up or while it ramps. A complementary input stage on VDD, pd_drive, turns the pin into full-swing signals for the switches. It has no feedback, so its threshold is the same for both directions: 46.6 to 48.3 % of VDD (1.07 V at 2.3 V, 1.42 V at 3.0 V and 1.74 V at 3.6 V) at the three corners (R1, pd_threshold bench). With the pin at either rail pd_drive draws only leakage, at most 0.2 nA (fast_hot).
+
+In power-down:
+
+- the pass device is off, with its gate pulled to VDD by a weak PMOS over about a microsecond;
+- prereg_bias holds its PMOS mirror gate on VDD and VBN on VSS, which turns off the mirror, the NMOS pair, the OTA's tail and xsn; a series PMOS opens the start-up's pull-up chain at its top, an NMOS holds y on VSS against the charge that xcy couples in on a supply ramp, and another empties the 5 pF on VPRE;
+- VREG is pulled to VSS by a 0.5/5 um NMOS and falls in about 1.5 us, while PMOS switches in core_mirror hold GP, GC and VCP to VREG all the way down, so that every copy turns off at once and the mirror gates end near 0 V with VREG;
+- VREF and VPTAT fall to VSS through R_out and R_PTAT, about 0.56 and 0.6 MOhm, and the core keeps no state.
+
+.. list-table:: Power-down, R1 (pd_cycle and pd_ramp benches, extracted core, each corner at its supply)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 3.0 V, 27 C
+     - slow_cold, 2.3 V, -20 C
+     - fast_hot, 3.6 V, 85 C
+     - Limit
+   * - Supply current in power-down, 1 ms after PD rises, nA
+     - 0.041
+     - 0.026
+     - 1.23
+     - at most 100 (idd_pd)
+   * - VREF in power-down, mV
+     - 0.015
+     - 0.008
+     - 0.013
+     - at most 10 (vref_pd)
+   * - VPTAT in power-down, mV
+     - 0.008
+     - 0.004
+     - 0.009
+     - at most 10 (vptat_pd)
+   * - Wake after 1 ms in power-down, PD falling to VREF within 1 %, us
+     - 27.6
+     - 49.5
+     - 23.8
+     - at most 100 (pd_wake)
+   * - Wake after a 2 us pulse, us
+     - 29.2
+     - 43.4
+     - 23.8
+     - at most 100 (pd_pulse_wake)
+   * - Supply current 200 us after a 10 us ramp with PD held high, nA
+     - 0.045
+     - 0.028
+     - 1.23
+     - at most 100 (pd_ramp_idd)
+   * - Wake 100 us after that ramp, us
+     - 34.4
+     - 74.4
+     - 26.3
+     - at most 100 (pd_ramp_wake)
+   * - Largest excursion outside the rails, PD edges and wakes, V
+     - 0.14
+     - 0.18
+     - 0.12
+     - at most 0.3 (pd_excursion)
+   * - Largest excursion outside the rails, ramp with PD high and its wake, V
+     - 0.08
+     - 0.12
+     - 0.11
+     - at most 0.3 (pd_ramp_excursion)
+   * - Supply current with PD low, uA
+     - 13.31
+     - 11.26
+     - 16.13
+     - at most 13.61 at tt (idd_pd_off)
+   * - PD threshold, share of VDD, %
+     - 47.3
+     - 46.6
+     - 48.3
+     - 30 to 70 (pd_threshold)
+
+The supply current in power-down is taken 1 ms after PD rises, with TRIM_LEVEL4 and TRIM_SLOPE3 tied to VDD, so it holds the leakage of the devices on VDD: the pass device with its gate on VDD, the pre-regulator's mirrors and cascodes, pd_drive and the trim inputs' clamps. With VREG at 0 V the core has no voltage across it. VREF and VPTAT are taken as their largest value from 100 us after PD rises until it falls.
+
+A wake is a start-up without a supply edge. After PD falls, y rises only through the pull-up chain, 20 to 270 nA, until xsw starts the bias; the 5 pF on VPRE then charges from the bias copy, VREG follows at twice VPRE, and core_start kicks the PTAT loop as VREG rises. The wake is slowest at slow_cold and 2.3 V, where the chain carries least. A 2 us pulse empties VREG as a long power-down does, so the wake after it starts from the same state. The wake after a supply ramp with PD held high takes longer than the one after a long power-down because y starts at 0 V.
+
+Every coupled node (y, vbp, vbpc, the pass device's gate and its Miller node m, GP, GC, VCP, ie, the wells, Miller nodes and outputs of A1 and A2, core_start's st and STB) stays within 0.18 V of the rails over the PD edges, the wakes, a 10 us supply ramp with PD held high and the wake after it (R1). The largest are GP and GC on a wake, 0.14 V below VSS at tt and 0.18 V at slow_cold. Before the pass device conducts, its gate falls by about 0.7 V, and the Miller branch (130 kOhm and 0.6 pF from the gate to VREG) carries that fall into VREG, which no longer has its pull-down: VREG dips about 0.09 V below VSS at slow_cold (pd_ramp, R1), and the mirror gates follow it. The pass device's gate and m go 0.12 V above VDD at fast_hot on the wake after the pulse. ie in core_curv has no hold of its own; its diode xme couples it to VREG, and it goes at most 0.11 V below VSS. pd_ramp drops the supply to 0 V in 1 us between its two ramps to reach a wake 100 us after a ramp. That fall is a loss of supply, not a PD edge or ramp, and is not judged: while VDD falls, the pass device's gate and m stay up and clamp on a PMOS drain 0.7 to 0.9 V above the falling VDD (pd_ramp on the schematic, power-down branch).
+
+With PD high, these devices hold VDD across their oxide for the whole of power-down: the pass device (gate on VDD, drain on VREG at 0 V); the pull-downs driven by PD in prereg_bias and prereg_pass (on y, VBN, VPRE and VREG); the pull-ups driven by PDB on vbp and on the pass device's gate; the PMOS of the reference branch and the cascodes of prereg_bias with their gates on VDD and their drains at 0 V; the devices of pd_drive, as in any CMOS logic on VDD; and the trim inputs' clamp NMOS whose pin is on VDD, with its gate on VREG at 0 V. The kit's own IO cells, built from the same sg13_hv devices, are characterised at an IO supply of 3.6 V, so VDD up to 3.6 V is within their use. core_mirror's holds see VDD minus VREG in operation (gate on PDB at VDD, well on VREG) and nothing in power-down.
+
+The power-down circuits add 0.003 uA to the supply current with PD low: 13.314 uA at tt, 3.0 V and 27 C (R1, pd_cycle before power-down), against 13.31 uA in the release run of ladref on commit d073c30, before them. They add 16 devices with about 21 um2 of gate, estimated at about 0.001 mm2 drawn, against a budget of 0.005 mm2. The blocks that hold them are not drawn yet, so the area is an estimate and not a measurement.
+
 Noise
 -----
 
@@ -846,7 +938,7 @@ Model
 .. code-block:: text
 
     .model ladref_fit ladref k_ptat=... vg0=... (one card a corner)
-    nref vdd 0 vref vptat trim_level4 trim_level3 trim_level2 trim_level1 trim_level0
+    nref vdd 0 vref vptat pd trim_level4 trim_level3 trim_level2 trim_level1 trim_level0
     + trim_slope3 trim_slope2 trim_slope1 trim_slope0 ladref_fit
 
 The model bench writes the card of each corner, fitted by ``model/fit.py`` from its own transistor runs, as ``spec/model/CORNER/ladref_fit.model`` in its run folder. The defaults in ``model/ladref.va`` are a card of tt from the model bench on earlier commits (1d7baa7, and cb3427c for k_vptat and tc_vptat), so an instance must take the card of its corner from R1's model bench. The default supply current, for one, is that of the circuit before the temperature output, about 1 uA below R1's. The model gives the open-circuit output as
@@ -869,6 +961,8 @@ past the N_sink = 39 units between the tap and RT, where N_out is the unit count
 VREF = V_open - I_sink N_sink R_unit(T),
 
 which the model solves as an implicit equation at VREF. The unit's temperature coefficient cancels in V_open, and R_unit(T) = R_unit (1 + TC1 (T - T0) + TC2 (T - T0)^2) carries it in the output resistance and the sink's drop. XIS, EA, XII and EA_IS are the npn13G2 card's temperature laws (2.3, 1.056 eV, 3.3 and 1.12 eV), NF is 1.018 with TNF 1.5e-4, and n is held at 1.31, the pair's subthreshold slope factor at 20 to 60 nA (``model/pair_slope.sp``). VREF is driven through R_out, so a 5 pF load sees a pole near 60 kHz. The supply current is a linear function of temperature and VDD. A trim pin reads as 1 above 0.85 V through a smooth step 10 mV wide.
+
+PD is a static input. Above pd_threshold times VDD (0.47, the pin's threshold at tt in R6), through a smooth step 10 mV wide, it sets V_open and V_PTAT,open to zero, so VREF and VPTAT fall to VSS through R_out and R_PTAT, and the supply current becomes idd_pd (40 pA, R6's figure at tt). The model has no wake dynamics, since OpenVAF handles no events: the wake times are the transistors' (R6). pytest compiles the model and checks both outputs and the supply current on either side of the threshold.
 
 VPTAT is the PTAT copy into R_PTAT, which carries I_P and its leakage, less the drop of its own sink:
 

@@ -207,3 +207,53 @@ The rest of the section held on the built circuit: VPTAT's range and headroom (0
      - serious
      - R_PTAT is a string of the main rppd unit in core_res's table, drawn interleaved with R1 inside the same dummies, and core_res's own row checks R_PTAT/R1 against 120/11. The planted fault ptat_rhigh builds it from rhigh in the table, rebuilt into netlist and layout, and ptat_err must catch it.
      - res_ratio in the release run of core_res on commit b0fe22f, and the fault ptat_rhigh in the release run of ladref on commit d073c30
+
+Review of power-down
+--------------------
+
+The plan's section on power-down and the review's findings on it were taken up when PD was built. The table keeps each case with the row or run that covers it. Figures are from the release runs of commit 0b9f1cf (``signoff run --release`` of ``signoff/power_down.toml`` and of ``signoff/ladref.toml``). The second, fourth and fifth cases were found by simulation of the first cut, not by the review; the design failures give their attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 17, revisited: in power-down the pull-downs driven from the VDD domain, the pass device (gate on VDD, drain on VREG at 0 V) and the trim inputs' clamps (gate on VREG at 0 V, pin on VDD) put up to 3.6 V across sg13_hv oxide.
+     - serious
+     - No oxide sees more than VDD: every coupled node is held within 0.3 V of the rails, and the datasheet lists the devices that hold VDD across their oxide for the whole of power-down. The kit characterises its own IO cells, built from the same devices, at an IO supply of 3.6 V.
+     - pd_excursion (at most 0.18 V) and pd_ramp_excursion (at most 0.12 V) at every corner, each at its supply
+   * - Finding 18: a supply ramp with PD held high lifts prereg_bias's y through xcy, turns xsw on and starts the bias against the power-down pulls.
+     - serious
+     - y has its own pull-down, driven by PD. The planted fault pd_ydown leaves it out.
+     - pd_ramp_idd (0.028 to 1.23 nA) at every corner; the fault pd_ydown, caught by pd_ramp_idd
+   * - Finding 28: with xsn off in power-down, a pull-down on y alone would carry the pull-up chain's 20 to 270 nA.
+     - serious
+     - A series PMOS, off in power-down, opens the chain at its top, so y's pull-down only holds what xcy couples in. The leakage is judged at fast_hot and 3.6 V on the devices on VDD.
+     - idd_pd (at most 1.23 nA, fast_hot) and pd_ramp_idd at every corner
+   * - Finding 29: VREG collapses once the pass device is off, and GP, GC, VCP and ie, coupled to it, are carried below VSS onto n+ drains beside the npn13G2 array. A fast pull-down on VREG (2/1 um) took GP 0.71 to 0.77 V below VSS even with holds to VREG.
+     - serious
+     - PMOS holds in core_mirror keep GP, GC and VCP on VREG, and VREG's pull-down (0.5/5 um) lets it fall in about 1.5 us, slowly enough for them to follow.
+     - pd_excursion at every corner
+   * - The pass device's Miller capacitor holds VDD in power-down against about 0.3 V in operation, so the gate's first fall on wake carried its Miller node 0.39 V below VSS, and a fast gate pull-up on entry carried it 0.41 V above VDD.
+     - serious
+     - The nulling resistor sits on the gate side and the capacitor on VREG's side, and the gate's pull-up is weak. The loop sees the same series branch.
+     - pd_excursion at every corner; pm_prereg (92.98 degrees at worst)
+   * - Wake without a supply edge: the bias starts only from the chain, and with a 1/1 um xsw the kick held vbp near VSS until xsn turned on, so VPRE rose fast and VREG overshot by up to 0.8 V at fast_hot.
+     - serious
+     - xsw is 0.3/4 um, and VPRE's capacitor is emptied in power-down, so VPRE and VREG rise again from 0 V on each wake. core_start kicks the PTAT loop as VREG rises, as on a supply ramp.
+     - pd_wake (at most 49.5 us), pd_pulse_wake (at most 43.4 us) and pd_ramp_wake (at most 74.4 us, slow_cold) at every corner; startup_time_design (at most 65.8 us) in ladref
+   * - A short PD pulse could leave core_start disarmed or a loop in its zero-current state.
+     - serious
+     - A 2 us pulse takes VREG to VSS as a long power-down does, so the wake after it starts from the same state.
+     - pd_pulse_wake at every corner, and the deck's check that VREF after each wake is within 0.1 % of VREF before power-down
+   * - Finding 30: the power-down rows add whole-circuit transients to CI, which had 1 min 22 s to spare.
+     - minor
+     - The rows run in a configuration of their own with two decks a corner, each at its supply, and it starts with the longest runs. The loop bench's eight operating points and six ac sweeps now use KLU, which took 129 s in place of 199 s at tt.
+     - CI wall time in the README
+   * - Finding 31: a row written as "at most 0.3 uA more than today" for the current with PD low would move with VPTAT's current.
+     - minor
+     - idd_pd_off is a fixed number: 13.31 uA, the release figure with VPTAT (ladref on commit d073c30), plus 0.3 uA.
+     - idd_pd_off (13.314 uA at tt)

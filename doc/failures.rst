@@ -199,3 +199,23 @@ Two planted faults' layout builds raced
 ---------------------------------------
 
 With the fault ptat_rhigh added, the release run of ladref on commit b0fe22f ran its three planted faults side by side, and the build of slope_bit failed in the kit's PCell library with 'No such file or directory: /tmp/via_stack_code_pre.py'. The library writes a preprocessed module under that fixed name in the temporary folder, loads it and removes it, and the layout build of ptat_rhigh, in its own copy of the project, had removed it first. A failed build is no catch, so the run ended SIGNOFF FAIL. ``make layout`` now gives the layout script a temporary folder of its own under ``build/``. The same run took 720 s for the faults against 313 s for two before, because signoff splits the cores between the faults and each had two for its three corners. The whole circuit now runs on nine.
+
+The PD pin shorted to its own buffer
+------------------------------------
+
+The first power-down netlist named the internal full-swing signal pd in ladref, whose port is PD. SPICE reads names without case, so the pin and pd_drive's output were one node, and the first pd_cycle runs drove every switch straight from the pin while pd_drive's output stage fought it. The internal signals are now pd_on and pd_onb.
+
+Master gates below VSS on entry into power-down
+-----------------------------------------------
+
+With VREG pulled to VSS by a 2/1 um NMOS, VREG fell from 2.0 to 0.7 V in about 15 ns once PD rose, while GP and GC carry about 15 pF of PMOS gate to it. With the drivers off they followed VREG down and went 0.71, 0.77 and 0.61 V below VSS at tt, slow_cold and fast_hot (pd_cycle on the schematic, power-down branch before its first commit), on the drivers' n+ drains beside the npn13G2 array, although 2/0.45 um PMOS switches held them to VREG: no switch of that size carries 15 pF through 1.3 V in 15 ns. VREG's pull-down is now a 0.5/5 um NMOS, which takes VREG down in about 1.5 us, and the holds keep GP, GC and VCP on VREG all the way, so that they end near 0 V with it. GP then went 0.12, 0.14 and 0.08 V below VSS at the three corners.
+
+Pass device's Miller node outside the rails
+-------------------------------------------
+
+With the Miller capacitor between the pass device's gate and its node m, and the 130 kOhm nulling resistor from m to VREG, power-down left the capacitor charged to VDD (gate on VDD, VREG at 0 V), while it holds about 0.3 V in operation. On wake the gate first falls about 0.7 V before the pass device conducts, and carried m 0.39 V below VSS at tt and 0.38 V at fast_hot. On entry the gate's 1/0.45 um pull-up lifted the gate 0.77 V at once at slow_cold, and m went 0.41 V above VDD (pd_cycle on the schematic, power-down branch before its first commit). A 0.3/5 um pull-up, which lifts the gate over about a microsecond, removed the excursion on entry but not the one on wake. The resistor now sits on the gate side and the capacitor on VREG's side, which is the same series branch for the loop: m rests at the gate's VDD in power-down and lies between the gate and VREG on each edge. The pre-regulator's phase margin at tt was 98.6 and 99.0 degrees at 2.3 and 3.6 V with it (loop bench on the schematic, power-down branch).
+
+VREG overshoot on wake
+----------------------
+
+With that change m stayed within 0.12 V of the rails at tt and slow_cold, but rose 0.38 V above VDD at fast_hot on wake, where VREG overshot to 2.75 V against its final 1.98 V. On wake the bias start-up has no supply edge: y rises only through the pull-up chain, and xsw, a 1/1 um NMOS, stays on until VBN turns xsn on. Meanwhile it held the mirror gate vbp at 0.12 V, every copy ran far above its current, VPRE rose at up to 1.3 V/us (at tt) and the OTA drove the pass device hard. xsw is now 0.3/4 um. VREG then overshoots by at most 0.17 V, m stays within 0.13 V of the rails, and the largest excursion is 0.18, 0.19 and 0.15 V at tt, slow_cold and fast_hot, on ie in core_curv (pd_cycle on the schematic, power-down branch). The start-up after a 10 us ramp at slow_cold and 2.3 V took 65.7 us in place of 63.8 us on the schematic (startup bench, the same branch).

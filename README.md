@@ -16,6 +16,7 @@ LADREF is a 1.200 V curvature-corrected bandgap reference hard macro on IHP SG13
        │  core_res + core_trim: R1, R2 (slope trim), R_out (level trim) ─────────────────────> VREF
        │  core_mirror PTAT copy ── I_P ──> R_PTAT in core_res ───────────────────────────────> VPTAT
        │  core_curv second sink, across R_PTAT's units from PTAP to VSS
+       │ pd_drive: PD pin ──> full-swing PD and PDB to the switches in prereg_bias, prereg_pass and core_mirror
  VSS ──┴──────────────────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -123,6 +124,7 @@ The pictures are written by `layout/pictures.py` from the drawn cells.
 | VSS | ground | 0 V | ground and substrate |
 | VREF | output | 1.200 V | unbuffered reference, about 0.56 MOhm, drives 5 pF |
 | VPTAT | output | 0.601 V at 27 C, 2.1 mV/K | unbuffered temperature output, about 0.6 MOhm, drives 5 pF |
+| PD | static input | 0 or VDD | power-down, 1 is off: VREF and VPTAT at VSS, about 1 nA or less from the supply |
 | TRIM_LEVEL[4:0] | static input | 0 or VDD | level code, binary, about 2 mV a step, code 16 at the centre |
 | TRIM_SLOPE[3:0] | static input | 0 or VDD | slope code, binary, about 8 ppm/C a step, code 8 at the centre |
 
@@ -148,12 +150,12 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file; `core_npn`, `core_res` and `core_trim` are written by the `gen_*.py` scripts beside them, every other file is hand-written |
+| `circuits/` | one subcircuit a file, among them `pd_drive`, the PD pin's input stage; `core_npn`, `core_res` and `core_trim` are written by the `gen_*.py` scripts beside them, every other file is hand-written |
 | `layout/` | `core.py`, the KLayout script that draws the core leaves; `rules.py`, the LU.b and wide-line spacing measurement; `selft.py`, which adds selft=0 to signoff's extraction; `pictures.py`, which writes the layout pictures in `doc/` |
-| `benches/` | ngspice decks: main, startup (with `settle.inc`, the time into the 1 % band), ramp_dip (the 1 ms ramp and the supply dip), line, psrr, mismatch, noise, noise_resistors, one for each drawn leaf, `mismatch_op.sp` (the operating-point copy of the mismatch bench that `make mismatch-groups` runs) and the RC filter decks of `make filter` |
+| `benches/` | ngspice decks: main, startup (with `settle.inc`, the time into the 1 % band), ramp_dip (the 1 ms ramp and the supply dip), line, psrr, mismatch, noise, noise_resistors, one for each drawn leaf, `mismatch_op.sp` (the operating-point copy of the mismatch bench that `make mismatch-groups` runs), the RC filter decks of `make filter`, and the power-down decks pd_cycle (a long power-down, its wake, a 2 us pulse and its wake), pd_ramp (supply ramps with PD held high and a wake) and pd_threshold (the PD pin's threshold) |
 | `measure/` | the trim search, the loop-gain measurement and the model bench, run by `signoff` as command benches; `sigma_groups.py`, the VREF sigma of each device group (`make mismatch-groups`); `trim_mismatch.py`, the summary of `make trim-mismatch` |
 | `model/` | `ladref.va`, the Verilog-A model; `fit.py`, its fit from transistor runs; `trim_map.py`, the trim map; `pair_slope.sp`, the deck that gives the curvature pair's slope factor |
-| `signoff/` | `ladref.toml` (the whole circuit), one analog configuration for each drawn leaf, `selfheat.toml` (the supply ramps with self-heating), four crossing cases kept as rows, the locked corners and limits, `pending`, and `include/` with the cells and simulator options that the configurations share |
+| `signoff/` | `ladref.toml` (the whole circuit), `power_down.toml` (the power-down rows), one analog configuration for each drawn leaf, `selfheat.toml` (the supply ramps with self-heating), four crossing cases kept as rows, the locked corners and limits, `pending`, and `include/` with the cells and simulator options that the configurations share |
 | `crossings/` | the configurations of `make crossings`, which CI does not run |
 | `tests/` | pytest tests of `measure/`, `model/` and `layout/`, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, crossings, design review, design failures, plots and pictures, and their scripts |
