@@ -35,7 +35,7 @@ How the circuit reached this form is recorded in "Design failures".
 Sources of the figures
 ----------------------
 
-Every figure names the run that made it and whether it comes from the extracted core, the schematic or the model. "Extracted core" means that the four drawn leaves (core_npn, core_curv, core_res and core_trim) are simulated from their layout, with wiring capacitance extracted and, in core_res, wire resistance as well. The pre-regulator, the amplifiers, the mirror and the start-up circuit are transistor schematics with estimated wire loads. The sign-off report therefore marks the rows of the whole circuit "met on the schematic". The whole circuit takes core_npn and core_curv from signoff's extraction with selft=0 added to every npn13G2, and core_res and core_trim from signoff's own extraction.
+Every figure names the run that made it and whether it comes from the extracted core, the schematic or the model. "Extracted core" means that the four drawn leaves (core_npn, core_curv, core_res and core_trim) are simulated from their layout, with wiring capacitance extracted and, in core_res, wire resistance as well. The pre-regulator, the amplifiers, the mirror, the start-up circuit and pd_drive are transistor schematics with estimated wire loads. The sign-off report therefore marks the rows of the whole circuit "met on the schematic". The whole circuit takes core_npn and core_curv from signoff's extraction with selft=0 added to every npn13G2, and core_res and core_trim from signoff's own extraction.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +45,11 @@ Every figure names the run that made it and whether it comes from the extracted 
      - Command
      - Netlist
    * - R1
-     - ``signoff run --release -j 9 signoff/ladref.toml`` on commit d073c30, 2026-12-26, started 01:58 UTC, ngspice 45, for the whole circuit (ladref), and ``signoff run --release`` on commit b0fe22f, 2026-12-26, for every other configuration in ``signoff/``: the supply ramps with self-heating (selfheat), the four crossing configurations and the four drawn leaves. Every configuration ended SIGNOFF PASS.
+     - ``signoff run --release`` on commit 0b9f1cf, 2026-12-26, ngspice 45, for every configuration in ``signoff/``: the whole circuit (ladref) with ``-j 8``, and beside it, each with ``-j 2`` at nice 10, the power-down rows (power_down), the supply ramps with self-heating (selfheat), the four crossing configurations and the four drawn leaves. Every configuration ended SIGNOFF PASS.
      - extracted core, and each leaf extracted against its schematic
    * - R2
      - the commands of ``make trim-mismatch`` on commit a2b8678, 2026-12-26, on seven cores: ``signoff sim signoff/ladref.toml trim --corner tt --samples 30 --seed 7 -j 7 --out build/trim-mismatch``, then ``python -m measure.trim_mismatch build/trim-mismatch``
-     - extracted core, 30 mismatch samples at tt
+     - extracted core of the circuit before power-down, 30 mismatch samples at tt
    * - R3
      - the commands of ``make trim-map`` on commit b97c568: the model bench ``signoff sim signoff/ladref.toml model -j 3 --out build/trim-map/model``, then ``model/trim_map.py`` on its fitted cards with ``--target-mv -0.05``
      - model, fitted on the extracted core of the circuit before the temperature output
@@ -59,10 +59,15 @@ Every figure names the run that made it and whether it comes from the extracted 
    * - R5
      - ``make filter`` on commit 90fcb8d
      - extracted core of an earlier circuit, external capacitor on VREF
+   * - R6
+     - ``signoff run --release -j 9 signoff/ladref.toml`` on commit d073c30, 2026-12-26, started 01:58 UTC, ngspice 45, the release run of the whole circuit before power-down
+     - extracted core of the circuit before power-down
 
-Commits b0fe22f to d073c30 change only the Makefile, a measurement summary that sign-off does not use, tests and documents, so R1's runs on b0fe22f stand for d073c30.
+R1's reports give every row at every corner and condition. The curves, and the figures that the benches print beside their rows, are given from R6 where R1 has none, each marked as such.
 
-Commit a2b8678 differs from d073c30 only in tests, documents and a refactoring of two checks in the trim search that does not change its figures, so R2 runs the circuit of R1. R3 ran on the circuit before the temperature output. The VPTAT copy and its sink touch the VREF path only through the load of the copy's gates on the mirror's bias lines (GP and VCP) and through the supply current. R1's trim bench chose the same codes at the three corners as the release run of 1d7baa7, with the untrimmed output at 27 C 0.12 to 0.14 mV lower and the untrimmed slope 0.20 to 0.25 ppm/C lower. R4 and R5 ran before the hot-end sink and the start-up retune. None of these three runs was repeated on the present circuit, and their figures are given only where this datasheet has no other, each marked as such.
+R2 and R6 ran on the circuit before power-down. Commit a2b8678 differs from d073c30 only in tests, documents and a refactoring of two checks in the trim search that does not change its figures, so R2 runs the circuit of R6. The power-down circuits change the pre-regulator, where the bias start-up switch xsw went from 1/1 um to 0.3/4 um, the pass device's nulling resistor and Miller capacitor swapped places and switches were added. They also add three PMOS holds to core_mirror, which are off in operation. The drawn core leaves did not change.
+
+R3 ran on the circuit before the temperature output. The VPTAT copy and its sink touch the VREF path only through the load of the copy's gates on the mirror's bias lines (GP and VCP) and through the supply current. R6's trim bench chose the same codes at the three corners as the release run of 1d7baa7, with the untrimmed output at 27 C 0.12 to 0.14 mV lower and the untrimmed slope 0.20 to 0.25 ppm/C lower. R4 and R5 ran before the hot-end sink and the start-up retune. None of these three runs was repeated on the present circuit, and their figures are given only where this datasheet has no other, each marked as such.
 
 Ports
 -----
@@ -105,7 +110,7 @@ Ports
 
 A trim input must be tied or driven from the VDD domain, below 0.4 V for a 0 and above 1.6 V for a 1. Inside, each input enters the core through an sg13_hv NMOS whose gate is on VREG, with a PMOS keeper on VREG behind it, and its first inverter trips near 0.85 V. The core's gates therefore never see more than VREG. A pin connects only to the drain of its clamp NMOS and draws no more than that device's leakage.
 
-VREF must see a high-impedance load of at most 5 pF, such as an ADC reference buffer or the input of a bias generator's amplifier. A resistive load takes its current from R_out and moves VREF by about 0.56 mV per nA at tt. The source resistance is \|Z\| at 1 Hz at 27 C and centre codes (R1, model bench, 560 kOhm at tt). VPTAT has the same load limits, and its use is described in "Temperature output".
+VREF must see a high-impedance load of at most 5 pF, such as an ADC reference buffer or the input of a bias generator's amplifier. A resistive load takes its current from R_out and moves VREF by about 0.56 mV per nA at tt. The source resistance is \|Z\| at 1 Hz at 27 C and centre codes (R6, model bench, 560 kOhm at tt). VPTAT has the same load limits, and its use is described in "Temperature output".
 
 Limits
 ------
@@ -138,12 +143,12 @@ Limits
      -
      - us
 
-Only the devices of the pre-regulator on VDD see the cell voltage. Every other device runs on VREG or below, within the 3.3 V rating of the sg13_hv devices. VREG settles at 1.975 to 2.042 V and reaches at most 2.057 V during the 10 us ramp (R1, slow_cold at 3.6 V). The start-up was simulated with supply ramps of 10 us and 1 ms from 0 V. No stress or reliability analysis beyond the simulated operating range was run, so no absolute rating above 3.6 V is given.
+Only the devices of the pre-regulator on VDD see the cell voltage. Every other device runs on VREG or below, within the 3.3 V rating of the sg13_hv devices. VREG settles at 1.975 to 2.042 V and reaches at most 2.057 V during the 10 us ramp (R6, slow_cold at 3.6 V). The start-up was simulated with supply ramps of 10 us and 1 ms from 0 V. No stress or reliability analysis beyond the simulated operating range was run, so no absolute rating above 3.6 V is given.
 
 Electrical characteristics
 --------------------------
 
-The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and npn13G2, 2.3 V, -20 C) and fast_hot (ff, best-case passives and npn13G2, 3.6 V, 85 C). The trim bench sweeps -20 to 85 C at the corner's supply. A row with supply or temperature conditions runs them at each corner. Min and max are over the corners and conditions. Typ is tt, and where a row runs two conditions it is the worse of the two at tt. Every figure in the tables of this section comes from R1 on the extracted core. The trim codes are at their centres (level 16, slope 8) except in the rows after trim. The rows of the temperature output are given in "Temperature output".
+The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and npn13G2, 2.3 V, -20 C) and fast_hot (ff, best-case passives and npn13G2, 3.6 V, 85 C). The trim bench sweeps -20 to 85 C at the corner's supply. A row with supply or temperature conditions runs them at each corner. Min and max are over the corners and conditions. Typ is tt, and where a row runs two conditions it is the worse of the two at tt. Every figure in the tables of this section comes from R1 on the extracted core, except the table of other figures, which comes from R6. The trim codes are at their centres (level 16, slope 8) except in the rows after trim. The rows of the temperature output are given in "Temperature output".
 
 The rows of the specification:
 
@@ -181,29 +186,29 @@ The rows of the specification:
      - tc_trim, tc_trim_typ (trim)
    * - VREF sigma before trim, mismatch, 27 C, 30 samples at tt
      -
-     - 3.44
+     - 4.58
      -
      - mV
      - 6
      - vref_sigma (mismatch)
    * - Line regulation, 2.3 to 3.6 V, at -20 and 85 C
-     - 0.00022
-     - 0.00043
-     - 0.00108
+     - 0.000245
+     - 0.00037
+     - 0.00109
      - mV
      - 0.5
      - line_reg (line)
    * - PSRR at 1 kHz, 2.3 and 3.6 V
-     - 90.4
-     - 92.6
-     - 95.7
+     - 90.3
+     - 92.4
+     - 95.4
      - dB
      - 55 min
      - psrr_1k (psrr)
    * - PSRR at 100 kHz, 2.3 and 3.6 V
-     - 50.2
+     - 49.2
+     - 53.9
      - 55.2
-     - 56.4
      - dB
      - 30 min
      - psrr_100k (psrr)
@@ -215,23 +220,23 @@ The rows of the specification:
      - 30
      - idd (main)
    * - VREF error 200 us after a 10 us ramp to 2.3 and 3.6 V
-     - 0.00003
-     - 0.00043
-     - 0.0033
+     - 0.00002
+     - 0.00073
+     - 0.0049
      - %
      - 1
      - startup (startup)
    * - VREG error 50 us after the same ramp
-     - 0.000006
-     - 0.0010
-     - 0.0035
+     - 0.00008
+     - 0.0020
+     - 0.0078
      - %
      - 1
      - startup_vreg (startup)
    * - Phase margin, pre-regulator loop, 2.3 and 3.6 V
-     - 94.8
-     - 100.1
-     - 104.8
+     - 93.0
+     - 98.6
+     - 103.4
      - deg
      - 45 min
      - pm_prereg (loops)
@@ -250,9 +255,9 @@ The rows of the specification:
      - 45 min
      - pm_ctat (loops)
    * - Model error against the transistors, -20 to 85 C
-     - 0.0142
+     - 0.0141
      - 0.0157
-     - 0.0161
+     - 0.0163
      - mV
      - 0.5
      - model_err (model)
@@ -278,16 +283,16 @@ The rows of the project's own, which hold the design's margins:
      - 1.10 to 1.30
      - startup_final (startup)
    * - Start-up time, from the start of the 10 us ramp until VREF stays within 1 %
-     - 30.5
-     - 41.8
-     - 64.0
+     - 31.7
+     - 43.6
+     - 65.8
      - us
      - 80, and 50 (stretch)
      - startup_time_design, startup_time (startup)
    * - VREF error 200 us after the end of a 1 ms ramp from 0 V
      - 0.00002
      - 0.00002
-     - 0.00033
+     - 0.00032
      - %
      - 1
      - startup_ramp_1ms (ramp_dip)
@@ -299,9 +304,9 @@ The rows of the project's own, which hold the design's margins:
      - 1
      - startup_dip (ramp_dip)
    * - Core trim gate above VREG during the ramp
-     - 0.0013
-     - 0.0025
-     - 0.0040
+     - 0.0060
+     - 0.0118
+     - 0.0118
      - V
      - 0.1
      - trim_gate (startup)
@@ -320,9 +325,9 @@ The rows of the project's own, which hold the design's margins:
      - 55 min
      - pm_ctat_design (loops)
    * - PSRR at 100 kHz
-     - 50.2
+     - 49.2
+     - 53.9
      - 55.2
-     - 56.4
      - dB
      - 45 min
      - psrr_100k_design (psrr)
@@ -334,7 +339,7 @@ The rows of the project's own, which hold the design's margins:
      - 16
      - idd_design (main)
    * - Bow of the trimmed curve, -20 to 85 C
-     - 0.66
+     - 0.65
      - 0.70
      - 0.90
      - ppm/C
@@ -349,7 +354,7 @@ The rows of the project's own, which hold the design's margins:
      - tc_trim_design (trim)
    * - VREF sigma before trim, 30 samples at tt
      -
-     - 3.44
+     - 4.58
      -
      - mV
      - 5.1
@@ -362,7 +367,7 @@ The rows of the project's own, which hold the design's margins:
      - 30
      - noise_01_10 (noise)
 
-Every row of both tables is met at every corner and condition, except the stretch row startup_time. Its aim of 50 us is missed at slow_cold (64.0 us at 2.3 V and 59.0 us at 3.6 V), and like every stretch row it gates nothing. The bow is the box of the trimmed sweep after the straight line that makes it least, which is the part of the curve that no slope code can remove.
+Every row of both tables is met at every corner and condition, except the stretch row startup_time. Its aim of 50 us is missed at slow_cold (65.8 us at 2.3 V and 61.0 us at 3.6 V), and like every stretch row it gates nothing. The bow is the box of the trimmed sweep after the straight line that makes it least, which is the part of the curve that no slope code can remove.
 
 The configurations beside the whole circuit hold the crossings where a row was weakest, and the start-up with self-heating:
 
@@ -392,7 +397,7 @@ The configurations beside the whole circuit hold the crossings where a row was w
      - 0.5 mV
    * - VREF error 200 us after a 10 us ramp, self-heating on, every corner, 2.3 and 3.6 V
      - selfheat, startup
-     - 0.0032 % at most
+     - 0.0049 % at most
      - 1 %
    * - VREF at the end of that run
      - selfheat, startup_final
@@ -401,7 +406,7 @@ The configurations beside the whole circuit hold the crossings where a row was w
 
 The document "Crossings" records every bench of the whole circuit and of the drawn leaves at every crossing and skewed MOS corner, but on commit 90fcb8d, before the hot-end sink and the start-up retune. Those runs were not repeated on the present circuit.
 
-Other figures of R1, with no row of their own (typ is tt, at 2.3 V where a figure runs at both supplies):
+Other figures of R6, with no row of their own (typ is tt, at 2.3 V where a figure runs at both supplies):
 
 .. list-table::
    :header-rows: 1
@@ -452,17 +457,17 @@ Other figures of R1, with no row of their own (typ is tt, at 2.3 V where a figur
 
 The PTAT and CTAT loops run on VREG, so their margins do not depend on VDD. Both margins are least at fast_hot. The supply current is least at slow_cold and greatest at fast_hot.
 
-The mismatch bench varies every device of the whole circuit on 30 fixed seeds at tt and 27 C. Over 100 samples the sigma was 4.02 mV on commit 471cbc3 (R4), an earlier circuit, and 100 samples have not been run on the present one.
+The mismatch bench varies every device of the whole circuit on 30 fixed seeds at tt and 27 C. R1 gives a sigma of 4.58 mV, against 3.44 mV in R6. The power-down devices added to the netlist change the values that the same seeds draw for every device, so the 30 samples are a new draw of the same distribution, not a change of the circuit's matching. Run for samples 1 to 3 at tt on both commits, the mismatch bench gives 1191.88, 1195.96 and 1195.34 mV on commit ee4c83a, before power-down, and 1205.88, 1203.52 and 1189.73 mV on commit 0b9f1cf, while the nominal output is 1.1959 V on both. Over 100 samples the sigma was 4.02 mV on commit 471cbc3 (R4), an earlier circuit, and 100 samples have not been run on the present one.
 
 Supply rejection
 ^^^^^^^^^^^^^^^^
 
-The rejection from VDD to VREF is above 90 dB at 1 kHz. Between 1 kHz and 1 MHz it is least at slow_cold near 280 kHz (46.3 dB at 2.3 V, 46.5 dB at 3.6 V), at tt near 280 kHz (48.8 dB at 2.3 V) and at fast_hot near 50 kHz (48.3 dB at 2.3 V). At 1 MHz it is 50.9 to 52.1 dB at every corner (R1, psrr bench, see the curve below). A1's wells sit on a low-pass from VREG (3.3 MOhm of rhigh and 2 pF, a pole near 25 kHz), which keeps VREG ripple off its input pair above the PTAT loop's crossing.
+The rejection from VDD to VREF is above 90 dB at 1 kHz. Between 1 kHz and 1 MHz it is least at slow_cold near 280 kHz (46.3 dB at 2.3 V, 46.5 dB at 3.6 V), at tt near 280 kHz (48.8 dB at 2.3 V) and at fast_hot near 50 kHz (48.3 dB at 2.3 V). At 1 MHz it is 50.9 to 52.1 dB at every corner (R6, psrr bench, see the curve below). A1's wells sit on a low-pass from VREG (3.3 MOhm of rhigh and 2 pF, a pole near 25 kHz), which keeps VREG ripple off its input pair above the PTAT loop's crossing.
 
 Line regulation
 ^^^^^^^^^^^^^^^
 
-The line bench starts the circuit at 2.3 V and holds plateaus at 2.3, 2.95 and 3.6 V. It reads the output on each plateau as the average over its last 50 us, in microvolts from 1.2 V, because a measure keeps only seven digits. The figure is the spread of the three plateaus, 0.22 to 1.08 uV in R1, which is more than 400 times below the limit.
+The line bench starts the circuit at 2.3 V and holds plateaus at 2.3, 2.95 and 3.6 V. It reads the output on each plateau as the average over its last 50 us, in microvolts from 1.2 V, because a measure keeps only seven digits. The figure is the spread of the three plateaus, 0.245 to 1.09 uV in R1, which is more than 400 times below the limit.
 
 Start-up
 --------
@@ -478,26 +483,26 @@ The startup bench ramps VDD from 0 to 2.3 or 3.6 V in 10 us with the trim pins t
      - Overshoot at 2.3 V (mV)
      - Overshoot at 3.6 V (mV)
    * - tt
-     - 41.8
-     - 38.1
+     - 43.6
+     - 39.8
      - 0.000
      - 0.080
    * - slow_cold
-     - 64.0
-     - 59.0
+     - 65.8
+     - 61.0
      - 0.000
      - 0.085
    * - fast_hot
-     - 33.1
-     - 30.5
+     - 34.6
+     - 31.7
      - 73.4
      - 73.7
 
-The overshoot is the largest VREF above its final value, read from the bench's curves. At fast_hot VREF peaks at 1.265 V 25 to 28 us after the start of the ramp and is back within 1 % by 30.5 to 33.1 us, so a load that samples VREF during start-up must wait for the start-up time. The figures are from R1 on the extracted core.
+The overshoot is the largest VREF above its final value, read from the bench's curves. At fast_hot VREF peaks at 1.265 V 25 to 28 us after the start of the ramp (R6) and is back within 1 % by 31.7 to 34.6 us (R1), so a load that samples VREF during start-up must wait for the start-up time. The start-up times are from R1 and the overshoots from R6, both on the extracted core.
 
-The ramp_dip bench ramps VDD from 0 in 1 ms, then drops it to 1.5 V for 100 us with 1 us edges and restores it. The output error 200 us after each event is given in the tables above. After the supply returns, VREF is back within 1 % in 31.6 us at tt, 7.5 us at slow_cold and 24.4 us at fast_hot (R1, ramp_dip bench, dip_time_us).
+The ramp_dip bench ramps VDD from 0 in 1 ms, then drops it to 1.5 V for 100 us with 1 us edges and restores it. The output error 200 us after each event is given in the tables above. After the supply returns, VREF is back within 1 % in 31.6 us at tt, 7.5 us at slow_cold and 24.4 us at fast_hot (R6, ramp_dip bench, dip_time_us).
 
-With the kit's self-heating on in every extracted npn13G2 (configuration selfheat), the 10 us ramps reach the same final values within 1 uV and settle within 0.0032 % at 200 us (R1). The temperature rise that self-heating gives in these units is below 1 mK (Design failures, the stalled start-up transient), so the whole circuit simulates the npn13G2 leaves with selft=0.
+With the kit's self-heating on in every extracted npn13G2 (configuration selfheat), the 10 us ramps reach the same final values within 1 uV and settle within 0.0049 % at 200 us (R1). The temperature rise that self-heating gives in these units is below 1 mK (Design failures, the stalled start-up transient), so the whole circuit simulates the npn13G2 leaves with selft=0.
 
 Trim
 ----
@@ -541,7 +546,7 @@ The target of -0.05 mV is the rise that centres the trimmed curve in its box. In
      - 15
      - 1.19974
      - 0.67
-     - 0.66
+     - 0.65
    * - fast_hot
      - 1.19224
      - -11.10
@@ -570,7 +575,7 @@ The target of -0.05 mV is the rise that centres the trimmed curve in its box. In
      - 0.68
      - 0.68
 
-The table is R1's trim bench on the extracted core, in the configurations ladref, crossing_passives_hot and crossing_sf_wcs_hot. The trimmed curves at the three corners span 0.085 to 0.21 mV from -20 to 85 C. At passives_hot the bow is as small as at the corners, and the larger trimmed TC is residual slope that the nearest slope code leaves.
+The table comes from the trim bench on the extracted core, in the configurations ladref, crossing_passives_hot and crossing_sf_wcs_hot. The trimmed TC in every line, and the trimmed VREF and the bow at the three corners, are R1's, and the other figures are R6's. The trimmed curves at the three corners span 0.085 to 0.21 mV from -20 to 85 C (R6). At passives_hot the bow is as small as at the corners, and the larger trimmed TC is residual slope that the nearest slope code leaves.
 
 Trim map
 ^^^^^^^^
@@ -630,7 +635,7 @@ The largest level steps (near 2.1 mV) are those from code 15 to 16, where the la
 Trim ranges
 ^^^^^^^^^^^
 
-The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma of mismatch. In the map (R3) the mismatch moves each corner's model by up to 3 times 4.02 mV of VREF, carried by the PTAT current, by the CTAT current or by a mixture of the two, in 13 cases a corner. That sigma is R4's, from the circuit before the hot-end sink, and R1 gives 3.44 mV on 30 samples of the present one.
+The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma of mismatch. In the map (R3) the mismatch moves each corner's model by up to 3 times 4.02 mV of VREF, carried by the PTAT current, by the CTAT current or by a mixture of the two, in 13 cases a corner. That sigma is R4's, from the circuit before the hot-end sink, and R1 gives 4.58 mV on 30 samples of the present one.
 
 .. list-table::
    :header-rows: 1
@@ -653,7 +658,7 @@ In the map the mismatch of the slope is modelled, because the mismatch bench run
 Trim under mismatch
 ^^^^^^^^^^^^^^^^^^^
 
-The trim search of the trim bench was run on 30 mismatch samples of the whole circuit at tt (R2). Seed 7 draws samples other than the 30 of the mismatch row. The run also repeats the trim at tt without mismatch, which gave the figures of R1. Over the samples the untrimmed output at 27 C has a sigma of 3.48 mV, and the untrimmed slope from 27 to 85 C a sigma of 10.3 ppm/C (-15.8 to +23.8 ppm/C). The search used slope codes 5 to 10 and level codes 15 to 22. The last two columns are VPTAT at 27 C and centre codes before trim, and the largest error of the datasheet's conversion over the trimmed sweep, with each sample calibrated at its own 27 and 85 C points.
+The trim search of the trim bench was run on 30 mismatch samples of the whole circuit at tt (R2). Seed 7 draws samples other than the 30 of the mismatch row. The run also repeats the trim at tt without mismatch, which gave the figures of R6. Over the samples the untrimmed output at 27 C has a sigma of 3.48 mV, and the untrimmed slope from 27 to 85 C a sigma of 10.3 ppm/C (-15.8 to +23.8 ppm/C). The search used slope codes 5 to 10 and level codes 15 to 22. The last two columns are VPTAT at 27 C and centre codes before trim, and the largest error of the datasheet's conversion over the trimmed sweep, with each sample calibrated at its own 27 and 85 C points.
 
 ======  ====================  ==========  ==========  ========================  ==================  ===========  =================  =================
 Sample  Untrimmed TC (ppm/C)  Slope code  Level code  Trimmed VREF at 27 C (V)  Trimmed TC (ppm/C)  Bow (ppm/C)  VPTAT at 27 C (V)  Reading error (C)
@@ -701,7 +706,7 @@ VPTAT is a voltage proportional to absolute temperature for the patch's temperat
 
 VPTAT = k_T (120 / 11) NF(T) V_T ln 8,  with NF(T) = NF (1 + TNF (T - T0)).
 
-The copy ratio k_T is 1. VPTAT is 0.503, 0.601 and 0.723 V at -20, 27 and 85 C, about 2.10 mV/K (R1, trim bench at tt), and it moves by less than 4 uV with the trim codes and the supply (R1, model bench). The copy carries I_P, and with it the collector-substrate leakage of the unmatched Q2 units. A second diode-connected npn13G2 unit in core_curv hangs on a tap of R_PTAT 56 units below VPTAT (PTAP) and draws a current that grows like that leakage past the 64 units below the tap. The tap's voltage is a fixed share of VPTAT, so the diode's exp(V/V_T) is nearly constant and its current follows its saturation current alone.
+The copy ratio k_T is 1. VPTAT is 0.503, 0.601 and 0.723 V at -20, 27 and 85 C, about 2.10 mV/K (R6, trim bench at tt), and it moves by less than 4 uV with the trim codes and the supply (R6, model bench). The copy carries I_P, and with it the collector-substrate leakage of the unmatched Q2 units. A second diode-connected npn13G2 unit in core_curv hangs on a tap of R_PTAT 56 units below VPTAT (PTAP) and draws a current that grows like that leakage past the 64 units below the tap. The tap's voltage is a fixed share of VPTAT, so the diode's exp(V/V_T) is nearly constant and its current follows its saturation current alone.
 
 VPTAT is an unbuffered output like VREF. Its source resistance is R_PTAT, about 0.6 MOhm, and its load must be high-impedance and at most 5 pF.
 
@@ -758,23 +763,23 @@ TNF T_K^2 + (1 - TNF 300.15 K) T_K - (r - a) / b = 0.
      - none (stretch)
      - ptat_err_1pt (trim)
    * - Change of the reading over 2.3 to 3.6 V, larger of -20 and 85 C, after trim
-     - 0.00006
-     - 0.00006
-     - 0.00014
+     - 0.00009
+     - 0.00009
+     - 0.00013
      - C
      - 0.1
      - ptat_line (trim)
    * - Sigma of the one-point reading at 27 C before calibration, against the nominal ratio 0.5022, 30 samples at tt
      -
-     - 0.98
+     - 1.00
      -
      - C
      - none (stretch)
      - ptat_sigma (mismatch)
    * - Model error on VPTAT, -20 to 85 C
-     - 0.0394
-     - 0.0472
-     - 0.0472
+     - 0.0392
+     - 0.0470
+     - 0.0470
      - mV
      - 0.2
      - model_ptat_err (model)
@@ -783,11 +788,11 @@ The figures are from R1 on the extracted core. The error rows and ptat_line use 
 
 .. figure:: ptat_error.png
 
-   Error of the two-point conversion against temperature at each corner, calibrated at 27 and 85 C on the trimmed sweep (R1, extracted core).
+   Error of the two-point conversion against temperature at each corner, calibrated at 27 and 85 C on the trimmed sweep (R6, extracted core).
 
 With the sink the two-point conversion leaves a few hundredths of a degree. The largest error is +0.038 C at tt and +0.058 C at fast_hot, both at 70 C, and +0.082 C at slow_cold at -20 C. The sink's saturation current follows the HBT corner (0.74 and 1.26 times the typical at the worst and best cases) while the card's collector-substrate current that it offsets stays, so slow_cold is left slightly under-corrected at the cold end. The straight line through the same points leaves the card's TNF bend, 0.70 to 0.78 C at -20 C, and the one-point conversion is 3.3 to 3.4 C out at 85 C.
 
-Before calibration the reading at 27 C spreads by 0.98 C sigma over the mismatch samples. The untrimmed VREF (3.44 mV sigma) and the mismatch of the mirror copies and of R_PTAT against R1 set that spread. They enter the ratio to first order as a gain and an offset, which the two-point calibration removes, so both calibration points must be taken on every part. Calibrated on each of the 30 samples of R2, the conversion's largest error over -20 to 85 C is 0.053 C in the median and 0.106 C at worst. The figures are those of the ratio as simulated, and the ADC's own gain, offset, nonlinearity and quantisation errors are not included.
+Before calibration the reading at 27 C spreads by 1.00 C sigma over the mismatch samples. The untrimmed VREF (4.58 mV sigma) and the mismatch of the mirror copies and of R_PTAT against R1 set that spread. They enter the ratio to first order as a gain and an offset, which the two-point calibration removes, so both calibration points must be taken on every part. Calibrated on each of the 30 samples of R2, the conversion's largest error over -20 to 85 C is 0.053 C in the median and 0.106 C at worst. The figures are those of the ratio as simulated, and the ADC's own gain, offset, nonlinearity and quantisation errors are not included.
 
 The planted fault ptat_rhigh builds R_PTAT from rhigh in core_res's table, rebuilt into the netlist and the drawn cell. Its temperature coefficient is left in VPTAT, and ptat_err catches it with an error of 40.6 to 42.6 C at the three corners (R1).
 
@@ -962,7 +967,7 @@ VREF = V_open - I_sink N_sink R_unit(T),
 
 which the model solves as an implicit equation at VREF. The unit's temperature coefficient cancels in V_open, and R_unit(T) = R_unit (1 + TC1 (T - T0) + TC2 (T - T0)^2) carries it in the output resistance and the sink's drop. XIS, EA, XII and EA_IS are the npn13G2 card's temperature laws (2.3, 1.056 eV, 3.3 and 1.12 eV), NF is 1.018 with TNF 1.5e-4, and n is held at 1.31, the pair's subthreshold slope factor at 20 to 60 nA (``model/pair_slope.sp``). VREF is driven through R_out, so a 5 pF load sees a pole near 60 kHz. The supply current is a linear function of temperature and VDD. A trim pin reads as 1 above 0.85 V through a smooth step 10 mV wide.
 
-PD is a static input. Above pd_threshold times VDD (0.47, the pin's threshold at tt in R6), through a smooth step 10 mV wide, it sets V_open and V_PTAT,open to zero, so VREF and VPTAT fall to VSS through R_out and R_PTAT, and the supply current becomes idd_pd (40 pA, R6's figure at tt). The model has no wake dynamics, since OpenVAF handles no events: the wake times are the transistors' (R6). pytest compiles the model and checks both outputs and the supply current on either side of the threshold.
+PD is a static input. Above pd_threshold times VDD (0.47, the pin's threshold at tt in R1), through a smooth step 10 mV wide, it sets V_open and V_PTAT,open to zero, so VREF and VPTAT fall to VSS through R_out and R_PTAT, and the supply current becomes idd_pd (40 pA, near R1's 41 pA at tt). The model has no wake dynamics, since OpenVAF handles no events: the wake times are the transistors' (R1). pytest compiles the model and checks both outputs and the supply current on either side of the threshold.
 
 VPTAT is the PTAT copy into R_PTAT, which carries I_P and its leakage, less the drop of its own sink:
 
@@ -970,21 +975,21 @@ V_PTAT,open = (N_PTAT / N_R1) k_vptat (1 + tc_vptat (T - T0)) NF(T) V_T ln 8 + N
 
 VPTAT = V_PTAT,open - I_sink,P N_PB R_unit(T),
 
-with N_PTAT = 120, N_R1 = 11 and N_PB = 64, the units between PTAP and VSS. I_sink,P follows the law of I_sink with the same I_sink0 and V_tap = VPTAT N_PB / N_PTAT. VPTAT is driven through R_PTAT = N_PTAT R_unit(T), so the 5 pF load sees a pole near 53 kHz. The bench fits k_vptat and tc_vptat by linear least squares on the same points as VREF, with I_leak and I_sink0 held at the VREF fit's values and the sink taken at the measured VPTAT. The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8, while the copy into R_PTAT follows the current in R1 within 1e-5 (a temperature sweep of the schematic at tt, centre codes and 3.0 V, outside the sign-off, on the circuit of commit 9bb0176 before the second sink). VPTAT does not depend on the trim codes or the supply in the model. In R1's transistor runs it moves by less than 4 uV with them.
+with N_PTAT = 120, N_R1 = 11 and N_PB = 64, the units between PTAP and VSS. I_sink,P follows the law of I_sink with the same I_sink0 and V_tap = VPTAT N_PB / N_PTAT. VPTAT is driven through R_PTAT = N_PTAT R_unit(T), so the 5 pF load sees a pole near 53 kHz. The bench fits k_vptat and tc_vptat by linear least squares on the same points as VREF, with I_leak and I_sink0 held at the VREF fit's values and the sink taken at the measured VPTAT. The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8, while the copy into R_PTAT follows the current in R1 within 1e-5 (a temperature sweep of the schematic at tt, centre codes and 3.0 V, outside the sign-off, on the circuit of commit 9bb0176 before the second sink). VPTAT does not depend on the trim codes or the supply in the model. In R6's transistor runs it moves by less than 4 uV with them.
 
 At each corner the bench fits 36 points at six code and supply pairs (level 16 at slope 0, 8 and 15 at 15 C steps, levels 0 and 31 at slope 8 and the far supply at 35 C steps). It compares the model with the transistors on 24 points at level 21 with slope 5, level 10 with slope 10, level 31 with slope 15 and level 0 with slope 0, at 2.3 and 3.6 V from -20 to 85 C. These code and supply pairs are not used in the fit, and every level and slope bit is 1 in one of the first two codes and 0 in the other.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (R1, model bench)
+   * - Figure (model bench)
      - tt
      - slow_cold
      - fast_hot
    * - Largest VREF error on the comparison points, mV
      - 0.0157
-     - 0.0142
-     - 0.0161
+     - 0.0141
+     - 0.0163
    * - Fit residual, mV rms
      - 0.0041
      - 0.0035
@@ -1006,9 +1011,9 @@ At each corner the bench fits 36 points at six code and supply pairs (level 16 a
      - 0.84e-17
      - 1.40e-17
    * - Largest VPTAT error on the comparison points, mV
-     - 0.0472
-     - 0.0394
-     - 0.0400
+     - 0.0470
+     - 0.0392
+     - 0.0404
    * - VPTAT fit residual, mV rms
      - 0.0181
      - 0.0154
@@ -1022,12 +1027,12 @@ At each corner the bench fits 36 points at six code and supply pairs (level 16 a
      - 1.40e-5
      - 1.63e-5
 
-The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly. The VPTAT error is held to 0.2 mV by model_ptat_err. With slope bit 2 wired to the bit 1 segment (the planted slope_bit fault), the same comparison gives 6.78 to 6.85 mV, and the fault is caught by model_err (R1).
+The largest VREF and VPTAT errors are R1's, and the other rows are R6's. The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly. The VPTAT error is held to 0.2 mV by model_ptat_err. With slope bit 2 wired to the bit 1 segment (the planted slope_bit fault), the same comparison gives 6.78 to 6.85 mV, and the fault is caught by model_err (R1).
 
 Layout
 ------
 
-The four drawn core leaves come from ``layout/core.py``. Each passes the kit's DRC with no error and LVS against its schematic, and meets its own row on the extraction at tt, slow_cold and fast_hot (R1). The pre-regulator, the amplifiers, the mirror and the start-up circuit are not drawn yet, so the macro's area is not known.
+The four drawn core leaves come from ``layout/core.py``. Each passes the kit's DRC with no error and LVS against its schematic, and meets its own row on the extraction at tt, slow_cold and fast_hot (R1). The pre-regulator, the amplifiers, the mirror, the start-up circuit and pd_drive are not drawn yet, so the macro's area is not known.
 
 .. list-table::
    :header-rows: 1
@@ -1092,15 +1097,15 @@ The planted dummy_emitter fault of core_npn, which wires a dummy's emitter to YQ
 Curves
 ------
 
-``doc/plots.py`` draws the curves of R1 from its run folder, and ``make trim-map`` draws the trim transfer of R3.
+``doc/plots.py`` draws the curves from a run folder. Those below are R6's, and ``make trim-map`` draws the trim transfer of R3.
 
 .. figure:: vref_temperature.png
 
-   VREF after trim against temperature at each corner, with the codes of the trim table (R1, extracted core).
+   VREF after trim against temperature at each corner, with the codes of the trim table (R6, extracted core).
 
 .. figure:: ptat_error.png
 
-   Temperature error of the two-point conversion of VPTAT / VREF against temperature at each corner, calibrated at 27 and 85 C on the same trimmed sweeps (R1, extracted core).
+   Temperature error of the two-point conversion of VPTAT / VREF against temperature at each corner, calibrated at 27 and 85 C on the same trimmed sweeps (R6, extracted core).
 
 .. figure:: trim_transfer.png
 
@@ -1108,12 +1113,12 @@ Curves
 
 .. figure:: psrr.png
 
-   Supply rejection from VDD to VREF at centre codes, at 2.3 and 3.6 V at each corner (R1, extracted core).
+   Supply rejection from VDD to VREF at centre codes, at 2.3 and 3.6 V at each corner (R6, extracted core).
 
 .. figure:: startup.png
 
-   VREF after a 10 us supply ramp to 2.3 and 3.6 V at each corner. The dotted line is the 200 us point of the start-up row (R1, extracted core).
+   VREF after a 10 us supply ramp to 2.3 and 3.6 V at each corner. The dotted line is the 200 us point of the start-up row (R6, extracted core).
 
 .. figure:: noise.png
 
-   Output noise density at tt and centre codes, with the ECG band shaded (R1, extracted core).
+   Output noise density at tt and centre codes, with the ECG band shaded (R6, extracted core).

@@ -198,7 +198,7 @@ The rest of the section held on the built circuit: VPTAT's range and headroom (0
    * - The npn13G2 card's TNF of 1.5e-4 /K bends VPTAT = (N_PTAT / N_R1) NF(T) V_T ln 8 by 1.5e-4 (T - T1)(T - T2) against a straight line through the calibration points at 27 and 85 C, which is about 0.7 C at -20 C, over the 0.5 C of ptat_err. A one-point conversion is about 3 C out at 85 C.
      - serious
      - The datasheet's conversion carries the card's TNF as a fixed second-order term with the two calibration points, and ptat_err is judged with it. The straight line and the one-point conversion are stretch figures. ``model/ptat.py`` holds the conversion, with its own tests.
-     - ptat_err and ptat_err_design, and the stretch rows ptat_err_linear and ptat_err_1pt, from the trim bench's sweep at every corner in the release run of ladref on commit d073c30 (the README gives the figures)
+     - ptat_err and ptat_err_design, and the stretch rows ptat_err_linear and ptat_err_1pt, from the trim bench's sweep at every corner in the release run of ladref on commit d073c30, and again in that of commit 0b9f1cf (the README gives its figures)
    * - With the TNF term the error was still 0.29 to 0.30 C at every corner, over the 0.2 C design target. The PTAT copy carries the collector-substrate leakage of the unmatched Q2 units, which lifts VPTAT by about 0.07 % at 85 C, and I_P drifts about 1.5e-5 /K faster than NF(T) V_T ln 8.
      - serious
      - A diode-connected npn13G2 unit on a tap of R_PTAT 56 units below VPTAT takes a current that grows like the leakage past the 64 units below it. The model carries the drift (tc_vptat) and the sink.
