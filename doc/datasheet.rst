@@ -59,15 +59,10 @@ Every figure names the run that made it and whether it comes from the extracted 
    * - R5
      - ``make filter`` on commit 90fcb8d
      - extracted core of an earlier circuit, external capacitor on VREF
-   * - R6
-     - ``signoff run --release -j 9 signoff/ladref.toml`` on commit d073c30, 2026-12-26, started 01:58 UTC, ngspice 45, the release run of the whole circuit before power-down
-     - extracted core of the circuit before power-down
 
-R1's reports give every row at every corner and condition. The curves, and the figures that the benches print beside their rows, are given from R6 where R1 has none, each marked as such.
+R2 ran on the circuit before power-down. Commit a2b8678 differs from d073c30, the commit of the last release run of ladref before power-down, only in tests, documents and a refactoring of two checks in the trim search that does not change its figures, so R2 runs the circuit of that release run. The power-down circuits change the pre-regulator, where the bias start-up switch xsw went from 1/1 um to 0.3/4 um, the pass device's nulling resistor and Miller capacitor swapped places and switches were added. They also add three PMOS holds to core_mirror, which are off in operation. The drawn core leaves did not change.
 
-R2 and R6 ran on the circuit before power-down. Commit a2b8678 differs from d073c30 only in tests, documents and a refactoring of two checks in the trim search that does not change its figures, so R2 runs the circuit of R6. The power-down circuits change the pre-regulator, where the bias start-up switch xsw went from 1/1 um to 0.3/4 um, the pass device's nulling resistor and Miller capacitor swapped places and switches were added. They also add three PMOS holds to core_mirror, which are off in operation. The drawn core leaves did not change.
-
-R3 ran on the circuit before the temperature output. The VPTAT copy and its sink touch the VREF path only through the load of the copy's gates on the mirror's bias lines (GP and VCP) and through the supply current. R6's trim bench chose the same codes at the three corners as the release run of 1d7baa7, with the untrimmed output at 27 C 0.12 to 0.14 mV lower and the untrimmed slope 0.20 to 0.25 ppm/C lower. R4 and R5 ran before the hot-end sink and the start-up retune. None of these three runs was repeated on the present circuit, and their figures are given only where this datasheet has no other, each marked as such.
+R3 ran on the circuit before the temperature output. The VPTAT copy and its sink touch the VREF path only through the load of the copy's gates on the mirror's bias lines (GP and VCP) and through the supply current. R1's trim bench chose the same codes at the three corners as the release run of 1d7baa7, with the untrimmed output at 27 C 0.12 to 0.14 mV lower and the untrimmed slope 0.20 to 0.25 ppm/C lower. R4 and R5 ran before the hot-end sink and the start-up retune. None of these three runs was repeated on the present circuit, and their figures are given only where this datasheet has no other, each marked as such.
 
 Ports
 -----
@@ -110,7 +105,7 @@ Ports
 
 A trim input must be tied or driven from the VDD domain, below 0.4 V for a 0 and above 1.6 V for a 1. Inside, each input enters the core through an sg13_hv NMOS whose gate is on VREG, with a PMOS keeper on VREG behind it, and its first inverter trips near 0.85 V. The core's gates therefore never see more than VREG. A pin connects only to the drain of its clamp NMOS and draws no more than that device's leakage.
 
-VREF must see a high-impedance load of at most 5 pF, such as an ADC reference buffer or the input of a bias generator's amplifier. A resistive load takes its current from R_out and moves VREF by about 0.56 mV per nA at tt. The source resistance is \|Z\| at 1 Hz at 27 C and centre codes (R6, model bench, 560 kOhm at tt). VPTAT has the same load limits, and its use is described in "Temperature output".
+VREF must see a high-impedance load of at most 5 pF, such as an ADC reference buffer or the input of a bias generator's amplifier. A resistive load takes its current from R_out and moves VREF by about 0.56 mV per nA at tt. The source resistance is \|Z\| at 1 Hz at 27 C and centre codes (R1, model bench, 560 kOhm at tt). VPTAT has the same load limits, and its use is described in "Temperature output".
 
 Limits
 ------
@@ -143,12 +138,12 @@ Limits
      -
      - us
 
-Only the devices of the pre-regulator on VDD see the cell voltage. Every other device runs on VREG or below, within the 3.3 V rating of the sg13_hv devices. VREG settles at 1.975 to 2.042 V and reaches at most 2.057 V during the 10 us ramp (R6, slow_cold at 3.6 V). The start-up was simulated with supply ramps of 10 us and 1 ms from 0 V. No stress or reliability analysis beyond the simulated operating range was run, so no absolute rating above 3.6 V is given.
+Only the devices of the pre-regulator on VDD see the cell voltage. Every other device runs on VREG or below, within the 3.3 V rating of the sg13_hv devices. VREG settles at 1.975 to 2.042 V and reaches at most 2.042 V during the 10 us ramp, its settled value at slow_cold and 3.6 V (R1, startup bench). The start-up was simulated with supply ramps of 10 us and 1 ms from 0 V. No stress or reliability analysis beyond the simulated operating range was run, so no absolute rating above 3.6 V is given.
 
 Electrical characteristics
 --------------------------
 
-The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and npn13G2, 2.3 V, -20 C) and fast_hot (ff, best-case passives and npn13G2, 3.6 V, 85 C). The trim bench sweeps -20 to 85 C at the corner's supply. A row with supply or temperature conditions runs them at each corner. Min and max are over the corners and conditions. Typ is tt, and where a row runs two conditions it is the worse of the two at tt. Every figure in the tables of this section comes from R1 on the extracted core, except the table of other figures, which comes from R6. The trim codes are at their centres (level 16, slope 8) except in the rows after trim. The rows of the temperature output are given in "Temperature output".
+The corners are tt (3.0 V, 27 C), slow_cold (ss, worst-case passives and npn13G2, 2.3 V, -20 C) and fast_hot (ff, best-case passives and npn13G2, 3.6 V, 85 C). The trim bench sweeps -20 to 85 C at the corner's supply. A row with supply or temperature conditions runs them at each corner. Min and max are over the corners and conditions. Typ is tt, and where a row runs two conditions it is the worse of the two at tt. Every figure in the tables of this section comes from R1 on the extracted core. The trim codes are at their centres (level 16, slope 8) except in the rows after trim. The rows of the temperature output are given in "Temperature output".
 
 The rows of the specification:
 
@@ -406,7 +401,7 @@ The configurations beside the whole circuit hold the crossings where a row was w
 
 The document "Crossings" records every bench of the whole circuit and of the drawn leaves at every crossing and skewed MOS corner, but on commit 90fcb8d, before the hot-end sink and the start-up retune. Those runs were not repeated on the present circuit.
 
-Other figures of R6, with no row of their own (typ is tt, at 2.3 V where a figure runs at both supplies):
+Other figures of R1, with no row of their own (typ is tt, at 2.3 V where a figure runs at both supplies):
 
 .. list-table::
    :header-rows: 1
@@ -431,9 +426,9 @@ Other figures of R6, with no row of their own (typ is tt, at 2.3 V where a figur
      - V
      - main
    * - Unity-gain frequency, pre-regulator loop
-     - 1303
-     - 1491
-     - 1748
+     - 1288
+     - 1470
+     - 1718
      - kHz
      - loops
    * - Unity-gain frequency, PTAT loop
@@ -457,12 +452,12 @@ Other figures of R6, with no row of their own (typ is tt, at 2.3 V where a figur
 
 The PTAT and CTAT loops run on VREG, so their margins do not depend on VDD. Both margins are least at fast_hot. The supply current is least at slow_cold and greatest at fast_hot.
 
-The mismatch bench varies every device of the whole circuit on 30 fixed seeds at tt and 27 C. R1 gives a sigma of 4.58 mV, against 3.44 mV in R6. The power-down devices added to the netlist change the values that the same seeds draw for every device, so the 30 samples are a new draw of the same distribution, not a change of the circuit's matching. Run for samples 1 to 3 at tt on both commits, the mismatch bench gives 1191.88, 1195.96 and 1195.34 mV on commit ee4c83a, before power-down, and 1205.88, 1203.52 and 1189.73 mV on commit 0b9f1cf, while the nominal output is 1.1959 V on both. Over 100 samples the sigma was 4.02 mV on commit 471cbc3 (R4), an earlier circuit, and 100 samples have not been run on the present one.
+The mismatch bench varies every device of the whole circuit on 30 fixed seeds at tt and 27 C. R1 gives a sigma of 4.58 mV, against 3.44 mV in the release run of ladref on commit d073c30. The power-down devices added to the netlist change the values that the same seeds draw for every device, so the 30 samples are a new draw of the same distribution, not a change of the circuit's matching. Run for samples 1 to 3 at tt on both commits, the mismatch bench gives 1191.88, 1195.96 and 1195.34 mV on commit ee4c83a, before power-down, and 1205.88, 1203.52 and 1189.73 mV on commit 0b9f1cf, while the nominal output is 1.1959 V on both. Over 100 samples the sigma was 4.02 mV on commit 471cbc3 (R4), an earlier circuit, and 100 samples have not been run on the present one.
 
 Supply rejection
 ^^^^^^^^^^^^^^^^
 
-The rejection from VDD to VREF is above 90 dB at 1 kHz. Between 1 kHz and 1 MHz it is least at slow_cold near 280 kHz (46.3 dB at 2.3 V, 46.5 dB at 3.6 V), at tt near 280 kHz (48.8 dB at 2.3 V) and at fast_hot near 50 kHz (48.3 dB at 2.3 V). At 1 MHz it is 50.9 to 52.1 dB at every corner (R6, psrr bench, see the curve below). A1's wells sit on a low-pass from VREG (3.3 MOhm of rhigh and 2 pF, a pole near 25 kHz), which keeps VREG ripple off its input pair above the PTAT loop's crossing.
+The rejection from VDD to VREF is above 90 dB at 1 kHz. Between 1 kHz and 1 MHz it is least at slow_cold near 280 kHz (45.4 dB at 2.3 V, 45.5 dB at 3.6 V), at tt near 280 kHz (47.7 dB at 2.3 V) and at fast_hot near 56 kHz (47.9 dB at 2.3 V). At 1 MHz it is 49.8 to 51.1 dB at every corner (R1, psrr bench, see the curve below). A1's wells sit on a low-pass from VREG (3.3 MOhm of rhigh and 2 pF, a pole near 25 kHz), which keeps VREG ripple off its input pair above the PTAT loop's crossing.
 
 Line regulation
 ^^^^^^^^^^^^^^^
@@ -486,21 +481,21 @@ The startup bench ramps VDD from 0 to 2.3 or 3.6 V in 10 us with the trim pins t
      - 43.6
      - 39.8
      - 0.000
-     - 0.080
+     - 0.000
    * - slow_cold
      - 65.8
      - 61.0
      - 0.000
-     - 0.085
+     - 0.000
    * - fast_hot
      - 34.6
      - 31.7
      - 73.4
-     - 73.7
+     - 73.5
 
-The overshoot is the largest VREF above its final value, read from the bench's curves. At fast_hot VREF peaks at 1.265 V 25 to 28 us after the start of the ramp (R6) and is back within 1 % by 31.7 to 34.6 us (R1), so a load that samples VREF during start-up must wait for the start-up time. The start-up times are from R1 and the overshoots from R6, both on the extracted core.
+The overshoot is the largest VREF above its final value, read from the bench's curves. At fast_hot VREF peaks at 1.265 V 26 to 29 us after the start of the ramp and is back within 1 % by 31.7 to 34.6 us, so a load that samples VREF during start-up must wait for the start-up time. The figures are from R1 on the extracted core.
 
-The ramp_dip bench ramps VDD from 0 in 1 ms, then drops it to 1.5 V for 100 us with 1 us edges and restores it. The output error 200 us after each event is given in the tables above. After the supply returns, VREF is back within 1 % in 31.6 us at tt, 7.5 us at slow_cold and 24.4 us at fast_hot (R6, ramp_dip bench, dip_time_us).
+The ramp_dip bench ramps VDD from 0 in 1 ms, then drops it to 1.5 V for 100 us with 1 us edges and restores it. The output error 200 us after each event is given in the tables above. After the supply returns, VREF is back within 1 % in 31.4 us at tt, 7.6 us at slow_cold and 24.2 us at fast_hot (R1, ramp_dip bench, dip_time_us).
 
 With the kit's self-heating on in every extracted npn13G2 (configuration selfheat), the 10 us ramps reach the same final values within 1 uV and settle within 0.0049 % at 200 us (R1). The temperature rise that self-heating gives in these units is below 1 mK (Design failures, the stalled start-up transient), so the whole circuit simulates the npn13G2 leaves with selft=0.
 
@@ -532,7 +527,7 @@ The target of -0.05 mV is the rise that centres the trimmed curve in its box. In
    * - tt
      - 1.19586
      - -1.55
-     - 0.93
+     - 0.94
      - 8
      - 18
      - 1.19968
@@ -541,7 +536,7 @@ The target of -0.05 mV is the rise that centres the trimmed curve in its box. In
    * - slow_cold
      - 1.20193
      - +16.40
-     - 17.52
+     - 17.51
      - 6
      - 15
      - 1.19974
@@ -550,7 +545,7 @@ The target of -0.05 mV is the rise that centres the trimmed curve in its box. In
    * - fast_hot
      - 1.19224
      - -11.10
-     - 9.86
+     - 9.85
      - 9
      - 20
      - 1.19998
@@ -575,7 +570,7 @@ The target of -0.05 mV is the rise that centres the trimmed curve in its box. In
      - 0.68
      - 0.68
 
-The table comes from the trim bench on the extracted core, in the configurations ladref, crossing_passives_hot and crossing_sf_wcs_hot. The trimmed TC in every line, and the trimmed VREF and the bow at the three corners, are R1's, and the other figures are R6's. The trimmed curves at the three corners span 0.085 to 0.21 mV from -20 to 85 C (R6). At passives_hot the bow is as small as at the corners, and the larger trimmed TC is residual slope that the nearest slope code leaves.
+The table comes from the trim bench on the extracted core, in the configurations ladref, crossing_passives_hot and crossing_sf_wcs_hot. Every figure in it is R1's. The trimmed curves at the three corners span 0.085 to 0.21 mV from -20 to 85 C. At passives_hot the bow is as small as at the corners, and the larger trimmed TC is residual slope that the nearest slope code leaves.
 
 Trim map
 ^^^^^^^^
@@ -658,7 +653,7 @@ In the map the mismatch of the slope is modelled, because the mismatch bench run
 Trim under mismatch
 ^^^^^^^^^^^^^^^^^^^
 
-The trim search of the trim bench was run on 30 mismatch samples of the whole circuit at tt (R2). Seed 7 draws samples other than the 30 of the mismatch row. The run also repeats the trim at tt without mismatch, which gave the figures of R6. Over the samples the untrimmed output at 27 C has a sigma of 3.48 mV, and the untrimmed slope from 27 to 85 C a sigma of 10.3 ppm/C (-15.8 to +23.8 ppm/C). The search used slope codes 5 to 10 and level codes 15 to 22. The last two columns are VPTAT at 27 C and centre codes before trim, and the largest error of the datasheet's conversion over the trimmed sweep, with each sample calibrated at its own 27 and 85 C points.
+The trim search of the trim bench was run on 30 mismatch samples of the whole circuit at tt (R2). Seed 7 draws samples other than the 30 of the mismatch row. The run also repeats the trim at tt without mismatch, which gave the figures of the release run of ladref on commit d073c30. Over the samples the untrimmed output at 27 C has a sigma of 3.48 mV, and the untrimmed slope from 27 to 85 C a sigma of 10.3 ppm/C (-15.8 to +23.8 ppm/C). The search used slope codes 5 to 10 and level codes 15 to 22. The last two columns are VPTAT at 27 C and centre codes before trim, and the largest error of the datasheet's conversion over the trimmed sweep, with each sample calibrated at its own 27 and 85 C points.
 
 ======  ====================  ==========  ==========  ========================  ==================  ===========  =================  =================
 Sample  Untrimmed TC (ppm/C)  Slope code  Level code  Trimmed VREF at 27 C (V)  Trimmed TC (ppm/C)  Bow (ppm/C)  VPTAT at 27 C (V)  Reading error (C)
@@ -706,7 +701,7 @@ VPTAT is a voltage proportional to absolute temperature for the patch's temperat
 
 VPTAT = k_T (120 / 11) NF(T) V_T ln 8,  with NF(T) = NF (1 + TNF (T - T0)).
 
-The copy ratio k_T is 1. VPTAT is 0.503, 0.601 and 0.723 V at -20, 27 and 85 C, about 2.10 mV/K (R6, trim bench at tt), and it moves by less than 4 uV with the trim codes and the supply (R6, model bench). The copy carries I_P, and with it the collector-substrate leakage of the unmatched Q2 units. A second diode-connected npn13G2 unit in core_curv hangs on a tap of R_PTAT 56 units below VPTAT (PTAP) and draws a current that grows like that leakage past the 64 units below the tap. The tap's voltage is a fixed share of VPTAT, so the diode's exp(V/V_T) is nearly constant and its current follows its saturation current alone.
+The copy ratio k_T is 1. VPTAT is 0.503, 0.601 and 0.723 V at -20, 27 and 85 C, about 2.10 mV/K (R1, trim bench at tt), and it moves by less than 4 uV with the trim codes and the supply (R1, model bench). The copy carries I_P, and with it the collector-substrate leakage of the unmatched Q2 units. A second diode-connected npn13G2 unit in core_curv hangs on a tap of R_PTAT 56 units below VPTAT (PTAP) and draws a current that grows like that leakage past the 64 units below the tap. The tap's voltage is a fixed share of VPTAT, so the diode's exp(V/V_T) is nearly constant and its current follows its saturation current alone.
 
 VPTAT is an unbuffered output like VREF. Its source resistance is R_PTAT, about 0.6 MOhm, and its load must be high-impedance and at most 5 pF.
 
@@ -788,7 +783,7 @@ The figures are from R1 on the extracted core. The error rows and ptat_line use 
 
 .. figure:: ptat_error.png
 
-   Error of the two-point conversion against temperature at each corner, calibrated at 27 and 85 C on the trimmed sweep (R6, extracted core).
+   Error of the two-point conversion against temperature at each corner, calibrated at 27 and 85 C on the trimmed sweep (R1, extracted core).
 
 With the sink the two-point conversion leaves a few hundredths of a degree. The largest error is +0.038 C at tt and +0.058 C at fast_hot, both at 70 C, and +0.082 C at slow_cold at -20 C. The sink's saturation current follows the HBT corner (0.74 and 1.26 times the typical at the worst and best cases) while the card's collector-substrate current that it offsets stays, so slow_cold is left slightly under-corrected at the cold end. The straight line through the same points leaves the card's TNF bend, 0.70 to 0.78 C at -20 C, and the one-point conversion is 3.3 to 3.4 C out at 85 C.
 
@@ -880,7 +875,7 @@ Every coupled node (y, vbp, vbpc, the pass device's gate and its Miller node m, 
 
 With PD high, these devices hold VDD across their oxide for the whole of power-down: the pass device (gate on VDD, drain on VREG at 0 V); the pull-downs driven by PD in prereg_bias and prereg_pass (on y, VBN, VPRE and VREG); the pull-ups driven by PDB on vbp and on the pass device's gate; the PMOS of the reference branch and the cascodes of prereg_bias with their gates on VDD and their drains at 0 V; the devices of pd_drive, as in any CMOS logic on VDD; and the trim inputs' clamp NMOS whose pin is on VDD, with its gate on VREG at 0 V. The kit's own IO cells, built from the same sg13_hv devices, are characterised at an IO supply of 3.6 V, so VDD up to 3.6 V is within their use. core_mirror's holds see VDD minus VREG in operation (gate on PDB at VDD, well on VREG) and nothing in power-down.
 
-The power-down circuits add 0.003 uA to the supply current with PD low: 13.314 uA at tt, 3.0 V and 27 C (R1, pd_cycle before power-down), against 13.31 uA in the release run of ladref on commit d073c30, before them. They add 16 devices with about 21 um2 of gate, estimated at about 0.001 mm2 drawn, against a budget of 0.005 mm2. The blocks that hold them are not drawn yet, so the area is an estimate and not a measurement.
+The power-down circuits add about 0.003 uA to the supply current with PD low, which is 13.31 uA at tt, 3.0 V and 27 C (R1, pd_cycle before power-down), as in the release run of ladref on commit d073c30, before them. They add 16 devices with about 21 um2 of gate, estimated at about 0.001 mm2 drawn, against a budget of 0.005 mm2. The blocks that hold them are not drawn yet, so the area is an estimate and not a measurement.
 
 Noise
 -----
@@ -975,14 +970,14 @@ V_PTAT,open = (N_PTAT / N_R1) k_vptat (1 + tc_vptat (T - T0)) NF(T) V_T ln 8 + N
 
 VPTAT = V_PTAT,open - I_sink,P N_PB R_unit(T),
 
-with N_PTAT = 120, N_R1 = 11 and N_PB = 64, the units between PTAP and VSS. I_sink,P follows the law of I_sink with the same I_sink0 and V_tap = VPTAT N_PB / N_PTAT. VPTAT is driven through R_PTAT = N_PTAT R_unit(T), so the 5 pF load sees a pole near 53 kHz. The bench fits k_vptat and tc_vptat by linear least squares on the same points as VREF, with I_leak and I_sink0 held at the VREF fit's values and the sink taken at the measured VPTAT. The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8, while the copy into R_PTAT follows the current in R1 within 1e-5 (a temperature sweep of the schematic at tt, centre codes and 3.0 V, outside the sign-off, on the circuit of commit 9bb0176 before the second sink). VPTAT does not depend on the trim codes or the supply in the model. In R6's transistor runs it moves by less than 4 uV with them.
+with N_PTAT = 120, N_R1 = 11 and N_PB = 64, the units between PTAP and VSS. I_sink,P follows the law of I_sink with the same I_sink0 and V_tap = VPTAT N_PB / N_PTAT. VPTAT is driven through R_PTAT = N_PTAT R_unit(T), so the 5 pF load sees a pole near 53 kHz. The bench fits k_vptat and tc_vptat by linear least squares on the same points as VREF, with I_leak and I_sink0 held at the VREF fit's values and the sink taken at the measured VPTAT. The drift is needed because the drop across R1 grows about 1.5e-5 /K faster than NF(T) V_T ln 8, while the copy into R_PTAT follows the current in R1 within 1e-5 (a temperature sweep of the schematic at tt, centre codes and 3.0 V, outside the sign-off, on the circuit of commit 9bb0176 before the second sink). VPTAT does not depend on the trim codes or the supply in the model. In R1's transistor runs it moves by less than 4 uV with them.
 
 At each corner the bench fits 36 points at six code and supply pairs (level 16 at slope 0, 8 and 15 at 15 C steps, levels 0 and 31 at slope 8 and the far supply at 35 C steps). It compares the model with the transistors on 24 points at level 21 with slope 5, level 10 with slope 10, level 31 with slope 15 and level 0 with slope 0, at 2.3 and 3.6 V from -20 to 85 C. These code and supply pairs are not used in the fit, and every level and slope bit is 1 in one of the first two codes and 0 in the other.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model bench)
+   * - Figure (R1, model bench)
      - tt
      - slow_cold
      - fast_hot
@@ -993,7 +988,7 @@ At each corner the bench fits 36 points at six code and supply pairs (level 16 a
    * - Fit residual, mV rms
      - 0.0041
      - 0.0035
-     - 0.0046
+     - 0.0045
    * - Largest supply current error, uA
      - 0.21
      - 0.17
@@ -1005,9 +1000,9 @@ At each corner the bench fits 36 points at six code and supply pairs (level 16 a
    * - Fitted leakage current at 27 C (i_leak0), pA
      - 0.350
      - 0.350
-     - 0.357
+     - 0.355
    * - Fitted saturation current of the sinks at 27 C (i_sink0), A
-     - 1.12e-17
+     - 1.11e-17
      - 0.84e-17
      - 1.40e-17
    * - Largest VPTAT error on the comparison points, mV
@@ -1016,8 +1011,8 @@ At each corner the bench fits 36 points at six code and supply pairs (level 16 a
      - 0.0404
    * - VPTAT fit residual, mV rms
      - 0.0181
-     - 0.0154
-     - 0.0201
+     - 0.0155
+     - 0.0204
    * - Fitted gain (k_vptat)
      - 1.00554
      - 1.00557
@@ -1027,7 +1022,7 @@ At each corner the bench fits 36 points at six code and supply pairs (level 16 a
      - 1.40e-5
      - 1.63e-5
 
-The largest VREF and VPTAT errors are R1's, and the other rows are R6's. The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly. The VPTAT error is held to 0.2 mV by model_ptat_err. With slope bit 2 wired to the bit 1 segment (the planted slope_bit fault), the same comparison gives 6.78 to 6.85 mV, and the fault is caught by model_err (R1).
+The fitted eta and V_G0 are effective values that also carry the curvature that the pair's current does not follow exactly. The VPTAT error is held to 0.2 mV by model_ptat_err. With slope bit 2 wired to the bit 1 segment (the planted slope_bit fault), the same comparison gives 6.78 to 6.85 mV, and the fault is caught by model_err (R1).
 
 Layout
 ------
@@ -1097,15 +1092,15 @@ The planted dummy_emitter fault of core_npn, which wires a dummy's emitter to YQ
 Curves
 ------
 
-``doc/plots.py`` draws the curves from a run folder. Those below are R6's, and ``make trim-map`` draws the trim transfer of R3.
+``doc/plots.py`` draws the curves of R1 from its run folder, and ``make trim-map`` draws the trim transfer of R3.
 
 .. figure:: vref_temperature.png
 
-   VREF after trim against temperature at each corner, with the codes of the trim table (R6, extracted core).
+   VREF after trim against temperature at each corner, with the codes of the trim table (R1, extracted core).
 
 .. figure:: ptat_error.png
 
-   Temperature error of the two-point conversion of VPTAT / VREF against temperature at each corner, calibrated at 27 and 85 C on the same trimmed sweeps (R6, extracted core).
+   Temperature error of the two-point conversion of VPTAT / VREF against temperature at each corner, calibrated at 27 and 85 C on the same trimmed sweeps (R1, extracted core).
 
 .. figure:: trim_transfer.png
 
@@ -1113,12 +1108,12 @@ Curves
 
 .. figure:: psrr.png
 
-   Supply rejection from VDD to VREF at centre codes, at 2.3 and 3.6 V at each corner (R6, extracted core).
+   Supply rejection from VDD to VREF at centre codes, at 2.3 and 3.6 V at each corner (R1, extracted core).
 
 .. figure:: startup.png
 
-   VREF after a 10 us supply ramp to 2.3 and 3.6 V at each corner. The dotted line is the 200 us point of the start-up row (R6, extracted core).
+   VREF after a 10 us supply ramp to 2.3 and 3.6 V at each corner. The dotted line is the 200 us point of the start-up row (R1, extracted core).
 
 .. figure:: noise.png
 
-   Output noise density at tt and centre codes, with the ECG band shaded (R6, extracted core).
+   Output noise density at tt and centre codes, with the ECG band shaded (R1, extracted core).

@@ -256,4 +256,4 @@ The plan's section on power-down and the review's findings on it were taken up w
    * - Finding 31: a row written as "at most 0.3 uA more than today" for the current with PD low would move with VPTAT's current.
      - minor
      - idd_pd_off is a fixed number: 13.31 uA, the release figure with VPTAT (ladref on commit d073c30), plus 0.3 uA.
-     - idd_pd_off (13.314 uA at tt)
+     - idd_pd_off (13.31 uA at tt)
