@@ -875,7 +875,7 @@ Every coupled node (y, vbp, vbpc, the pass device's gate and its Miller node m, 
 
 With PD high, these devices hold VDD across their oxide for the whole of power-down: the pass device (gate on VDD, drain on VREG at 0 V); the pull-downs driven by PD in prereg_bias and prereg_pass (on y, VBN, VPRE and VREG); the pull-ups driven by PDB on vbp and on the pass device's gate; the PMOS of the reference branch and the cascodes of prereg_bias with their gates on VDD and their drains at 0 V; the devices of pd_drive, as in any CMOS logic on VDD; and the trim inputs' clamp NMOS whose pin is on VDD, with its gate on VREG at 0 V. The kit's own IO cells, built from the same sg13_hv devices, are characterised at an IO supply of 3.6 V, so VDD up to 3.6 V is within their use. core_mirror's holds see VDD minus VREG in operation (gate on PDB at VDD, well on VREG) and nothing in power-down.
 
-The power-down circuits add about 0.003 uA to the supply current with PD low, which is 13.31 uA at tt, 3.0 V and 27 C (R1, pd_cycle before power-down), as in the release run of ladref on commit d073c30, before them. They add 16 devices with about 21 um2 of gate, estimated at about 0.001 mm2 drawn, against a budget of 0.005 mm2. The blocks that hold them are not drawn yet, so the area is an estimate and not a measurement.
+With PD low the supply current is 13.31 uA at tt, 3.0 V and 27 C (R1, pd_cycle before power-down, and the main bench), the same to the printed digits as in the release run of ladref on commit d073c30, before the power-down circuits, so they add less than 0.01 uA against a budget of 0.3 uA. They add 16 devices with about 21 um2 of gate, estimated at about 0.001 mm2 drawn, against a budget of 0.005 mm2. The blocks that hold them are not drawn yet, so the area is an estimate and not a measurement.
 
 Noise
 -----
