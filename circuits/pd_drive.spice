@@ -7,7 +7,7 @@
 xin_n pdn PDIN VSS VSS sg13_hv_nmos w=1u l=1u
 xin_p pdn PDIN VDD VDD sg13_hv_pmos w=3u l=1u
 
-* PD for the nmos pull-downs and the chain's series pmos, about 2 pF of gate in all
+* PD for the nmos pull-downs and the chain's series pmos, a few tens of fF of gate
 xpd_n PD pdn VSS VSS sg13_hv_nmos w=2u l=0.45u
 xpd_p PD pdn VDD VDD sg13_hv_pmos w=4u l=0.45u
 
