@@ -869,7 +869,7 @@ In power-down:
 
 The supply current in power-down is taken 1 ms after PD rises, with TRIM_LEVEL4 and TRIM_SLOPE3 tied to VDD, so it holds the leakage of the devices on VDD: the pass device with its gate on VDD, the pre-regulator's mirrors and cascodes, pd_drive and the trim inputs' clamps. With VREG at 0 V the core has no voltage across it. VREF and VPTAT are taken as their largest value from 100 us after PD rises until it falls.
 
-A wake is a start-up without a supply edge. After PD falls, y rises only through the pull-up chain, 20 to 270 nA, until xsw starts the bias; the 5 pF on VPRE then charges from the bias copy, VREG follows at twice VPRE, and core_start kicks the PTAT loop as VREG rises. The wake is slowest at slow_cold and 2.3 V, where the chain carries least. A 2 us pulse empties VREG as a long power-down does, so the wake after it starts from the same state. The wake after a supply ramp with PD held high takes longer than the one after a long power-down because y starts at 0 V.
+A wake is a start-up without a supply edge. After PD falls, y rises only through the pull-up chain, 20 to 270 nA, until xsw starts the bias; the 5 pF on VPRE then charges from the bias copy, VREG follows at twice VPRE, and core_start kicks the PTAT loop as VREG rises. The wake is slowest at slow_cold and 2.3 V, where the chain carries least. A 2 us pulse empties VREG as a long power-down does, so the wake after it starts from the same state. The wake 100 us after a supply ramp with PD held high is the slowest, 74.4 us at slow_cold. There y takes about 12 us to reach 1 V and start the bias, VREG rises about 19 us after PD falls, and the rest is the core's own start-up, as after a supply ramp (pd_ramp's curves, R1).
 
 Every coupled node (y, vbp, vbpc, the pass device's gate and its Miller node m, GP, GC, VCP, ie, the wells, Miller nodes and outputs of A1 and A2, core_start's st and STB) stays within 0.18 V of the rails over the PD edges, the wakes, a 10 us supply ramp with PD held high and the wake after it (R1). The largest are GP and GC on a wake, 0.14 V below VSS at tt and 0.18 V at slow_cold. Before the pass device conducts, its gate falls by about 0.7 V, and the Miller branch (130 kOhm and 0.6 pF from the gate to VREG) carries that fall into VREG, which no longer has its pull-down: VREG dips about 0.09 V below VSS at slow_cold (pd_ramp, R1), and the mirror gates follow it. The pass device's gate and m go 0.12 V above VDD at fast_hot on the wake after the pulse. ie in core_curv has no hold of its own; its diode xme couples it to VREG, and it goes at most 0.11 V below VSS. pd_ramp drops the supply to 0 V in 1 us between its two ramps to reach a wake 100 us after a ramp. That fall is a loss of supply, not a PD edge or ramp, and is not judged: while VDD falls, the pass device's gate and m stay up and clamp on a PMOS drain 0.7 to 0.9 V above the falling VDD (pd_ramp on the schematic, power-down branch).
 
