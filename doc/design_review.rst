@@ -115,7 +115,7 @@ The plan for the model, its fault, the trim target and the noise bench was revie
 Review of the margins plan
 --------------------------
 
-The plan beyond the specification was reviewed by reading and arithmetic against the specification, the plan, the built circuits and the sign-off manual, and a run outside the project at skewed MOS corners added one more case (22). Findings 16 to 18 of that review belong to the temperature output and to power-down, which are not built yet, and are taken up with them. The cases below are those of the margins, with the run that covers each, and one case met on a fresh clone.
+The plan beyond the specification was reviewed by reading and arithmetic against the specification, the plan, the built circuits and the sign-off manual, and a run outside the project at skewed MOS corners added one more case (22). Findings 16 to 18 of that review belong to the temperature output and to power-down, and are taken up in their own reviews below. The cases below are those of the margins, with the run that covers each, and one case met on a fresh clone.
 
 .. list-table::
    :header-rows: 1
