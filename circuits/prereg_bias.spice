@@ -41,7 +41,7 @@ xsw vbp y VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 $ switch, a few ua into the mirr
 
 * power-down, PD high and PDB low
 * vbp on VDD turns off every pmos of the mirror, and VBN on VSS the nmos pair, the OTA's tail and xsn
-xpdp vbp PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 $ a few ua against the mirror's 0.5 ua at entry
+xpdp vbp PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 $ many times the mirror's 0.5 ua at entry
 xpdn VBN PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ the same for the nmos side
 xpdr VPRE PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ empties xcr, so that VPRE and VREG rise again at 0.1 v/us on wake
 xpdy y PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ holds y against what xcy couples in on a ramp, about 50 na at 0.36 v/us
