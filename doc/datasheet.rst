@@ -59,10 +59,13 @@ Every figure names the run that made it and whether it comes from the extracted 
    * - R5
      - ``make filter`` on commit 90fcb8d
      - extracted core of an earlier circuit, external capacitor on VREF
+   * - R6
+     - the command of ``make mismatch-100`` on seven cores, ``signoff sim signoff/ladref.toml mismatch --samples 100 -j 7 --out build/mismatch-100``, on commit 2e64ac2, 2026-12-26
+     - extracted core of R1's circuit, 100 mismatch samples at tt
 
 R2 ran on the circuit before power-down. Commit a2b8678 differs from d073c30, the commit of the last release run of ladref before power-down, only in tests, documents and a refactoring of two checks in the trim search that does not change its figures, so R2 runs the circuit of that release run. The power-down circuits change the pre-regulator, where the bias start-up switch xsw went from 1/1 um to 0.3/4 um, the pass device's nulling resistor and Miller capacitor swapped places and switches were added. They also add three PMOS holds to core_mirror, which are off in operation. The drawn core leaves did not change.
 
-R3 ran on the circuit before the temperature output. The VPTAT copy and its sink touch the VREF path only through the load of the copy's gates on the mirror's bias lines (GP and VCP) and through the supply current. R1's trim bench chose the same codes at the three corners as the release run of 1d7baa7, with the untrimmed output at 27 C 0.12 to 0.14 mV lower and the untrimmed slope 0.20 to 0.25 ppm/C lower. R4 and R5 ran before the hot-end sink and the start-up retune. None of these three runs was repeated on the present circuit, and their figures are given only where this datasheet has no other, each marked as such.
+R3 ran on the circuit before the temperature output. The VPTAT copy and its sink touch the VREF path only through the load of the copy's gates on the mirror's bias lines (GP and VCP) and through the supply current. R1's trim bench chose the same codes at the three corners as the release run of 1d7baa7, with the untrimmed output at 27 C 0.12 to 0.14 mV lower and the untrimmed slope 0.20 to 0.25 ppm/C lower. R4 and R5 ran before the hot-end sink and the start-up retune. R3 and R5 were not repeated on the present circuit, and their figures are given only where this datasheet has no other, each marked as such. R6 repeats R4 on R1's circuit (commit 2e64ac2 differs from 0b9f1cf only in documents).
 
 Ports
 -----
@@ -452,7 +455,7 @@ Other figures of R1, with no row of their own (typ is tt, at 2.3 V where a figur
 
 The PTAT and CTAT loops run on VREG, so their margins do not depend on VDD. Both margins are least at fast_hot. The supply current is least at slow_cold and greatest at fast_hot.
 
-The mismatch bench varies every device of the whole circuit on 30 fixed seeds at tt and 27 C. R1 gives a sigma of 4.58 mV, against 3.44 mV in the release run of ladref on commit d073c30. The power-down devices added to the netlist change the values that the same seeds draw for every device, so the 30 samples are a new draw of the same distribution, not a change of the circuit's matching. Run for samples 1 to 3 at tt on both commits, the mismatch bench gives 1191.88, 1195.96 and 1195.34 mV on commit ee4c83a, before power-down, and 1205.88, 1203.52 and 1189.73 mV on commit 0b9f1cf, while the nominal output is 1.1959 V on both. Over 100 samples the sigma was 4.02 mV on commit 471cbc3 (R4), an earlier circuit, and 100 samples have not been run on the present one.
+The mismatch bench varies every device of the whole circuit on 30 fixed seeds at tt and 27 C. R1 gives a sigma of 4.58 mV, against 3.44 mV in the release run of ladref on commit d073c30. The power-down devices added to the netlist change the values that the same seeds draw for every device, so the 30 samples are a new draw of the same distribution, not a change of the circuit's matching. Run for samples 1 to 3 at tt on both commits, the mismatch bench gives 1191.88, 1195.96 and 1195.34 mV on commit ee4c83a, before power-down, and 1205.88, 1203.52 and 1189.73 mV on commit 0b9f1cf, while the nominal output is 1.1959 V on both. Over 100 samples the sigma is 4.30 mV (R6), within the design target of 4.5 mV, and the sigma of the one-point temperature reading at 27 C is 0.92 C. On commit 471cbc3, an earlier circuit, it was 4.02 mV (R4).
 
 Supply rejection
 ^^^^^^^^^^^^^^^^
@@ -630,7 +633,7 @@ The largest level steps (near 2.1 mV) are those from code 15 to 16, where the la
 Trim ranges
 ^^^^^^^^^^^
 
-The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma of mismatch. In the map (R3) the mismatch moves each corner's model by up to 3 times 4.02 mV of VREF, carried by the PTAT current, by the CTAT current or by a mixture of the two, in 13 cases a corner. That sigma is R4's, from the circuit before the hot-end sink, and R1 gives 4.58 mV on 30 samples of the present one.
+The ranges are derived from the untrimmed spread, the corner spread plus 3 sigma of mismatch. In the map (R3) the mismatch moves each corner's model by up to 3 times 4.02 mV of VREF, carried by the PTAT current, by the CTAT current or by a mixture of the two, in 13 cases a corner. That sigma is R4's, from the circuit before the hot-end sink. R6 gives 4.30 mV over 100 samples of the present one, and R1 4.58 mV over 30.
 
 .. list-table::
    :header-rows: 1

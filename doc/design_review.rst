@@ -132,7 +132,7 @@ The plan beyond the specification was reviewed by reading and arithmetic against
    * - vref_sigma_design at 4.5 mV on 30 samples: the npn13G2 term and A1 alone give 4.2 mV by the plan's budget, so a 30-sample figure would exceed 4.5 mV about four times in ten, and 9 mV2 of the measured 5.42 mV sat on no block.
      - serious
      - The excess was located first with one group of devices varied at a time: the npn13G2 array alone held 4.51 mV, above the plan's estimate. Q1 and Q2 went from 64 and 512 to 121 and 968 units. 4.5 mV is judged over 100 samples on the make target, and CI holds 5.1 mV on 30.
-     - make mismatch-groups on commits 5c3c8db and 90fcb8d (the datasheet's table); make mismatch-100 (4.02 mV); vref_sigma_design in the release run of ladref on commit 471cbc3 (3.70 mV against 5.1)
+     - make mismatch-groups on commits 5c3c8db and 90fcb8d (the datasheet's table); make mismatch-100 (4.02 mV, and 4.30 mV on commit 2e64ac2 after power-down); vref_sigma_design in the release run of ladref on commit 471cbc3 (3.70 mV against 5.1)
    * - CI time: a whole-circuit start-up transient costs about 52 CPU s, so nine more configurations run one after another would take CI near 34 minutes.
      - minor
      - The Makefile runs the configurations side by side (four configurations at a time, the whole circuit first and on up to eight cores), prints each report whole when its run ends, and a FAIL or ERROR stops make test. That alone still took 33 min 48 s on a fresh clone of commit 9ccfd69, with the whole circuit's model bench and its slope_bit fault at the end of the run, so the other configurations now run at a lower priority with the longest first, the whole circuit's transient decks and its trim and model sessions use ngspice's KLU solver, and the model bench fits the temperature shape at 15 C steps, with the same verdicts.

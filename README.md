@@ -109,7 +109,9 @@ The whole circuit has three planted faults, and each is caught. With slope bit 2
 
 `signoff/pending`, which CI prints, holds one row: the start-up time to 1 %, a stretch row of the project's own, misses its aim of 50 us with 31.7 to 65.8 us (release run of ladref on commit 0b9f1cf, 65.8 us at slow_cold and 2.3 V). It gates nothing, so it is listed under a key of the project's own, and no row, cell or fault of the specification or of the project's gating rows is open or unbuilt. `signoff run --release` ended SIGNOFF PASS on every configuration in `signoff/` on commit 0b9f1cf (2026-12-26): ladref, power_down, selfheat, the four crossing cases and the four core leaves, with every planted fault caught.
 
-Figures that were not made again on the present circuit, each on the circuit of its commit: the trim under mismatch (`make trim-mismatch` on commit a2b8678), the trim map (`make trim-map` on commit b97c568), 100 mismatch samples at tt (`make mismatch-100`, 4.02 mV on commit 471cbc3, against the design target of 4.5 mV), the sigma of each device group (`make mismatch-groups` on commits 5c3c8db and 90fcb8d), the RC filter at VREF (`make filter` on commit 90fcb8d) and the crossings (`make crossings` on commit 90fcb8d, in the document "Crossings"). The datasheet gives them with their runs.
+Figures that were not made again on the present circuit, each on the circuit of its commit: the trim under mismatch (`make trim-mismatch` on commit a2b8678), the trim map (`make trim-map` on commit b97c568), the sigma of each device group (`make mismatch-groups` on commits 5c3c8db and 90fcb8d), the RC filter at VREF (`make filter` on commit 90fcb8d) and the crossings (`make crossings` on commit 90fcb8d, in the document "Crossings"). The datasheet gives them with their runs.
+
+The command of `make mismatch-100`, run on seven cores on commit 2e64ac2 (R1's circuit), gives a VREF sigma of 4.30 mV over 100 samples at tt, within the design target of 4.5 mV, and a sigma of 0.92 C for the one-point temperature reading at 27 C.
 
 ## Layout
 
