@@ -70,7 +70,8 @@ SIGNOFF_CORES ?= 2
 SIGNOFF_CORES_ladref ?= 9
 # the power-down configuration runs its two transient decks at three corners, and its fault the shorter again
 SIGNOFF_CORES_power_down ?= 3
-SIGNOFF_PARALLEL ?= 5
+# every configuration starts at once, so that the short ones do not wait for a slot and end the run
+SIGNOFF_PARALLEL ?= 11
 SIGNOFF_NICE ?= nice -n 10
 # the longest runs start first: the whole circuit, then the self-heating start-up, the two crossing trims and
 # power-down

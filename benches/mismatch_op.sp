@@ -38,5 +38,13 @@ let vref_mv = 1000 * vref_v
 let vref_uv = 1e6 * (vref_v - 1.2)
 echo "vref_mv = $&vref_mv"
 echo "vref_uv = $&vref_uv"
+
+* temperature output before calibration, read against VPTAT / VREF at 27 C as in the transient deck
+let vptat_v = v(vptat)
+let ptat_ratio = 0.5022
+let vptat_mv = 1000 * vptat_v
+let ptat_1pt_c = 300.15 * (vptat_v / vref_v) / ptat_ratio - 273.15
+echo "vptat_mv = $&vptat_mv"
+echo "ptat_1pt_c = $&ptat_1pt_c"
 .endc
 .end

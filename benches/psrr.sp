@@ -24,6 +24,10 @@ xloadptat vptat 0 cap_cmim w=57.7u l=57.7u
 * starting guess for the operating point, which is checked below
 .include benches/guess.inc
 
+* KLU in place of ngspice's default Sparse solver: 65 s became 39 s at tt for both supplies, with the rejection
+* within 0.01 dB
+.option klu
+
 .control
 op
 let vref_op = v(vref)
