@@ -455,7 +455,7 @@ Other figures of R1, with no row of their own (typ is tt, at 2.3 V where a figur
 
 The PTAT and CTAT loops run on VREG, so their margins do not depend on VDD. Both margins are least at fast_hot. The supply current is least at slow_cold and greatest at fast_hot.
 
-The mismatch bench varies every device of the whole circuit on 30 fixed seeds at tt and 27 C. R1 gives a sigma of 4.58 mV, against 3.44 mV in the release run of ladref on commit d073c30. The power-down devices added to the netlist change the values that the same seeds draw for every device, so the 30 samples are a new draw of the same distribution, not a change of the circuit's matching. Run for samples 1 to 3 at tt on both commits, the mismatch bench gives 1191.88, 1195.96 and 1195.34 mV on commit ee4c83a, before power-down, and 1205.88, 1203.52 and 1189.73 mV on commit 0b9f1cf, while the nominal output is 1.1959 V on both. Over 100 samples the sigma is 4.30 mV (R6), within the design target of 4.5 mV, and the sigma of the one-point temperature reading at 27 C is 0.92 C. On commit 471cbc3, an earlier circuit, it was 4.02 mV (R4).
+The mismatch bench varies every device of the whole circuit on 30 fixed seeds at tt and 27 C. It takes the operating point and holds it to the working state; on R1's 30 samples, which ran the transient start-up deck, the operating point gives every VREF to the printed 0.01 mV and every VPTAT to 0.001 mV, and the same sigma to four digits (the mismatch bench of the operating point at tt on commit 5d859e3's circuit, outside the sign-off). R1 gives a sigma of 4.58 mV, against 3.44 mV in the release run of ladref on commit d073c30. The power-down devices added to the netlist change the values that the same seeds draw for every device, so the 30 samples are a new draw of the same distribution, not a change of the circuit's matching. Run for samples 1 to 3 at tt on both commits, the mismatch bench gives 1191.88, 1195.96 and 1195.34 mV on commit ee4c83a, before power-down, and 1205.88, 1203.52 and 1189.73 mV on commit 0b9f1cf, while the nominal output is 1.1959 V on both. Over 100 samples the sigma is 4.30 mV (R6), within the design target of 4.5 mV, and the sigma of the one-point temperature reading at 27 C is 0.92 C. On commit 471cbc3, an earlier circuit, it was 4.02 mV (R4).
 
 Supply rejection
 ^^^^^^^^^^^^^^^^

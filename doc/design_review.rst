@@ -251,7 +251,7 @@ The plan's section on power-down and the review's findings on it were taken up w
      - pd_pulse_wake at every corner, and the deck's check that VREF after each wake is within 0.1 % of VREF before power-down
    * - Finding 30: the power-down rows add whole-circuit transients to CI, which had 1 min 22 s to spare.
      - minor
-     - The rows run in a configuration of their own with two decks a corner, each at its supply, and it starts with the longest runs. The loop bench's eight operating points and six ac sweeps now use KLU, which took 129 s in place of 199 s at tt.
+     - The rows run in a configuration of their own with two decks a corner, each at its supply, and it starts with the longest runs. The loop bench's eight operating points and six ac sweeps now use KLU, which took 129 s in place of 199 s at tt. A clean-clone run then took 30 min 8 s, and the mismatch row moved to the operating point deck, which gives the transient's 30 samples to the printed digits in about a quarter of the time, and the psrr deck to KLU.
      - CI wall time in the README
    * - Finding 31: a row written as "at most 0.3 uA more than today" for the current with PD low would move with VPTAT's current.
      - minor

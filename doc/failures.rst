@@ -219,3 +219,8 @@ VREG overshoot on wake
 ----------------------
 
 With that change m stayed within 0.12 V of the rails at tt and slow_cold, but rose 0.38 V above VDD at fast_hot on wake, where VREG overshot to 2.75 V against its final 1.98 V. On wake the bias start-up has no supply edge: y rises only through the pull-up chain, and xsw, a 1/1 um NMOS, stays on until VBN turns xsn on. Meanwhile it held the mirror gate vbp at 0.12 V, every copy ran far above its current, VPRE rose at up to 1.3 V/us (at tt) and the OTA drove the pass device hard. xsw is now 0.3/4 um. VREG then overshoots by at most 0.17 V, m stays within 0.13 V of the rails, and the largest excursion is 0.18, 0.19 and 0.15 V at tt, slow_cold and fast_hot, on ie in core_curv (pd_cycle on the schematic, power-down branch). The start-up after a 10 us ramp at slow_cold and 2.3 V took 65.7 us in place of 63.8 us on the schematic (startup bench, the same branch).
+
+CI over its 30 minutes
+----------------------
+
+With power-down in, ``.ci/run`` in a fresh clone took 28 min 35 s on commit 2e64ac2 and 30 min 8 s on commit 5d859e3, which changed only documents and comments: the machine's own spread is about 1.5 minutes, and the power-down configuration added about 20 minutes of single-core simulation. The mismatch row now takes the operating point (``benches/mismatch_op.sp``), held to the working state, in place of a transient start-up a sample. On the 30 samples of the release run of commit 0b9f1cf it gives every VREF and VPTAT of the transient deck to the printed digits, in 66 s on seven cores in place of about 55 s a sample. The psrr deck uses KLU, and every configuration starts at once so that the short ones no longer run last.

@@ -172,7 +172,7 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 |---|---|
 | `circuits/` | one subcircuit a file, among them `pd_drive`, the PD pin's input stage; `core_npn`, `core_res` and `core_trim` are written by the `gen_*.py` scripts beside them, every other file is hand-written |
 | `layout/` | `core.py`, the KLayout script that draws the core leaves; `rules.py`, the LU.b and wide-line spacing measurement; `selft.py`, which adds selft=0 to signoff's extraction; `pictures.py`, which writes the layout pictures in `doc/` |
-| `benches/` | ngspice decks: main, startup (with `settle.inc`, the time into the 1 % band), ramp_dip (the 1 ms ramp and the supply dip), line, psrr, mismatch, noise, noise_resistors, one for each drawn leaf, `mismatch_op.sp` (the operating-point copy of the mismatch bench that `make mismatch-groups` runs), the RC filter decks of `make filter`, and the power-down decks pd_cycle (a long power-down, its wake, a 2 us pulse and its wake), pd_ramp (supply ramps with PD held high and a wake) and pd_threshold (the PD pin's threshold) |
+| `benches/` | ngspice decks: main, startup (with `settle.inc`, the time into the 1 % band), ramp_dip (the 1 ms ramp and the supply dip), line, psrr, noise, noise_resistors, one for each drawn leaf, `mismatch_op.sp` (the mismatch bench on the operating point, which CI and `make mismatch-groups` run, and `mismatch.sp`, the transient reference that it is held to), the RC filter decks of `make filter`, and the power-down decks pd_cycle (a long power-down, its wake, a 2 us pulse and its wake), pd_ramp (supply ramps with PD held high and a wake) and pd_threshold (the PD pin's threshold) |
 | `measure/` | the trim search, the loop-gain measurement and the model bench, run by `signoff` as command benches; `sigma_groups.py`, the VREF sigma of each device group (`make mismatch-groups`); `trim_mismatch.py`, the summary of `make trim-mismatch` |
 | `model/` | `ladref.va`, the Verilog-A model; `fit.py`, its fit from transistor runs; `trim_map.py`, the trim map; `pair_slope.sp`, the deck that gives the curvature pair's slope factor |
 | `signoff/` | `ladref.toml` (the whole circuit), `power_down.toml` (the power-down rows), one analog configuration for each drawn leaf, `selfheat.toml` (the supply ramps with self-heating), four crossing cases kept as rows, the locked corners and limits, `pending`, and `include/` with the cells and simulator options that the configurations share |
