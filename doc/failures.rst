@@ -223,4 +223,4 @@ With that change m stayed within 0.12 V of the rails at tt and slow_cold, but ro
 CI over its 30 minutes
 ----------------------
 
-With power-down in, ``.ci/run`` in a fresh clone took 28 min 35 s on commit 2e64ac2 and 30 min 8 s on commit 5d859e3, which changed only documents and comments: the machine's own spread is about 1.5 minutes, and the power-down configuration added about 20 minutes of single-core simulation. The mismatch row now takes the operating point (``benches/mismatch_op.sp``), held to the working state, in place of a transient start-up a sample. On the 30 samples of the release run of commit 0b9f1cf it gives every VREF and VPTAT of the transient deck to the printed digits, in 66 s on seven cores in place of about 55 s a sample. The psrr deck uses KLU, and every configuration starts at once so that the short ones no longer run last.
+With power-down in, ``.ci/run`` in a fresh clone took 28 min 35 s on commit 2e64ac2 and 30 min 8 s on commit 5d859e3, which changed only documents and comments: the machine's own spread is about 1.5 minutes, and the power-down configuration added about 20 minutes of single-core simulation. The mismatch row now takes the operating point (``benches/mismatch_op.sp``), held to the working state, in place of a transient start-up a sample. On the 30 samples of the release run of commit 0b9f1cf it gives every VREF and VPTAT of the transient deck to the printed digits, in 66 s on seven cores in place of about 55 s a sample. The psrr deck uses KLU, and every configuration starts at once so that the short ones no longer run last. A fresh clone of commit b2f9c79 then took 24 min 51 s.
