@@ -45,7 +45,7 @@ Every figure names the run that made it and whether it comes from the extracted 
      - Command
      - Netlist
    * - R1
-     - ``signoff run --release`` on commit 0b9f1cf, 2026-12-26, ngspice 45, for every configuration in ``signoff/``: the whole circuit (ladref) with ``-j 8``, and beside it, each with ``-j 2`` at nice 10, the power-down rows (power_down), the supply ramps with self-heating (selfheat), the four crossing configurations and the four drawn leaves. Every configuration ended SIGNOFF PASS.
+     - ``signoff run --release`` on commit 0b9f1cf, 2026-12-26, ngspice 45, for every configuration in ``signoff/``: the whole circuit (ladref) with ``-j 8``, and beside it, each with ``-j 2`` at nice 10, the power-down rows (power_down), the supply ramps with self-heating (selfheat), the four crossing configurations and the four drawn leaves. Every configuration ended SIGNOFF PASS. The whole circuit was run again with ``signoff run --release -j 9 signoff/ladref.toml`` on commit 19ee62e, whose mismatch row takes the operating point and whose psrr deck uses KLU; it ended SIGNOFF PASS with the same figures, the rejection within 0.01 dB.
      - extracted core, and each leaf extracted against its schematic
    * - R2
      - the commands of ``make trim-mismatch`` on commit a2b8678, 2026-12-26, on seven cores: ``signoff sim signoff/ladref.toml trim --corner tt --samples 30 --seed 7 -j 7 --out build/trim-mismatch``, then ``python -m measure.trim_mismatch build/trim-mismatch``

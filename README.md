@@ -22,7 +22,7 @@ LADREF is a 1.200 V curvature-corrected bandgap reference hard macro on IHP SG13
 
 ## Results
 
-Every figure below comes from `signoff run --release -j 8 signoff/ladref.toml` on commit 0b9f1cf (2026-12-26, ngspice 45), which ended SIGNOFF PASS with 34 of 34 rows met and all three planted faults caught. The four drawn core leaves (core_npn, core_curv, core_res and core_trim) are simulated from their extracted layout, and the other blocks stay schematics with estimated wire loads. signoff's report therefore marks each row "met on the schematic", and its notes name the netlist of each leaf: core_res and core_trim from signoff's own extraction, core_npn and core_curv from the configured extraction with selft=0 (below), and the seven other blocks from their SPICE netlists. Worst is over the corners tt, slow_cold and fast_hot and the conditions that each row sweeps. The datasheet gives every figure with its minimum, typical and maximum, the trim procedure, the temperature output and its conversion, the trim map and ranges, the trim under mismatch, the noise and the curves.
+Every figure below comes from `signoff run --release -j 8 signoff/ladref.toml` on commit 0b9f1cf (2026-12-26, ngspice 45), which ended SIGNOFF PASS with 34 of 34 rows met and all three planted faults caught. The whole circuit was run again with `signoff run --release -j 9` on commit 19ee62e, whose mismatch row takes the operating point and whose psrr deck uses KLU, and ended SIGNOFF PASS with the same figures, the rejection within 0.01 dB. The four drawn core leaves (core_npn, core_curv, core_res and core_trim) are simulated from their extracted layout, and the other blocks stay schematics with estimated wire loads. signoff's report therefore marks each row "met on the schematic", and its notes name the netlist of each leaf: core_res and core_trim from signoff's own extraction, core_npn and core_curv from the configured extraction with selft=0 (below), and the seven other blocks from their SPICE netlists. Worst is over the corners tt, slow_cold and fast_hot and the conditions that each row sweeps. The datasheet gives every figure with its minimum, typical and maximum, the trim procedure, the temperature output and its conversion, the trim map and ranges, the trim under mismatch, the noise and the curves.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
