@@ -460,7 +460,7 @@ The mismatch bench varies every device of the whole circuit on 30 fixed seeds at
 Supply rejection
 ^^^^^^^^^^^^^^^^
 
-The rejection from VDD to VREF is above 90 dB at 1 kHz. Between 1 kHz and 1 MHz it is least at slow_cold near 280 kHz (45.4 dB at 2.3 V, 45.5 dB at 3.6 V), at tt near 280 kHz (47.7 dB at 2.3 V) and at fast_hot near 56 kHz (47.9 dB at 2.3 V). At 1 MHz it is 49.8 to 51.1 dB at every corner (R1, psrr bench, see the curve below). A1's wells sit on a low-pass from VREG (3.3 MOhm of rhigh and 2 pF, a pole near 25 kHz), which keeps VREG ripple off its input pair above the PTAT loop's crossing.
+The psrr bench puts 5 pF on VREF, the most that the operating conditions allow, and every figure here and in the rows psrr_1k, psrr_100k and psrr_100k_design is with that load. The rejection from VDD to VREF is above 90 dB at 1 kHz. Between 1 kHz and 1 MHz, with 5 pF on VREF, it is least at slow_cold near 280 kHz (45.4 dB at 2.3 V, 45.5 dB at 3.6 V), at tt near 280 kHz (47.7 dB at 2.3 V) and at fast_hot near 56 kHz (47.9 dB at 2.3 V). At 1 MHz it is 49.8 to 51.1 dB at every corner (R1, psrr bench, see the curve below). Above about 50 kHz part of this rejection is the low-pass that R_out forms with the load, so with less capacitance on VREF the rejection there is lower than these figures. A1's wells sit on a low-pass from VREG (3.3 MOhm of rhigh and 2 pF, a pole near 25 kHz), which keeps VREG ripple off its input pair above the PTAT loop's crossing.
 
 Line regulation
 ^^^^^^^^^^^^^^^
@@ -1111,7 +1111,7 @@ Curves
 
 .. figure:: psrr.png
 
-   Supply rejection from VDD to VREF at centre codes, at 2.3 and 3.6 V at each corner (R1, extracted core).
+   Supply rejection from VDD to VREF at centre codes with 5 pF on VREF, at 2.3 and 3.6 V at each corner (R1, extracted core).
 
 .. figure:: startup.png
 
