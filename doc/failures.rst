@@ -224,3 +224,8 @@ CI over its 30 minutes
 ----------------------
 
 With power-down in, ``.ci/run`` in a fresh clone took 28 min 35 s on commit 2e64ac2 and 30 min 8 s on commit 5d859e3, which changed only documents and comments: the machine's own spread is about 1.5 minutes, and the power-down configuration added about 20 minutes of single-core simulation. The mismatch row now takes the operating point (``benches/mismatch_op.sp``), held to the working state, in place of a transient start-up a sample. On the 30 samples of the release run of commit 0b9f1cf it gives every VREF and VPTAT of the transient deck to the printed digits, in 66 s on seven cores in place of about 55 s a sample. The psrr deck uses KLU, and every configuration starts at once so that the short ones no longer run last. A fresh clone of commit b2f9c79 then took 24 min 51 s.
+
+CI over its 30 minutes again, and time-outs near the runs
+---------------------------------------------------------
+
+On one 8-core machine ``.ci/run`` in a fresh clone of commit ef2d3a8, whose circuits and benches are those of b2f9c79 (24 min 51 s in an earlier session), took 42 min 9 s and 313 CPU minutes, and passed only because the trim command of crossing_passives_hot and crossing_sf_wcs_hot ended after 2314 and 2316 s, inside its 40 minutes. The configurations ask for more cores than the machine has, so the crossings' trims at nice 10 wait behind the whole circuit's nine cores, and machines of this kind differ by up to two in speed. Every bench whose longest run there was over ten minutes now has a time-out of three times that run. The next clean clone, of commit cd287dc on the same machine, took 33 min 58 s and 252 CPU minutes and passed, still over the 30 minutes; shortening the runs is the plan's CI step, not yet done.

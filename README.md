@@ -162,7 +162,7 @@ The tests, which are what `.ci/run` calls (the generated netlists, the layout an
 
     make test
 
-`.ci/run` installs make, git and Python's venv module with apt and then calls `make test`. Run as a new user would, in a fresh clone of commit b2f9c79 with a copy of the shared documents beside it, under `env -i` with an empty HOME, only /usr/local/bin, /usr/bin and /bin on the PATH and PDK_ROOT (2026-12-26, this 8-core machine), it took 24 min 51 s of wall time and exited with status 0. The whole circuit's rows took 857 s and its three faults 439 s, and the power-down configuration, which runs beside it at a lower priority on three cores, 1318 s for its rows and 98 s for its fault. Every configuration in `signoff/` ended SIGNOFF PASS, 242 tests passed, and the pending list printed its one stretch row. That is within the 30 minutes that CI is held to, with 5 min 9 s to spare. The same run of a fresh clone of commit ef2d3a8, which changes only documents, on an 8-core machine of the same kind took 42 min 9 s of wall time and 313 CPU minutes, over those 30 minutes, and exited with status 0 with every configuration SIGNOFF PASS; there the spec stages of crossing_passives_hot and crossing_sf_wcs_hot, whose one row runs the trim command at nice 10 with a 40-minute time-out, took 2395 and 2398 s. The same run on commit 5d859e3, before the mismatch row moved to the operating point, took 30 min 8 s (see the design failures). The later commits change only documents. `make main` in a fresh clone of commit 19ee62e, under the same `env -i`, took 109 s and printed VREF 1.1959 V, VPTAT 0.6006 V and 13.314 uA.
+`.ci/run` installs make, git and Python's venv module with apt and then calls `make test`. Run as a new user would, in a fresh clone of commit cd287dc with a copy of the shared documents beside it, under `env -i` with an empty HOME, only /usr/local/bin, /usr/bin and /bin on the PATH and PDK_ROOT (2026-12-26, an 8-core machine), under `time`, it took 33 min 58 s of wall time and 251 min 36 s of CPU (user) time and exited with status 0. Every configuration in `signoff/` ended SIGNOFF PASS, 242 tests passed, and the pending list printed its one stretch row. That is over the 30 minutes that CI aims at (see the design failures). The longest runs were the crossings' trim command (1862 s), pd_cycle (1187 s), the crossings' main and line decks (up to 935 s) and the whole circuit's trim command (791 s), and every bench's time-out is at least three times its longest run in the clean-clone run of commit ef2d3a8, which ran longer on the same machine (42 min 9 s, 313 CPU minutes; the crossings' trim command 2316 s). In an earlier session a fresh clone of commit b2f9c79, with the same circuits and benches, took 24 min 51 s. `make main` in a fresh clone of commit 828d88b, under the same `env -i`, took 2 min 36 s and printed VREF 1.1959 V, VPTAT 0.6006 V and 13.314 uA.
 
 `make layout` draws the four core leaves into `build/gds/`, and `make extract` writes signoff's extraction of core_npn and core_curv with selft=0 added. `make trim` runs the trim search at the typical corner. `make model` compiles the Verilog-A model into `build/model/ladref.osdi`. `make trim-map` runs the model bench at every corner and then `model/trim_map.py` on its fitted cards, writing `build/trim-map/report.txt` and `doc/trim_transfer.png`; it takes about 7 minutes and installs matplotlib into the environment. `make trim-mismatch` runs the trim search on 30 mismatch samples at tt with seed 7 and prints each sample's untrimmed TC, codes, trimmed output, trimmed TC, bow, VPTAT at 27 C and temperature reading error after calibration, then the median and the worst (`build/trim-mismatch/summary.txt`, about an hour on three cores). `make crossings` runs every bench of the whole circuit and of the drawn leaves at the crossings of the specification's ranges and at the skewed MOS corners, outside CI (78 minutes on three cores for the whole circuit), and `doc/crossings.rst` records its figures. `make mismatch-groups` runs the VREF sigma of each device group (43 and 68 minutes on three cores in the two runs of the datasheet), and `make filter` the noise and start-up time with an RC filter at VREF (7 minutes); the datasheet records both. `python3 doc/plots.py build/signoff/ladref` draws the datasheet curves from a finished sign-off run, and needs matplotlib.
 
